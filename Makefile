@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv tables headroom sim test check clean
+
+all: venv tables logic
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: venv
+	$(PY) scripts/gmid.py -j 8
+
+headroom: tables
+	$(PY) scripts/headroom.py
+
+# the whole circuit at one corner, with its figures
+sim: venv logic
+	signoff sim signoff/modilp.toml top --corner $(CORNER)
+
+test: venv tables logic
+	$(PY) -m pytest -q -n 4 tests
+
+check: test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+include rtl/rtl.mk
+
+clean:
+	rm -rf build

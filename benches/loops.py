@@ -1,0 +1,463 @@
+"""Loop-gain benches of gm_cell in the filter and the replica, by double injection."""
+
+import os
+import re
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
+
+import kit  # noqa: E402
+from measure import MeasureError, least, phase_margin, read_wrdata  # noqa: E402
+
+STDCELLS = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+CODES = (0, 31)
+SWEEP = "dec 20 1k 10g"
+NORMAL_MV = 50.0
+
+CELLS = {
+    "ga": "xfilter.xga", "gb": "xfilter.xgb", "gc": "xfilter.xgc",
+    "gd": "xfilter.xgd", "ge": "xfilter.xge", "gq": "xfilter.xgq",
+    "gr": "xreplica.xgr",
+}
+FILTER_NODES = ("xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "outp", "outn")
+REPLICA_NODES = ("intp", "intn")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CODE_NET = re.compile(r"c[0-4](_n)?$")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+# netlist rewriting
+
+def logical_lines(text):
+    """Lines of a SPICE text, lower case, continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = re.split(r";|\s\$\s", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_span(lines, name):
+    """(first, last) line index of subckt `name`, from .subckt to .ends."""
+    for first, line in enumerate(lines):
+        tokens = line.split()
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == name:
+            for last in range(first + 1, len(lines)):
+                if lines[last].split()[0] == ".ends":
+                    return first, last
+            raise NetlistError(f"subckt {name} has no .ends")
+    raise NetlistError(f"no subckt {name} in the netlist")
+
+
+@dataclass
+class Element:
+    tokens: list
+    nodes: list     # indices into tokens
+    model: str
+
+    @property
+    def kind(self):
+        return self.tokens[0][0]
+
+    def node(self, index):
+        return self.tokens[self.nodes[index]]
+
+    @property
+    def is_mos(self):
+        return self.model in MOS_MODELS or self.kind == "m"
+
+
+def element(line):
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    positional = [index for index, token in enumerate(tokens) if index and "=" not in token]
+    kind = tokens[0][0]
+    if kind == "x":
+        nodes, model = positional[:-1], tokens[positional[-1]] if positional else ""
+    elif kind == "m":
+        nodes, model = positional[:4], tokens[positional[4]] if len(positional) > 4 else ""
+    else:
+        nodes, model = positional[:2], kind
+    if kind == "x" and not nodes:
+        raise NetlistError(f"instance without nodes: {line!r}")
+    return Element(tokens, nodes, model)
+
+
+def gate_load(part, index):
+    """True where terminal `index` of `part` is a MOS gate."""
+    return part.is_mos and index == 1
+
+
+def gate_or_switch_load(part, index):
+    """True for a MOS gate, or a drain or source of a MOS whose gate is a trim code line."""
+    if not part.is_mos:
+        return False
+    return index == 1 or (index in (0, 2) and CODE_NET.match(part.node(1)) is not None)
+
+
+def break_net(body, net, is_load):
+    """Cut `net` between its driver and its loads and put a probe in the cut.
+
+    The load terminals move to NET_load. A 0 V source from NET_load to NET (vloop_NET) and a 0 A
+    source into NET (iloop_NET) form the probe, so the operating point does not move.
+    Returns (new body, names of the elements moved).
+    """
+    load_net = f"{net}_load"
+    parts = [element(line) for line in body]
+    if not any(net == part.node(i) for part in parts for i in range(len(part.nodes))):
+        raise NetlistError(f"net {net} is missing")
+    if any(load_net == part.node(i) for part in parts for i in range(len(part.nodes))):
+        raise NetlistError(f"net {load_net} exists already")
+
+    moved, kept, lines = [], [], []
+    for part in parts:
+        on_net = [i for i in range(len(part.nodes)) if part.node(i) == net]
+        for i in on_net:
+            if is_load(part, i):
+                part.tokens[part.nodes[i]] = load_net
+                moved.append(part.tokens[0])
+            else:
+                kept.append(part.tokens[0])
+        lines.append(" ".join(part.tokens))
+    if not moved:
+        raise NetlistError(f"net {net} has no load to cut away")
+    if not kept:
+        raise NetlistError(f"net {net} has nothing left to drive it")
+    lines += [f"vloop_{net} {load_net} {net} dc 0 ac 0", f"iloop_{net} 0 {net} dc 0 ac 0"]
+    return lines, sorted(set(moved))
+
+
+def probed(text, name, cuts):
+    """The netlist text with subckt `name` cut at each (net, is_load) of `cuts`."""
+    lines = logical_lines(text)
+    first, last = subckt_span(lines, name)
+    body = lines[first + 1:last]
+    for net, is_load in cuts:
+        body, _ = break_net(body, net, is_load)
+    return "\n".join(lines[:first + 1] + body + lines[last:]) + "\n"
+
+
+# bench circuit
+
+def bench_circuit(vdd, code):
+    bits = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+    code_lines = " ".join(f"code{bit} code{bit}_n" for bit in range(4, -1, -1))
+    return f"""vdd vdd 0 {vdd}
+
+* bench reference current with its pin
+iiref vdd iref dc 10u
+cpiref iref 0 2p
+xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+cwvcm vcm 0 100f
+cwvcmr vcmr 0 30f
+
+* filter, driven at vcm through 1 kOhm a side, 0.5 pF a side of output load
+xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 {code_lines} filter
+einp inp_s 0 vcm 0 1
+einn inn_s 0 vcm 0 1
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+cpinp inp 0 1p
+cpinn inn 0 1p
+clop outp 0 0.5p
+clon outn 0 0.5p
+
+* replica held in reset, as between calibration windows, with the comparator as its load
+xreplica vdd 0 refp refn intp intn thp thn vcm vcmr ib7 ib8 int_rst int_rst_n {code_lines} replica
+xcmp vdd 0 strobe intp intn thp thn cmp cmp_n strongarm
+xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
+cwst strobe 0 20f
+vref refp_s refn_s 125m
+rrefp refp_s refp 1k
+rrefn refn_s refn 1k
+cprefp refp 0 20p
+cprefn refn 0 20p
+vth thp_s thn_s 396.6m
+rthp thp_s thp 1k
+rthn thn_s thn 1k
+cpthp thp 0 20p
+cpthn thn 0 20p
+
+* static logic levels through the kit drivers
+xdrv vdd 0 d4 d3 d2 d1 d0 drst dstb ddone {code_lines} int_rst int_rst_n strobe strobe_n done sar_drivers
+{bits}
+vdrst drst 0 {vdd}
+vdstb dstb 0 0
+vddone ddone 0 {vdd}
+cldone done 0 0.5p
+""" + "\n".join(f"cw{line} {line} 0 100f" for line in code_lines.split()) + "\n"
+
+
+def deck(title, header, cell, replica, vdd, code, nodeset, control):
+    nodesets = " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
+    return f"""* {title}
+.include {header}
+.options klu
+.include {cell}
+.include {ROOT / "cells" / "bias.spice"}
+.include {ROOT / "cells" / "strongarm.spice"}
+.include {STDCELLS}
+.include {ROOT / "circuit" / "filter.spice"}
+.include {replica}
+.include {ROOT / "circuit" / "drivers.spice"}
+
+{bench_circuit(vdd, code)}
+.nodeset {nodesets}
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+# loops and their probes
+
+@dataclass(frozen=True)
+class Loop:
+    name: str
+    probes: tuple   # (instance path, net) of each cut, injected together
+
+    def source(self, probe, kind):
+        path, net = probe
+        return f"{kind}.{path}.{kind}loop_{net}" if path else f"{kind}loop_{net}"
+
+    @staticmethod
+    def node(probe, load=False):
+        path, net = probe
+        name = f"{net}_load" if load else net
+        return f"{path}.{name}" if path else name
+
+
+def ssf_loops():
+    return [Loop(f"{cell}_{side}", ((path, f"g{side}"),)) for cell, path in CELLS.items() for side in "pn"]
+
+
+def cmfb_loops():
+    return [
+        Loop("v1", (("xfilter.xga", "cmo"), ("xfilter.xgb", "cmo"))),
+        Loop("v2", (("xfilter.xgc", "cmo"), ("xfilter.xgd", "cmo"))),
+        Loop("out", (("xfilter.xge", "cmo"), ("xfilter.xgq", "cmo"))),
+        Loop("replica", (("xreplica.xgr", "cmo"),)),
+        Loop("threshold", (("xreplica", "cmth"),)),
+    ]
+
+
+def vectors(loop):
+    names = []
+    for probe in loop.probes:
+        names += [f"v({loop.node(probe)})", f"v({loop.node(probe, load=True)})"]
+    return names + [f"i({loop.source(probe, 'v')})" for probe in loop.probes]
+
+
+def injection_control(loop, tag, sweep=SWEEP):
+    """ngspice lines that inject by voltage, then by current, into every probe of `loop` at once."""
+    saved = " ".join(vectors(loop))
+    lines = []
+    for kind, suffix in (("v", "vi"), ("i", "ii")):
+        for probe in loop.probes:
+            lines.append(f"alter @{loop.source(probe, kind)}[acmag]=1")
+        lines += [f"ac {sweep}", f"wrdata {tag}_{suffix}.txt {saved}", "destroy all"]
+        for probe in loop.probes:
+            lines.append(f"alter @{loop.source(probe, kind)}[acmag]=0")
+    return lines
+
+
+# measurement
+
+def double_injection(driver, load, forward, injected):
+    """Return ratio of a cut loop from Middlebrook's two injections.
+
+    driver, load: probe voltages on the driver and load sides with 1 V injected in series.
+    forward: current from the cut into the load side with `injected` A pushed into the cut.
+    For several probes injected together, pass the sums over the probes.
+    """
+    driver = np.asarray(driver, dtype=complex)
+    load = np.asarray(load, dtype=complex)
+    forward = np.asarray(forward, dtype=complex)
+    if not (driver.shape == load.shape == forward.shape) or driver.ndim != 1 or not driver.size:
+        raise MeasureError(f"injection records differ in shape: {driver.shape}, {load.shape}, {forward.shape}")
+    for what, values in (("driver voltage", driver), ("load voltage", load), ("forward current", forward)):
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{what}: non-finite values")
+        if np.any(values == 0):
+            raise MeasureError(f"{what}: zero at {int(np.flatnonzero(values == 0)[0])}, the probe is not in the loop")
+    voltage_ratio = -driver / load
+    current_ratio = (injected - forward) / forward
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("voltage and current ratios cancel")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def loop_gain(loop, tag, folder):
+    """(f, T) of `loop` from the two wrdata files of `tag`."""
+    names = vectors(loop)
+    f_voltage, voltage = read_wrdata(Path(folder) / f"{tag}_vi.txt", names, complex=True)
+    f_current, current = read_wrdata(Path(folder) / f"{tag}_ii.txt", names, complex=True)
+    if f_voltage.size != f_current.size or np.any(f_voltage != f_current):
+        raise MeasureError(f"{tag}: the two injections swept different frequencies")
+
+    driver = load = forward = 0
+    for probe in loop.probes:
+        outer, inner = f"v({loop.node(probe)})", f"v({loop.node(probe, load=True)})"
+        step = voltage[inner] - voltage[outer]
+        if np.max(np.abs(step - 1)) > 1e-6:
+            raise MeasureError(f"{tag}: voltage injection at {outer} is {np.abs(step).max():.3g} V, not 1 V")
+        if np.max(np.abs(current[inner] - current[outer])) > 1e-9 * np.max(np.abs(current[outer])) + 1e-15:
+            raise MeasureError(f"{tag}: voltage probe at {outer} not at zero during current injection")
+        driver = driver + voltage[outer]
+        load = load + voltage[inner]
+        forward = forward - current[f"i({loop.source(probe, 'v')})"]
+    return f_voltage, double_injection(driver, load, forward, len(loop.probes))
+
+
+# running
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"loop bench: {', '.join(missing)} not set; run it through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def op_values(path):
+    """{node: volts} from an ngspice 'print all' file of an operating point."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*([-+\d.eE]+)\s*$", line)
+        if match:
+            values[match[1]] = float(match[2])
+    if not values:
+        raise MeasureError(f"{path}: no node voltages")
+    return values
+
+
+def normal_state(values, what):
+    """Raise unless every filter node sits near vcm and the replica outputs near vcmr."""
+    try:
+        vcm, vcmr = values["vcm"], values["vcmr"]
+        checked = [(node, values[node], vcm) for node in FILTER_NODES]
+        checked += [(node, values[node], vcmr) for node in REPLICA_NODES]
+    except KeyError as error:
+        raise MeasureError(f"{what}: node {error} missing from the operating point") from None
+    off = [f"{node} {value:.3f} V against {target:.3f} V" for node, value, target in checked
+           if abs(value - target) > NORMAL_MV * 1e-3]
+    if off:
+        raise MeasureError(f"{what}: not in the normal state ({'; '.join(off)})")
+    return vcm, vcmr
+
+
+def bias_point(header, vdd, folder):
+    text = f"""* bias alone
+.include {header}
+.include {ROOT / "cells" / "bias.spice"}
+vdd vdd 0 {vdd}
+iiref vdd iref dc 10u
+xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+""" + "\n".join(f"vib{k} ib{k} 0 0.5" for k in range(1, 9)) + """
+.control
+op
+print v(vcm) v(vcmr) > bias_op.txt
+.endc
+.end
+"""
+    kit.ngspice(text, folder, "bias")
+    values = op_values(Path(folder) / "bias_op.txt")
+    try:
+        return values["v(vcm)"], values["v(vcmr)"]
+    except KeyError as error:
+        raise MeasureError(f"bias operating point lacks {error}") from None
+
+
+def settle(env, cell, replica, folder):
+    """Operating points at each code from a nodeset of the filter nodes alone: {code: {node: volts}}."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vcm, vcmr = bias_point(env["SIGNOFF_HEADER"], vdd, folder)
+    nodeset = {node: vcm for node in FILTER_NODES}
+    nodeset.update({node: vcmr for node in REPLICA_NODES})
+    nodeset.update({"cmp": 0.0, "cmp_n": vdd})
+    control = []
+    for code in CODES:
+        control += [f"alter vd{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += ["op", f"print all > op_code{code}.txt", "destroy all"]
+    kit.ngspice(deck("operating points", env["SIGNOFF_HEADER"], cell, replica, vdd, CODES[0], nodeset,
+                     "\n".join(control)), folder, "settle")
+    points = {}
+    for code in CODES:
+        points[code] = op_values(Path(folder) / f"op_code{code}.txt")
+        normal_state(points[code], f"code {code}")
+    return points
+
+
+def measure_loops(env, loops, cell, replica, folder, point, code):
+    """{loop name: (margin in degrees, unity-gain frequency)} at one code."""
+    vdd = float(env["SIGNOFF_VDD"])
+    # every plain node from the settled point, so each ac finds it again without gmin stepping
+    nodeset = {node: value for node, value in point.items() if re.fullmatch(r"[a-z]\w*(\.\w+)*", node)}
+    saved = sorted({name for loop in loops for name in vectors(loop)})
+    control = ["op", f"print all > check_code{code}.txt", "destroy all", "save " + " ".join(saved)]
+    for loop in loops:
+        control += injection_control(loop, f"{loop.name}_code{code}")
+    kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], cell, replica, vdd, code, nodeset,
+                     "\n".join(control)), folder, f"loops_code{code}")
+    normal_state(op_values(Path(folder) / f"check_code{code}.txt"), f"loop run at code {code}")
+    results = {}
+    for loop in loops:
+        f, gain = loop_gain(loop, f"{loop.name}_code{code}", folder)
+        results[loop.name] = phase_margin(f, gain)
+    return results
+
+
+def prepare(env, folder):
+    cell_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    cuts = [("gp", gate_or_switch_load), ("gn", gate_or_switch_load), ("cmo", gate_load)]
+    cell = folder / "gm_cell_probed.spice"
+    cell.write_text(probed(cell_text, "gm_cell", cuts))
+    replica = folder / "replica_probed.spice"
+    replica.write_text(probed((ROOT / "circuit" / "replica.spice").read_text(), "replica", [("cmth", gate_load)]))
+    return cell, replica
+
+
+def main(loops, bench):
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        cell, replica = prepare(env, folder)
+        points = settle(env, cell, replica, folder)
+        for code in CODES:
+            vcm, vcmr = points[code]["vcm"], points[code]["vcmr"]
+            print(f"{bench}: code {code} at {env['SIGNOFF_CORNER']}, vcm {vcm:.3f} V, vcmr {vcmr:.3f} V, "
+                  f"filter and replica nodes within {NORMAL_MV:.0f} mV")
+        margins = {}
+        for code in CODES:
+            for name, (margin, unity) in measure_loops(env, loops, cell, replica, folder, points[code], code).items():
+                margins[f"{name}_code{code}"] = margin
+                print(f"pm_{name}_code{code} = {margin:.2f}")
+                print(f"fu_{name}_code{code}_mhz = {unity / 1e6:.3f}")
+        name, worst = least(margins)
+    except (NetlistError, MeasureError, RuntimeError) as error:
+        print(f"{bench}: error: {error}", file=sys.stderr)
+        return 1
+    print(f"{bench}: least margin in loop {name}")
+    print(f"pm_deg = {worst:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{bench}: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
+    return 0

@@ -1,0 +1,84 @@
+"""Figures of the top bench from its wrdata record: code, hold, tone gain, HD3, supply current, start-up."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import MeasureError, gain_db, hd3_dbc, held, read_wrdata, settle_time  # noqa: E402
+
+VECTORS = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)",
+           "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(done)",
+           "v(xdut.vcmr)", "v(xdut.xfilter.v1p)", "v(xdut.xfilter.v1n)", "v(xdut.xfilter.v2p)",
+           "v(xdut.xfilter.v2n)", "v(xdut.xcal.intp)", "v(xdut.xcal.intn)", "v(xdut.xcal.xreplica.cmth)",
+           "v(xdut.xcal.int_rst)", "v(xdut.xcal.strobe)", "v(xdut.xcal.cmp)", "i(vsup)"]
+
+TONE = 200e3
+CYCLES = 2
+RAMP = 1e-6
+# common-mode band of the start-up row
+BAND = 0.02
+# the code may still move for one settle after done, and the tone window starts after that
+SETTLE = 5e-9
+GUARD = 0.2e-6
+
+
+def figures(t, v, vdd):
+    after_ramp = t >= RAMP
+    bits = [v[f"v(code{b})"][after_ramp] for b in range(4, -1, -1)]
+    code, code_held, t_done = held(t[after_ramp], bits, v["v(done)"][after_ramp], vdd, SETTLE)
+    found = {"code": code, "code_held": code_held}
+    if not np.isfinite(t_done):
+        raise MeasureError("done never rose, so there is no hold window for the tone")
+    found["t_done_us"] = t_done * 1e6
+
+    window = t >= t[-1] - CYCLES / TONE
+    if t[window][0] < t_done + GUARD:
+        raise MeasureError(f"the last {CYCLES} tone cycles start {(t[window][0] - t_done) * 1e6:.2f} us after "
+                           f"done, less than {GUARD * 1e6:.1f} us")
+    vin = v["v(inp)"] - v["v(inn)"]
+    vout = v["v(outp)"] - v["v(outn)"]
+    found["tone_gain_db"] = gain_db(t[window], vin[window], vout[window], TONE, CYCLES)
+    found["hd3_dbc"] = hd3_dbc(t[window], vout[window], TONE, CYCLES)
+    supply = -v["i(vsup)"][window]
+    found["idd_ma"] = float(np.trapezoid(supply, t[window]) / np.ptp(t[window])) * 1e3
+
+    # start-up: from the end of the ramp to the first integration window, when calibration starts to move the replica
+    reset = v["v(xdut.xcal.int_rst)"]
+    falls = np.flatnonzero((t[:-1] > RAMP) & (reset[:-1] > vdd / 2) & (reset[1:] <= vdd / 2))
+    if not falls.size:
+        raise MeasureError("int_rst never fell after the ramp, so no window bounds the start-up record")
+    before = t <= t[falls[0]]
+    common = {
+        "vcm": v["v(vcm)"],
+        "vcmr": v["v(xdut.vcmr)"],
+        "node1": (v["v(xdut.xfilter.v1p)"] + v["v(xdut.xfilter.v1n)"]) / 2,
+        "node2": (v["v(xdut.xfilter.v2p)"] + v["v(xdut.xfilter.v2n)"]) / 2,
+        "node3": (v["v(outp)"] + v["v(outn)"]) / 2,
+        "replica": (v["v(xdut.xcal.intp)"] + v["v(xdut.xcal.intn)"]) / 2,
+        "threshold": v["v(xdut.xcal.xreplica.cmth)"],
+    }
+    startup, slowest = settle_time(t[before], {name: wave[before] for name, wave in common.items()}, BAND, RAMP)
+    found["startup_us"] = startup * 1e6
+    return found, slowest
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if "SIGNOFF_VDD" not in os.environ:
+        raise SystemExit("top_post: SIGNOFF_VDD is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t, v = read_wrdata(folder / "top.txt", VECTORS)
+    found, slowest = figures(t, v, vdd)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"slowest common mode at start-up: {slowest}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        raise SystemExit(f"top_post: {error}")

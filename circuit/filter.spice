@@ -1,0 +1,36 @@
+* third-order Butterworth gm-C low-pass: lossy integrator and a two-integrator biquad
+
+.subckt filter vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6
++ c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n
+
+* node 1: C dv1/dt = Ga vin - Gb v1
+xga vdd vss inp inn v1p v1n ib1 vcm cm_a c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+xgb vdd vss v1p v1n v1n v1p ib2 vcm cm_b c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+
+* node 2: C dv2/dt = Gc v1 - Gd v3
+xgc vdd vss v1p v1n v2p v2n ib3 vcm cm_c c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+xgd vdd vss outp outn v2n v2p ib4 vcm cm_d c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+
+* node 3: C dv3/dt = Ge v2 - Gq v3
+xge vdd vss v2p v2n outp outn ib5 vcm cm_e c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+xgq vdd vss outp outn outn outp ib6 vcm cm_q c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+* Gb, Gd and Gq have their outputs crossed, since the cell does not invert
+
+* integrating capacitors, each in two halves with swapped plates
+xc1a v1p v1n cap_cmim w=102u l=102u
+xc1b v1n v1p cap_cmim w=102u l=102u
+xc2a v2p v2n cap_cmim w=102u l=102u
+xc2b v2n v2p cap_cmim w=102u l=102u
+xc3a outp outn cap_cmim w=101.6u l=101.6u
+xc3b outn outp cap_cmim w=101.6u l=101.6u
+* 15.6 pF a half, so that each node holds 31.5 pF with two cell outputs (0.1 pF each), the cell
+* inputs (23 fF each), its wires and, at node 3, the 0.5 pF a side of the output load
+
+* wire loads until a layout replaces them: 250 um of Metal2 to 4 a side at 0.16 fF/um
+cw1p v1p vss 40f
+cw1n v1n vss 40f
+cw2p v2p vss 40f
+cw2n v2n vss 40f
+cw3p outp vss 40f
+cw3n outn vss 40f
+.ends filter

@@ -1,0 +1,11 @@
+from .checks import MeasureError
+from .wave import read_wrdata
+from .spectrum import amplitude, harmonics, hd3_dbc, gain_db
+from .loop import phase_margin, least
+from .settle import settle_time
+from .code import decode, held
+from .response import cutoff, attenuation_db, integrated_noise, crossings, sample, settled_code
+
+__all__ = ["MeasureError", "read_wrdata", "amplitude", "harmonics", "hd3_dbc", "gain_db",
+           "phase_margin", "least", "settle_time", "decode", "held",
+           "cutoff", "attenuation_db", "integrated_noise", "crossings", "sample", "settled_code"]

@@ -1,0 +1,105 @@
+// sar: one successive-approximation search of the 5-bit transconductance trim code
+// after each rising rst_n, then hold the result until the next reset.
+//
+// Clock edges are counted from the first rising clk edge after rst_n rises (edge 1).
+//   edges 1..192   wait (6 us at 32 MHz, longer than the 5 us analog start-up); code = 16, int_rst = 1
+//   per bit b = 4..0, starting at edge s = 192 + 22*(4-b) (the edge that sets bit b; for bit 4 the
+//   reset value already has it set):
+//     int_rst high  for 5 periods  (edges s   .. s+5)   transconductors settle on the new code
+//     int_rst low   for 16 periods (edges s+5 .. s+21)  integration window, 500 ns
+//     strobe high   for 1 period   (edges s+21.. s+22)  comparator decides at strobe's rising edge
+//   at edge s+22 cmp is read, strobe falls, int_rst rises, code[b] is cleared if cmp = 1
+//   (replica integrated past the threshold: transconductance too high) and bit b-1 is set.
+//   edge 302: after bit 0, done = 1; code held with int_rst = 1, strobe = 0 until the next reset.
+// rst_n low returns everything to the reset values at once (asynchronous).
+// Every output is a flip-flop output (no decoding glitches into the drivers).
+
+module sar (
+    input  logic       clk,      // 32 MHz bench clock
+    input  logic       rst_n,    // active-low asynchronous reset; a search starts when it rises
+    input  logic       cmp,      // StrongARM decision, read at the edge that ends strobe
+    output logic [4:0] code,     // trim code, MSB first search
+    output logic       int_rst,  // replica integrator reset (high = reset)
+    output logic       strobe,   // comparator clock, one period high
+    output logic       done      // search finished, code final
+);
+
+    // state encoding: the low three bits are the outputs {done, strobe, int_rst} themselves
+    typedef enum logic [3:0] {
+        S_WAIT   = 4'b1001,  // start-up wait, int_rst high
+        S_SETTLE = 4'b0001,  // bit under trial set, int_rst high
+        S_INTEG  = 4'b0000,  // integration window
+        S_STROBE = 4'b0010,  // comparator strobe
+        S_DONE   = 4'b0101   // result held
+    } state_t;
+
+    localparam logic [7:0] WAIT_LAST   = 8'd191;  // 192 periods of waiting
+    localparam logic [7:0] SETTLE_LAST = 8'd4;    // 5 periods with int_rst high
+    localparam logic [7:0] INTEG_LAST  = 8'd15;   // 16 periods with int_rst low
+
+    state_t     state;
+    logic [7:0] count;  // periods spent in the present state, less one
+    logic [2:0] bit_n;  // index of the bit under trial
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= S_WAIT;
+            count <= 8'd0;
+            bit_n <= 3'd4;
+            code  <= 5'd16;
+        end else begin
+            case (state)
+                S_WAIT: begin
+                    if (count == WAIT_LAST) begin
+                        state <= S_SETTLE;  // this edge "sets" bit 4 (already set at reset)
+                        count <= 8'd0;
+                    end else begin
+                        count <= count + 8'd1;
+                    end
+                end
+                S_SETTLE: begin
+                    if (count == SETTLE_LAST) begin
+                        state <= S_INTEG;
+                        count <= 8'd0;
+                    end else begin
+                        count <= count + 8'd1;
+                    end
+                end
+                S_INTEG: begin
+                    if (count == INTEG_LAST) begin
+                        state <= S_STROBE;
+                        count <= 8'd0;
+                    end else begin
+                        count <= count + 8'd1;
+                    end
+                end
+                S_STROBE: begin
+                    count <= 8'd0;
+                    if (bit_n == 3'd0) begin
+                        state   <= S_DONE;
+                        code[0] <= code[0] & ~cmp;
+                    end else begin
+                        state <= S_SETTLE;
+                        bit_n <= bit_n - 3'd1;
+                        // clear the bit under trial if cmp, set the next one
+                        code  <= (code & ~({4'd0, cmp} << bit_n)) | (5'd1 << (bit_n - 3'd1));
+                    end
+                end
+                S_DONE: begin
+                    count <= 8'd0;
+                end
+                default: begin  // unreachable encodings: restart the search
+                    state <= S_WAIT;
+                    count <= 8'd0;
+                    bit_n <= 3'd4;
+                    code  <= 5'd16;
+                end
+            endcase
+        end
+    end
+
+    assign int_rst = state[0];
+    assign strobe  = state[1];
+    assign done    = state[2];
+
+endmodule

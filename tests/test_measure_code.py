@@ -1,0 +1,112 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError, decode, held  # noqa: E402
+
+VDD = 1.2
+PERIOD = 31.25e-9
+EDGE = 0.5e-9
+T = np.arange(0, 400e-9, 0.05e-9)
+
+# successive codes of the search, one per period from the first edge
+TO_13 = [16, 8, 12, 14, 13]
+TO_18 = [16, 24, 20, 18, 19, 18]
+
+
+def line(levels, changes, edge=EDGE):
+    """A wave that starts at levels[0] and ramps to levels[k] over `edge` from changes[k - 1]."""
+    times, values = [0.0], [levels[0]]
+    for time, before, after in zip(changes, levels, levels[1:]):
+        times += [time, time + edge]
+        values += [before, after]
+    return np.interp(T, times, values)
+
+
+def bits(codes, changes=None):
+    changes = changes if changes is not None else [PERIOD * (k + 1) for k in range(len(codes) - 1)]
+    return [line([VDD * (code >> bit & 1) for code in codes], changes) for bit in range(4, -1, -1)]
+
+
+def done(*changes):
+    levels = [VDD * (k % 2) for k in range(len(changes) + 1)]
+    return line(levels, list(changes))
+
+
+def last_edge(codes):
+    return PERIOD * (len(codes) - 1)
+
+
+@pytest.mark.parametrize("codes", [TO_13, TO_18])
+def test_clean_search(codes):
+    waves = bits(codes)
+    middles = [PERIOD * (k + 0.5) for k in range(len(codes))]
+    assert list(decode(T, waves, VDD)[np.searchsorted(T, middles)]) == codes
+
+    # done rises on the same clock edge as the last bit, 0.2 ns ahead of it
+    code, code_held, t_done = held(T, waves, done(last_edge(codes) - 0.2e-9), VDD)
+    assert (code, code_held) == (codes[-1], 1)
+    assert t_done == pytest.approx(last_edge(codes) - 0.2e-9 + EDGE / 2, abs=1e-12)
+
+
+def test_bit_order():
+    waves = bits(TO_13)
+    swapped = [waves[4]] + waves[1:4] + [waves[0]]
+    assert decode(T, swapped, VDD)[-1] == 0b11100
+    assert decode(T, waves[::-1], VDD)[-1] == 0b10110
+    assert held(T, swapped, done(last_edge(TO_13)), VDD)[0] == 28
+
+
+@pytest.mark.parametrize("late", [10e-9, 175e-9])
+def test_change_after_done(late):
+    rise = last_edge(TO_13)
+    changes = [PERIOD * (k + 1) for k in range(len(TO_13) - 1)] + [rise + late]
+    assert held(T, bits(TO_13 + [12], changes), done(rise), VDD)[:2] == (12, 0)
+
+
+def test_record_ends_at_done():
+    with pytest.raises(MeasureError, match="too soon"):
+        held(T, bits(TO_13), done(T[-1] - 2e-9), VDD)
+
+
+def test_done_falls():
+    rise = last_edge(TO_13)
+    assert held(T, bits(TO_13), done(rise, rise + 100e-9), VDD)[:2] == (13, 0)
+    code, code_held, t_done = held(T, bits(TO_13), done(rise, rise + 100e-9, rise + 200e-9), VDD)
+    assert (code, code_held) == (13, 0)
+    assert t_done == pytest.approx(rise + EDGE / 2, abs=1e-12)
+
+
+def test_done_never_rises():
+    code, code_held, t_done = held(T, bits(TO_13), done(), VDD)
+    assert (code, code_held) == (13, 0)
+    assert np.isnan(t_done)
+
+
+def test_mid_rail():
+    waves = bits(TO_13)
+    for stuck, fails in ((4e-9, False), (6e-9, True)):
+        waves[2] = np.where((T > 200e-9) & (T < 200e-9 + stuck), 0.5 * VDD, waves[2])
+        if fails:
+            with pytest.raises(MeasureError, match="code2.*mid-rail"):
+                decode(T, waves, VDD)
+        else:
+            decode(T, waves, VDD)
+    with pytest.raises(MeasureError, match="done.*mid-rail"):
+        held(T, bits(TO_13), 0.5 * VDD * np.ones_like(T), VDD)
+
+
+def test_bad_input():
+    waves = bits(TO_13)
+    with pytest.raises(MeasureError, match="five|need 5"):
+        decode(T, waves[:4], VDD)
+    with pytest.raises(MeasureError, match="mapping"):
+        decode(T, dict(zip("abcde", waves)), VDD)
+    waves[1] = waves[1].copy()
+    waves[1][40] = np.nan
+    with pytest.raises(MeasureError, match="code3.*non-finite"):
+        decode(T, waves, VDD)

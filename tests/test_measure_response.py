@@ -1,0 +1,186 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import (MeasureError, attenuation_db, crossings, cutoff, integrated_noise,  # noqa: E402
+                     sample, settled_code)
+
+F = np.logspace(3, 7, 4 * 50 + 1)
+
+
+def butterworth(f, fc=1e6, gain=1.0):
+    s = 1j * f / fc
+    return gain / ((s + 1) * (s * s + s + 1))
+
+
+def test_butterworth_cutoff():
+    assert cutoff(F, butterworth(F)) / 1e6 == pytest.approx(1.000, abs=0.001)
+    assert cutoff(F, butterworth(F, 1.05e6)) / 1e6 == pytest.approx(1.050, abs=0.001)
+
+
+def test_cutoff_ignores_passband_gain():
+    assert cutoff(F, butterworth(F, gain=0.5)) / 1e6 == pytest.approx(1.000, abs=0.001)
+    assert cutoff(F, butterworth(F, gain=-2.0)) / 1e6 == pytest.approx(1.000, abs=0.001)
+
+
+def test_single_pole_cutoff():
+    assert cutoff(F, 1 / (1 + 1j * F / 2e5)) == pytest.approx(2e5, rel=0.001)
+
+
+def test_butterworth_attenuation():
+    # 10 log10(1 + 4^6)
+    assert attenuation_db(F, butterworth(F), 4e6) == pytest.approx(36.12, abs=0.02)
+    assert attenuation_db(F, butterworth(F, gain=3.0), 4e6) == pytest.approx(36.12, abs=0.02)
+    assert attenuation_db(F, butterworth(F, 1.05e6), 4e6) == pytest.approx(34.86, abs=0.02)
+
+
+def test_attenuation_sign():
+    # a rising response gives a negative attenuation, not its magnitude
+    assert attenuation_db(F, 1 + 1j * F / 1e6, 4e6) == pytest.approx(-12.30, abs=0.02)
+
+
+def test_response_never_falls():
+    with pytest.raises(MeasureError, match="never falls"):
+        cutoff(F[F < 5e5], butterworth(F)[F < 5e5])
+
+
+def test_sweep_starts_too_high():
+    high = F[F > 1e5]
+    with pytest.raises(MeasureError, match="no passband"):
+        cutoff(high, butterworth(high))
+    with pytest.raises(MeasureError, match="no passband"):
+        attenuation_db(high, butterworth(high), 2e6)
+
+
+def test_attenuation_outside_sweep():
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        attenuation_db(F[F < 3e6], butterworth(F)[F < 3e6], 4e6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "zero", "unsorted"])
+def test_garbled_response(garble):
+    f, h = F.copy(), butterworth(F)
+    if garble == "nan":
+        h[40] = np.nan
+    elif garble == "short":
+        h = h[:-1]
+    elif garble == "zero":
+        h[100] = 0
+    else:
+        f[[10, 11]] = f[[11, 10]]
+    with pytest.raises(MeasureError):
+        cutoff(f, h)
+    with pytest.raises(MeasureError):
+        attenuation_db(f, h, 4e6)
+
+
+NOISE_F = np.logspace(4, 6, 2 * 20 + 1)
+
+
+def test_white_noise():
+    density = np.full(NOISE_F.shape, 100e-9)
+    assert integrated_noise(NOISE_F, density, 1e4, 1e6) == pytest.approx(100e-9 * np.sqrt(990e3), rel=1e-6)
+
+
+def test_flicker_noise():
+    # 1 uV/rtHz at 10 kHz falling as 1/f in power: rms = 1e-6 * sqrt(1e4 * ln 100)
+    density = 1e-6 * np.sqrt(1e4 / NOISE_F)
+    assert integrated_noise(NOISE_F, density, 1e4, 1e6) == pytest.approx(1e-6 * np.sqrt(1e4 * np.log(100)), rel=1e-6)
+
+
+def test_noise_band_inside_sweep():
+    f = np.logspace(3, 7, 41)
+    density = 50e-9 * np.sqrt(1 + f / 1e5)
+    exact = 50e-9 * np.sqrt((1e6 - 1e4) + (1e6**2 - 1e4**2) / 2e5)
+    assert integrated_noise(f, density, 1e4, 1e6) == pytest.approx(exact, rel=0.01)
+
+
+def test_noise_band_not_covered():
+    density = np.full(NOISE_F.shape, 100e-9)
+    with pytest.raises(MeasureError, match="does not cover"):
+        integrated_noise(NOISE_F[1:], density[1:], 1e4, 1e6)
+    with pytest.raises(MeasureError, match="does not cover"):
+        integrated_noise(NOISE_F[:-1], density[:-1], 1e4, 1e6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "short", "empty band"])
+def test_garbled_noise(garble):
+    density = np.full(NOISE_F.shape, 100e-9)
+    low, high = 1e4, 1e6
+    if garble == "nan":
+        density[5] = np.nan
+    elif garble == "negative":
+        density[5] = -1e-9
+    elif garble == "short":
+        density = density[:-1]
+    else:
+        low, high = high, low
+    with pytest.raises(MeasureError):
+        integrated_noise(NOISE_F, density, low, high)
+
+
+VDD = 1.2
+T = np.linspace(0, 100e-9, 1001)
+
+
+def ramp(start, end, when, edge=0.5e-9):
+    return np.interp(T, [0, when, when + edge, T[-1]], [start, start, end, end])
+
+
+def code_waves(before, after, when=60e-9):
+    return [ramp(VDD * (before >> bit & 1), VDD * (after >> bit & 1), when) for bit in range(4, -1, -1)]
+
+
+@pytest.mark.parametrize("code", [13, 18, 1, 30])
+def test_settled_code(code):
+    assert settled_code(T, code_waves(16, code), ramp(0, VDD, 60e-9), VDD) == code
+
+
+def test_code_bit_order():
+    waves = code_waves(16, 0b00011)
+    assert settled_code(T, waves[::-1], ramp(0, VDD, 60e-9), VDD) == 0b11000
+
+
+def test_done_never_rises():
+    with pytest.raises(MeasureError, match="never rises"):
+        settled_code(T, code_waves(16, 13), np.zeros(T.size), VDD)
+
+
+def test_done_falls_again():
+    done = ramp(0, VDD, 60e-9) - ramp(0, VDD, 80e-9)
+    with pytest.raises(MeasureError, match="does not hold"):
+        settled_code(T, code_waves(16, 13), done, VDD)
+
+
+def test_bit_off_rail():
+    waves = code_waves(16, 13)
+    waves[2] = ramp(0, 0.25 * VDD, 60e-9)
+    with pytest.raises(MeasureError, match="code2 is not at a rail"):
+        settled_code(T, waves, ramp(0, VDD, 60e-9), VDD)
+
+
+def test_bit_moves_after_done():
+    waves = code_waves(16, 13)
+    waves[4] = ramp(VDD, 0, 90e-9)
+    with pytest.raises(MeasureError, match="code0 is not at a rail"):
+        settled_code(T, waves, ramp(0, VDD, 60e-9), VDD)
+
+
+def test_too_few_bits():
+    with pytest.raises(MeasureError, match="five bit waves"):
+        settled_code(T, code_waves(16, 13)[:4], ramp(0, VDD, 60e-9), VDD)
+
+
+def test_crossings_and_sample():
+    wave = ramp(0, 1, 20e-9, 10e-9) - ramp(0, 1, 70e-9, 10e-9)
+    assert crossings(T, wave, 0.5, 1) == pytest.approx([25e-9], abs=1e-13)
+    assert crossings(T, wave, 0.5, -1) == pytest.approx([75e-9], abs=1e-13)
+    assert sample(T, wave, [25e-9, 50e-9]) == pytest.approx([0.5, 1.0])
+    with pytest.raises(MeasureError, match="outside the record"):
+        sample(T, wave, [150e-9])
+    with pytest.raises(MeasureError, match="direction"):
+        crossings(T, wave, 0.5, 0)

@@ -1,0 +1,247 @@
+"""Calibration logic sar: the RTL testbench, the d_cosim library in ngspice, and the drivers' edges.
+
+Run from the top folder: build/venv/bin/python -m pytest -q tests/test_sar.py
+(`make logic-test` does the same after building the library).
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import kit  # noqa: E402
+
+BUILD = ROOT / "build" / "sar"
+LIB = BUILD / "sar_cosim.so"
+STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+DRIVERS = ROOT / "circuit" / "drivers.spice"
+
+PERIOD = 31.25e-9  # 32 MHz bench clock
+DONE_EDGE = 302
+STROBE_EDGES = [213, 235, 257, 279, 301]   # edges where strobe rises (192 + 22*i + 21)
+INT_FALL_EDGES = [197, 219, 241, 263, 285]  # edges where int_rst falls (192 + 22*i + 5)
+BRIDGE_DELAY = "100p"                       # adc_bridge, d_cosim and dac_bridge, set on purpose
+
+# sar_drivers outputs and the loads they are sized for (pF), as stated in circuit/drivers.spice
+LOADS = {**{f"code{b}": 0.25 for b in range(4, -1, -1)}, **{f"code{b}_n": 0.25 for b in range(4, -1, -1)},
+         "int_rst": 0.1, "int_rst_n": 0.1, "strobe": 0.05, "strobe_n": 0.05, "done": 0.5}
+DRIVER_PORTS = ("vdd vss d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_done "
+                "code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n "
+                "int_rst int_rst_n strobe strobe_n done")
+TRUE_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "int_rst", "strobe", "done"]
+
+
+class CosimError(RuntimeError):
+    """The cosimulation could not run as meant (library missing or not loaded)."""
+
+
+# ---------------------------------------------------------------- RTL testbench
+
+def test_rtl_testbench():
+    folder = BUILD / "tb"
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "sar_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(vvp),
+                            str(ROOT / "rtl" / "sar.sv"), str(ROOT / "tests" / "sar_tb.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert "warning" not in (build.stdout + build.stderr).lower(), build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    (folder / "sar_tb.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"sar_tb: (\d+) checks, (\d+) failures", run.stdout)
+    assert found, run.stdout[-2000:] + run.stderr
+    assert int(found[2]) == 0, run.stdout[-4000:]
+    assert int(found[1]) > 15000, "the testbench ran fewer checks than it should"
+
+
+def test_rtl_lint():
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", str(ROOT / "rtl" / "sar_cosim.v"),
+                           str(ROOT / "rtl" / "sar.sv")], capture_output=True, text=True)
+    assert lint.returncode == 0, lint.stdout + lint.stderr
+
+
+# ---------------------------------------------------------------- cosimulation
+
+@pytest.fixture(scope="module")
+def cosim_lib():
+    done = subprocess.run(["make", "--no-print-directory", "logic"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, f"make logic failed:\n{done.stdout[-3000:]}\n{done.stderr[-3000:]}"
+    assert LIB.is_file(), f"make logic did not produce {LIB}"
+    return LIB
+
+
+def cosim_deck(lib, cmp_high, stop):
+    c = kit.corner("tt")
+    vdd = c.vdd
+    half = vdd / 2
+    loads = "\n".join(f"cl_{name} {name} 0 {cl}p" for name, cl in LOADS.items())
+    probes = " ".join(f"v({n})" for n in ["clk_a", "rst_a"] + TRUE_OUTPUTS)
+    return f"""* sar through d_cosim: adc_bridge -> d_cosim -> dac_bridge -> sar_drivers
+{kit.header(c)}.include {STDCELL}
+.include {DRIVERS}
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clk: pulse source through 1 kOhm, 0.5 ns edges, into a kit inverter (logic clk rises when the source falls)
+vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
+rclk clk_src clk_in 1k
+xclk clk_a clk_in vdd vss sg13g2_inv_1
+* rst_n: through a kit inverter, rises at 190 ns (between clock edges)
+vrst rst_src 0 pwl(0 {vdd} 190n {vdd} 190.5n 0)
+xrst rst_a rst_src vdd vss sg13g2_inv_1
+* cmp held {'high' if cmp_high else 'low'} through a kit inverter
+xcmp cmp_a {'vss' if cmp_high else 'vdd'} vdd vss sg13g2_inv_1
+
+aadc [clk_a rst_a cmp_a] [clk rst_n cmp] sar_a2d
+.model sar_a2d adc_bridge in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}
+asar [cmp rst_n clk] [done_d strobe_d int_rst_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+.model sar_logic d_cosim simulation="{lib}" delay={BRIDGE_DELAY}
+adac [code4_d code3_d code2_d code1_d code0_d int_rst_d strobe_d done_d]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_done] sar_d2a
+.model sar_d2a dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise={BRIDGE_DELAY} t_fall={BRIDGE_DELAY}
+xdrv {DRIVER_PORTS} sar_drivers
+{loads}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop}
+wrdata sar_cosim.dat {probes}
+.endc
+.end
+"""
+
+
+def run_cosim(lib, cmp_high, name, stop="9.9u", check_exists=True):
+    """Run the deck; returns {signal: (time, voltage)}. A missing or unloadable library raises CosimError."""
+    lib = Path(lib).resolve()
+    if check_exists and not lib.is_file():
+        raise CosimError(f"cosim library {lib} is missing: build it with `make logic`")
+    folder = BUILD / "cosim" / name
+    try:
+        log = kit.ngspice(cosim_deck(lib, cmp_high, stop), folder, name, minutes=10)
+    except RuntimeError as failed:
+        raise CosimError(f"ngspice failed with library {lib}: {failed}") from failed
+    # d_cosim only complains when it cannot load the library, and the run goes on with its outputs at 0
+    for sign in ("Cannot open shared library", "failed to load simulation binary", "no entry function"):
+        if sign in log:
+            raise CosimError(f"d_cosim failed to load {lib}: see {folder / name}.log")
+    data = np.loadtxt(folder / "sar_cosim.dat", skiprows=1)
+    names = ["time", "clk_a", "rst_a"] + TRUE_OUTPUTS
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation)."""
+    above = v > level
+    idx = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def edge_of(edges, when):
+    """1-based index of the last clock edge at or before `when`."""
+    return int(np.searchsorted(edges, when, side="right"))
+
+
+def check_search(w, want_code):
+    half = kit.corner("tt").vdd / 2
+    t = w["time"]
+    rst_rise = crossings(t, w["rst_a"], half)
+    assert len(rst_rise) == 1
+    edges = crossings(t, w["clk_a"], half)
+    edges = edges[edges > rst_rise[0]]
+    assert len(edges) > DONE_EDGE, "the run stopped before the search could end"
+    assert np.allclose(np.diff(edges), PERIOD, atol=0.05e-9)
+
+    done_rise = crossings(t, w["done"], half)
+    assert len(done_rise) == 1, f"done rose {len(done_rise)} times"
+    assert edge_of(edges, done_rise[0]) == DONE_EDGE
+    lag = done_rise[0] - edges[DONE_EDGE - 1]
+    assert 0.2e-9 < lag < 3e-9, f"done {lag * 1e9:.2f} ns after clock edge {DONE_EDGE}"
+
+    strobe_rise = crossings(t, w["strobe"], half)
+    strobe_fall = crossings(t, w["strobe"], half, rising=False)
+    assert [edge_of(edges, x) for x in strobe_rise] == STROBE_EDGES
+    assert [edge_of(edges, x) for x in strobe_fall] == [e + 1 for e in STROBE_EDGES]
+    int_fall = crossings(t, w["int_rst"], half, rising=False)
+    int_rise = crossings(t, w["int_rst"], half)
+    int_rise = int_rise[int_rise > rst_rise[0]]  # the rise at start-up, from the reset values
+    assert [edge_of(edges, x) for x in int_fall] == INT_FALL_EDGES
+    assert [edge_of(edges, x) for x in int_rise] == [e + 1 for e in STROBE_EDGES]
+    in_reset = (t > 5e-9) & (t < rst_rise[0])  # d_cosim and dac_bridge need 0.2 ns to show the reset values
+    assert w["int_rst"][in_reset].min() > 0.9 * 2 * half, "int_rst must be high in reset"
+    assert w["code4"][in_reset].min() > 0.9 * 2 * half and w["done"][in_reset].max() < 0.1 * 2 * half
+
+    end = t > edges[DONE_EDGE - 1] + 5e-9
+    got = 0
+    for b in range(5):
+        line = w[f"code{b}"][end]
+        assert line.min() > 0.9 * 2 * half or line.max() < 0.1 * 2 * half, f"code{b} not settled at the end"
+        got |= int(line[-1] > half) << b
+    assert got == want_code
+    return lag
+
+
+def test_cosim_cmp_low_ends_at_31(cosim_lib):
+    lag = check_search(run_cosim(cosim_lib, cmp_high=False, name="cmp_low"), 31)
+    print(f"done {lag * 1e9:.2f} ns after clock edge {DONE_EDGE}")
+
+
+def test_cosim_cmp_high_ends_at_0(cosim_lib):
+    check_search(run_cosim(cosim_lib, cmp_high=True, name="cmp_high"), 0)
+
+
+def test_cosim_missing_library_fails_cleanly():
+    missing = BUILD / "no_such_sar_cosim.so"
+    assert not missing.exists()
+    with pytest.raises(CosimError, match="missing"):
+        run_cosim(missing, cmp_high=False, name="missing")
+    # past the file check, ngspice itself goes on with d_cosim's outputs at 0: the log check must catch it
+    with pytest.raises(CosimError, match="failed to load"):
+        run_cosim(missing, cmp_high=False, name="missing", stop="50n", check_exists=False)
+
+
+# ---------------------------------------------------------------- drivers at slow
+
+def driver_edges(corner_name="slow"):
+    """10-90 % rise and fall times (s) of every sar_drivers output into its load, from ideal 100 ps inputs."""
+    c = kit.corner(corner_name)
+    lo, hi = 0.1 * c.vdd, 0.9 * c.vdd
+    inputs = ["d_code4", "d_code3", "d_code2", "d_code1", "d_code0", "d_int_rst", "d_strobe", "d_done"]
+    sources = "\n".join(f"v{n} {n} 0 pulse(0 {c.vdd} 1n 100p 100p 5n 10n)" for n in inputs)
+    loads = "\n".join(f"cl_{name} {name} 0 {cl}p" for name, cl in LOADS.items())
+    meas = []
+    for name in LOADS:
+        meas.append(f"meas tran rise_{name} trig v({name}) val={lo} rise=1 targ v({name}) val={hi} rise=1")
+        meas.append(f"meas tran fall_{name} trig v({name}) val={hi} fall=1 targ v({name}) val={lo} fall=1")
+    deck = f"""* sar_drivers edges at {c.name}
+{kit.header(c)}.include {STDCELL}
+.include {DRIVERS}
+vdd vdd 0 {c.vdd}
+vss vss 0 0
+{sources}
+xdrv {DRIVER_PORTS} sar_drivers
+{loads}
+.control
+tran 2p 12n
+{chr(10).join(meas)}
+.endc
+.end
+"""
+    values = kit.printed(kit.ngspice(deck, BUILD / "drivers" / c.name, "edges"))
+    return {name: (values[f"rise_{name}"], values[f"fall_{name}"]) for name in LOADS}
+
+
+def test_driver_edges_slow():
+    edges = driver_edges("slow")
+    lines = [f"{name:10s} {LOADS[name]:.2f} pF  rise {r * 1e9:.3f} ns  fall {f * 1e9:.3f} ns"
+             for name, (r, f) in edges.items()]
+    (BUILD / "drivers" / "slow" / "edges.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    for name, (r, f) in edges.items():
+        assert 0 < r < 1e-9 and 0 < f < 1e-9, f"{name}: rise {r * 1e9:.3f} ns, fall {f * 1e9:.3f} ns"
