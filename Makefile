@@ -18,6 +18,12 @@ $(VENV)/.done: requirements.txt
 tables: venv
 	$(PY) scripts/gmid.py -j 8
 
+cell: venv
+	$(PY) scripts/cell_char.py
+
+startup: venv
+	$(PY) scripts/startup.py
+
 headroom: tables
 	$(PY) scripts/headroom.py
 

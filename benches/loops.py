@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +30,8 @@ FILTER_NODES = ("xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "out
 REPLICA_NODES = ("intp", "intn")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CODE_NET = re.compile(r"c[0-4](_n)?$")
+FAILED = re.compile(r"^\s*error|error:|source stepping failed|transient op started|timestep too small|aborted|"
+                    r"unable to open|no such vector|iteration limit reached", re.IGNORECASE)
 
 
 class NetlistError(RuntimeError):
@@ -38,10 +41,13 @@ class NetlistError(RuntimeError):
 # netlist rewriting
 
 def logical_lines(text):
-    """Lines of a SPICE text, lower case, continuations joined, comments and blank lines dropped."""
+    """Lines of a SPICE text in lower case (paths of .include and .lib kept), continuations joined,
+    comments and blank lines dropped."""
     lines = []
-    for raw in text.lower().splitlines():
+    for raw in text.splitlines():
         line = re.split(r";|\s\$\s", raw)[0].rstrip()
+        if not re.match(r"\s*\.(include|lib)\b", line, re.IGNORECASE):
+            line = line.lower()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
@@ -305,6 +311,21 @@ def double_injection(driver, load, forward, injected):
     return (voltage_ratio * current_ratio - 1) / denominator
 
 
+def margin(f, gain):
+    """(phase margin in degrees, unity-gain frequency) of a return ratio.
+
+    A return ratio that is negative real at the lowest frequency comes from a loop whose open part
+    has a real pole in the right half-plane (a filter node whose own cell feeds its common mode
+    back positively). Its phase starts at -180 degrees, so the margin is read on -T and taken
+    180 degrees lower. A probe of the wrong sign on an ordinary loop therefore reads far below zero.
+    """
+    gain = np.asarray(gain, dtype=complex)
+    if gain.size and np.isfinite(gain[0]) and gain[0].real < 0:
+        found, unity = phase_margin(f, -gain)
+        return found - 180, unity
+    return phase_margin(f, gain)
+
+
 def loop_gain(loop, tag, folder):
     """(f, T) of `loop` from the two wrdata files of `tag`."""
     names = vectors(loop)
@@ -335,6 +356,30 @@ def environment():
     if missing:
         raise SystemExit(f"loop bench: {', '.join(missing)} not set; run it through signoff")
     return {name: os.environ[name] for name in names}
+
+
+def ngspice(text, folder, name, minutes=5):
+    """Run one deck in `folder` and return its log; any ngspice failure raises.
+
+    Unlike kit.ngspice this lets gmin stepping fail when source stepping then finds the
+    operating point, because a code-31 point at fast is reached only that way. Each point
+    is checked against the normal state afterwards.
+    """
+    folder = Path(folder)
+    kit.spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice ran past {minutes} minutes on {folder / name}.sp") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FAILED.search(line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {folder / name}.sp: {(bad or [f'exit code {done.returncode}'])[0]}")
+    return log
 
 
 def op_values(path):
@@ -378,7 +423,7 @@ print v(vcm) v(vcmr) > bias_op.txt
 .endc
 .end
 """
-    kit.ngspice(text, folder, "bias")
+    ngspice(text, folder, "bias")
     values = op_values(Path(folder) / "bias_op.txt")
     try:
         return values["v(vcm)"], values["v(vcmr)"]
@@ -397,7 +442,7 @@ def settle(env, cell, replica, folder):
     for code in CODES:
         control += [f"alter vd{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["op", f"print all > op_code{code}.txt", "destroy all"]
-    kit.ngspice(deck("operating points", env["SIGNOFF_HEADER"], cell, replica, vdd, CODES[0], nodeset,
+    ngspice(deck("operating points", env["SIGNOFF_HEADER"], cell, replica, vdd, CODES[0], nodeset,
                      "\n".join(control)), folder, "settle")
     points = {}
     for code in CODES:
@@ -415,13 +460,13 @@ def measure_loops(env, loops, cell, replica, folder, point, code):
     control = ["op", f"print all > check_code{code}.txt", "destroy all", "save " + " ".join(saved)]
     for loop in loops:
         control += injection_control(loop, f"{loop.name}_code{code}")
-    kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], cell, replica, vdd, code, nodeset,
+    ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], cell, replica, vdd, code, nodeset,
                      "\n".join(control)), folder, f"loops_code{code}")
     normal_state(op_values(Path(folder) / f"check_code{code}.txt"), f"loop run at code {code}")
     results = {}
     for loop in loops:
         f, gain = loop_gain(loop, f"{loop.name}_code{code}", folder)
-        results[loop.name] = phase_margin(f, gain)
+        results[loop.name] = margin(f, gain)
     return results
 
 

@@ -23,6 +23,8 @@ BAND = 0.02
 # the code may still move for one settle after done, and the tone window starts after that
 SETTLE = 5e-9
 GUARD = 0.2e-6
+# the start-up record stops short of the first window's switching
+MARGIN = 50e-9
 
 
 def figures(t, v, vdd):
@@ -50,7 +52,7 @@ def figures(t, v, vdd):
     falls = np.flatnonzero((t[:-1] > RAMP) & (reset[:-1] > vdd / 2) & (reset[1:] <= vdd / 2))
     if not falls.size:
         raise MeasureError("int_rst never fell after the ramp, so no window bounds the start-up record")
-    before = t <= t[falls[0]]
+    before = t <= t[falls[0]] - MARGIN
     common = {
         "vcm": v["v(vcm)"],
         "vcmr": v["v(xdut.vcmr)"],

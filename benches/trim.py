@@ -20,6 +20,7 @@ RESET = 1e-6
 # done rises 302 clocks after the first clock edge that follows rst_n
 STOP = 10.5e-6
 WINDOWS = 5
+WINDOW_CLOCKS = 16
 
 NOISE_LOW = 10e3
 NOISE_HIGH = 1e6
@@ -29,6 +30,7 @@ STOPBAND = 4e6
 COMMON_MODE_TOLERANCE = 0.1
 
 BITS = ["code4", "code3", "code2", "code1", "code0"]
+CALIBRATION_NODES = BITS + ["done", "rst_n", "vcm", "thp", "thn", "xcal.int_rst", "xcal.intp", "xcal.intn"]
 STANDARD_CELLS = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
@@ -57,8 +59,7 @@ def includes(paths):
 def calibration_deck(header, netlist, folder):
     cells = [header, netlist, ROOT / "cells" / "bias.spice", ROOT / "cells" / "strongarm.spice", STANDARD_CELLS,
              level(folder, "drivers"), level(folder, "replica"), level(folder, "calibration")]
-    saved = " ".join(f"v({node})" for node in BITS + ["done", "rst_n", "vcm", "xcal.int_rst", "xcal.intp",
-                                                     "xcal.intn"])
+    saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
     return f"""MODILP trim bench: power-up calibration on transistors
 {includes(cells)}
 xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
@@ -96,17 +97,17 @@ rrst rst_s rst_n 1k
 cprst rst_n 0 1p
 
 * loads of the filter that this run leaves out
-* each code line: 600 um of wire and the trim gates of six cells, about 5 fF a cell
-cwc4 code4 0 130f
-cwc4n code4_n 0 130f
-cwc3 code3 0 130f
-cwc3n code3_n 0 130f
-cwc2 code2 0 130f
-cwc2n code2_n 0 130f
-cwc1 code1 0 130f
-cwc1n code1_n 0 130f
-cwc0 code0 0 130f
-cwc0n code0_n 0 130f
+* each code line: 600 um of wire and the trim gates of six cells, about 8 fF a cell
+cwc4 code4 0 150f
+cwc4n code4_n 0 150f
+cwc3 code3 0 150f
+cwc3n code3_n 0 150f
+cwc2 code2 0 150f
+cwc2n code2_n 0 150f
+cwc1 code1 0 150f
+cwc1n code1_n 0 150f
+cwc0 code0 0 150f
+cwc0n code0_n 0 150f
 * vcm: its wire and the six cells' CMFB input gates
 cwvcm vcm 0 1p
 cwvcmr vcmr 0 30f
@@ -136,6 +137,7 @@ def filter_deck(header, netlist, folder, code, vcm):
     nodeset = " ".join(f"v({node})={vcm:.4f}" for node in nodes)
     operating = "\n".join(f"let op_{node.split('.')[-1]} = v({node})" for node in nodes + ["vcm"])
     printed = " ".join(f"op_{node.split('.')[-1]}" for node in nodes + ["vcm"])
+    saved = " ".join(f"v({node})" for node in nodes + ["vcm", "inp_s", "inn_s"])
     drivers = "\n".join(drivers)
     return f"""MODILP trim bench: filter response and noise at code {code}
 {includes(cells)}
@@ -171,12 +173,15 @@ clon outn 0 0.5p
 .control
 * KLU gives wrong .noise results
 option sparse
+save {saved}
 op
 {operating}
 print {printed}
 ac dec 100 1k 20Meg
 let h = (v(outp) - v(outn)) / (v(inp_s) - v(inn_s))
 wrdata filter_ac.txt h
+* .noise keeps only what the save list names, so the list goes
+delete all
 noise v(outp, outn) vin dec 50 {NOISE_LOW:.6g} {NOISE_HIGH:.6g} 1
 setplot noise1
 wrdata filter_noise.txt inoise_spectrum
@@ -204,9 +209,8 @@ def rppd_instances():
 
 
 def calibrate(folder, header, netlist, vdd):
-    log = kit.ngspice(calibration_deck(header, netlist, folder), folder, "calibration", minutes=15)
-    names = [f"v({node})" for node in BITS + ["done", "rst_n", "vcm", "xcal.int_rst", "xcal.intp", "xcal.intn"]]
-    t, waves = read_wrdata(folder / "calibration.txt", names)
+    kit.ngspice(calibration_deck(header, netlist, folder), folder, "calibration", minutes=3)
+    t, waves = read_wrdata(folder / "calibration.txt", [f"v({node})" for node in CALIBRATION_NODES])
 
     code = settled_code(t, [waves[f"v({bit})"] for bit in BITS], waves["v(done)"], vdd)
 
@@ -221,12 +225,17 @@ def calibrate(folder, header, netlist, vdd):
     differential = waves["v(xcal.intp)"] - waves["v(xcal.intn)"]
     window_starts = sample(t, differential, falls) * 1e3
 
+    # the strobe rises 16 clocks after int_rst falls, through the same bridges and drivers
+    ends = falls + WINDOW_CLOCKS / CLOCK
+    window_ends = sample(t, differential, ends) * 1e3
+    threshold = sample(t, waves["v(thp)"] - waves["v(thn)"], ends) * 1e3
+
     vcm = float(waves["v(vcm)"][-1])
-    return code, window_starts, vcm, log
+    return code, window_starts, window_ends, threshold, vcm
 
 
 def respond(folder, header, netlist, code, vcm):
-    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm), folder, "filter", minutes=10)
+    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm), folder, "filter", minutes=3)
     values = kit.printed(log)
 
     operating = {name: values.get(f"op_{name}") for name in ["v1p", "v1n", "v2p", "v2n", "outp", "outn", "vcm"]}
@@ -276,11 +285,13 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        code, window_starts, vcm, _ = calibrate(folder, header, netlist, vdd)
+        code, window_starts, window_ends, threshold, vcm = calibrate(folder, header, netlist, vdd)
         calibration_seconds = child_seconds()
         print(f"code = {code}")
         for bit, value in zip(range(4, -1, -1), window_starts):
             print(f"window_start_mv_b{bit} = {value:.4f}")
+        for bit, value, level in zip(range(4, -1, -1), window_ends, threshold):
+            print(f"window_end_over_threshold_mv_b{bit} = {value - level:.2f}")
 
         fc, attenuation, noise, share, gain = respond(folder, header, netlist, code, vcm)
     except (RuntimeError, MeasureError, OSError) as error:
@@ -290,7 +301,7 @@ def main():
     print(f"passband_gain_db = {gain:.3f}")
     print(f"fc_mhz = {fc / 1e6:.4f}")
     print(f"atten_4mhz_db = {attenuation:.2f}")
-    # .noise on transistors at the settled code: an estimate, since ngspice has no noise of a clocked circuit
+    # a .noise estimate on transistors at the settled code, since ngspice has no periodic noise analysis
     print(f"noise_uvrms = {noise * 1e6:.2f}")
     print(f"rppd_noise_pct = {share * 100:.1f}")
     print(f"cpu seconds: calibration {calibration_seconds:.1f}, filter {child_seconds() - calibration_seconds:.1f}")

@@ -1,32 +1,39 @@
 .subckt strongarm vdd vss clk intp intn thp thn cmp cmp_n
 
-* preamplifier bias
+* preamplifier bias, 2 uA
 xrb pb vss vss rppd w=0.5u l=673u
 xpb pb pb vdd vdd sg13_lv_pmos w=2u l=1u
 xpt tail pb vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+xct tail vdd cap_cmim w=36u l=36u
 
 * preamplifier input pairs
-* the pairs run statically so that the strobe never swings their sources or drains, and no charge
-* is kicked into int, whose common mode only the gates and Gr's output hold
-xinp sn intp tail tail sg13_lv_pmos w=32u l=1u ng=8
-xthn sn thn tail tail sg13_lv_pmos w=32u l=1u ng=8
-xinn sp intn tail tail sg13_lv_pmos w=32u l=1u ng=8
-xthp sp thp tail tail sg13_lv_pmos w=32u l=1u ng=8
+* static, so that the strobe swings neither their sources nor their drains. int has only its gates
+* and Gr's output to hold its common mode, and a dynamic pair here moved it by 100 mV.
+xinp sn intp tail tail sg13_lv_pmos w=64u l=2u ng=16
+xthn sn thn tail tail sg13_lv_pmos w=64u l=2u ng=16
+xinn sp intn tail tail sg13_lv_pmos w=64u l=2u ng=16
+xthp sp thp tail tail sg13_lv_pmos w=64u l=2u ng=16
 
 * cascodes and loads
-xcn pn vss sn tail sg13_lv_pmos w=8u l=0.5u ng=2
-xcp pp vss sp tail sg13_lv_pmos w=8u l=0.5u ng=2
-xrn pn vss vss rppd w=1u l=92u
-xrp pp vss vss rppd w=1u l=92u
+xcn pn vss sn sn sg13_lv_pmos w=16u l=0.5u ng=4
+xcp pp vss sp sp sg13_lv_pmos w=16u l=0.5u ng=4
+xrn pn vss vss rppd w=1u l=184u
+xrp pp vss vss rppd w=1u l=184u
 
 * strobe inverter
 xckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 xckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
+* kick neutralization
+* clkb falls as the latch tail rises, so these cancel most of the charge that the latch inputs
+* push into pn and pp, which the cascodes would otherwise pass on to int once they leave saturation
+xnn pn clkb cap_cmim w=2.8u l=2.8u
+xnp pp clkb cap_cmim w=2.8u l=2.8u
+
 * latch
 xlt lt clkb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xla dp pn lt vdd sg13_lv_pmos w=8u l=0.26u ng=4
-xlb dn pp lt vdd sg13_lv_pmos w=8u l=0.26u ng=4
+xla dp pn lt vdd sg13_lv_pmos w=16u l=0.5u ng=8
+xlb dn pp lt vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xlpp op on dp vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xlpn on op dn vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xlnp op on vss vss sg13_lv_nmos w=4u l=1u ng=2

@@ -1,35 +1,59 @@
-* replica integrator: Gr into Cr, with the reference and threshold common-mode networks
+* replica integrator: Gr into Cr, chopped, with the reference and threshold common-mode networks
 
-.subckt replica vdd vss refp refn intp intn thp thn vcm vcmr ib ibuf int_rst int_rst_n
+.subckt replica vdd vss refp refn intp intn thp thn vcm vcmr ib ibuf int_rst int_rst_n chop chop_n
 + c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n
 
 * reference pins, common mode held at vcm
+* 50 kOhm a pin, as on the threshold pins, so that the bench source resistance divides reference
+* and threshold alike and the decision point does not move
 xrrp refp vcm vss rppd w=0.5u l=96u
 xrrn refn vcm vss rppd w=0.5u l=96u
-* 50 kOhm a pin: the same as the threshold pins, so that the bench source resistance divides
-* reference and threshold alike and the decision point does not move
+
+* input chopper
+* chop swaps the reference at Gr's gates and Gr's outputs at Cr together, so the reference charge
+* keeps its sign and Gr's own offset current integrates with opposite signs in the two halves
+xcipn refp chop_n rpc vss sg13_lv_nmos w=1u l=0.13u
+xcipp refp chop rpc vdd sg13_lv_pmos w=2u l=0.13u
+xcinn refn chop_n rnc vss sg13_lv_nmos w=1u l=0.13u
+xcinp refn chop rnc vdd sg13_lv_pmos w=2u l=0.13u
+xcxpn refn chop rpc vss sg13_lv_nmos w=1u l=0.13u
+xcxpp refn chop_n rpc vdd sg13_lv_pmos w=2u l=0.13u
+xcxnn refp chop rnc vss sg13_lv_nmos w=1u l=0.13u
+xcxnp refp chop_n rnc vdd sg13_lv_pmos w=2u l=0.13u
 
 * input switches: the reference while integrating, vcm during int_rst, so Gr drives no current into the reset
-xsrpn refp int_rst_n gip vss sg13_lv_nmos w=1u l=0.13u
-xsrpp refp int_rst gip vdd sg13_lv_pmos w=2u l=0.13u
-xsrnn refn int_rst_n gin vss sg13_lv_nmos w=1u l=0.13u
-xsrnp refn int_rst gin vdd sg13_lv_pmos w=2u l=0.13u
+xsrpn rpc int_rst_n gip vss sg13_lv_nmos w=1u l=0.13u
+xsrpp rpc int_rst gip vdd sg13_lv_pmos w=2u l=0.13u
+xsrnn rnc int_rst_n gin vss sg13_lv_nmos w=1u l=0.13u
+xsrnp rnc int_rst gin vdd sg13_lv_pmos w=2u l=0.13u
 xszpn gip int_rst vcm vss sg13_lv_nmos w=1u l=0.13u
 xszpp gip int_rst_n vcm vdd sg13_lv_pmos w=2u l=0.13u
 xsznn gin int_rst vcm vss sg13_lv_nmos w=1u l=0.13u
 xsznp gin int_rst_n vcm vdd sg13_lv_pmos w=2u l=0.13u
 
 * Gr, held at vcmr by its own CMFB
-xgr vdd vss gip gin intp intn ib vcmr rcm c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+xgr vdd vss gip gin gop gon ib vcmr rcm c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
+
+* output chopper
+* about 300 Ohm, so Gr's 25 uA costs its output cascodes under 10 mV of headroom
+xcopn gop chop_n intp vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcopp gop chop intp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xconn gon chop_n intn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xconp gon chop intn vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xcoxpn gon chop intp vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcoxpp gon chop_n intp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xcoxnn gop chop intn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcoxnp gop chop_n intn vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * Cr in two halves with swapped plates, the same units as the filter
 xcra intp intn cap_cmim w=102u l=102u
 xcrb intn intp cap_cmim w=102u l=102u
 
 * reset of Cr
-xsrn intp int_rst intn vss sg13_lv_nmos w=10u l=0.13u
-xsrp intp int_rst_n intn vdd sg13_lv_pmos w=20u l=0.13u
-* 16 ns with Cr, ten time constants inside the reset
+* 10 ns with Cr, and it carries Gr's offset current during int_rst, so its resistance sets the
+* voltage that each window starts from
+xsrn intp int_rst intn vss sg13_lv_nmos w=20u l=0.13u ng=4
+xsrp intp int_rst_n intn vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * threshold pins, common mode from a buffer of Gr's own sense node
 xrtp thp cmth vss rppd w=0.5u l=96u
@@ -38,17 +62,18 @@ xbd ibuf ibuf vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 xbm bpd ibuf vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 xbp bpd bpd vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 xbt bt bpd vdd vdd sg13_lv_pmos w=12u l=1u ng=4
-* 10 uA tail
+
+* unity-gain follower of rcm, 10 uA tail, pair at gm/ID 20 with 80 um2 a device
 xba bla rcm bt bt sg13_lv_pmos w=40u l=2u ng=8
 xbb cmth cmth bt bt sg13_lv_pmos w=40u l=2u ng=8
-* pair: gm/ID 20, 80 um2 a device for about 0.5 mV of offset
 xla bla bla vss vss sg13_lv_nmos w=10u l=4u ng=2
 xlb cmth bla vss vss sg13_lv_nmos w=10u l=4u ng=2
-* the output device's gate is its own drain: the buffer is a unity-gain follower of rcm
-xcb cmth vss cap_cmim w=26u l=26u
 * 1 pF with the pins' 40 pF behind 25 kOhm keeps the follower's phase margin above 60 degrees
+xcb cmth vss cap_cmim w=26u l=26u
 
-* wire loads until a layout replaces them: 250 um a side at 0.16 fF/um
+* wire loads until a layout replaces them, 0.16 fF/um
 cwip intp vss 40f
 cwin intn vss 40f
+cwop gop vss 10f
+cwon gon vss 10f
 .ends replica

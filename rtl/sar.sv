@@ -8,11 +8,15 @@
 //     int_rst high  for 5 periods  (edges s   .. s+5)   transconductors settle on the new code
 //     int_rst low   for 16 periods (edges s+5 .. s+21)  integration window, 500 ns
 //     strobe high   for 1 period   (edges s+21.. s+22)  comparator decides at strobe's rising edge
+//     chop high     for 9 periods  (edges s+13.. s+22)  the last 8 periods of the window and the strobe
 //   at edge s+22 cmp is read, strobe falls, int_rst rises, code[b] is cleared if cmp = 1
 //   (replica integrated past the threshold: transconductance too high) and bit b-1 is set.
 //   edge 302: after bit 0, done = 1; code held with int_rst = 1, strobe = 0 until the next reset.
 // rst_n low returns everything to the reset values at once (asynchronous).
 // Every output is a flip-flop output (no decoding glitches into the drivers).
+// chop swaps the replica's reference and output connections for the second half of each window, so
+// that Gr's own offset integrates with opposite signs in the two halves. It stays high through the
+// strobe and falls with int_rst, so the swap never moves while the comparator decides.
 
 module sar (
     input  logic       clk,      // 32 MHz bench clock
@@ -21,6 +25,7 @@ module sar (
     output logic [4:0] code,     // trim code, MSB first search
     output logic       int_rst,  // replica integrator reset (high = reset)
     output logic       strobe,   // comparator clock, one period high
+    output logic       chop,     // replica chopper, second half of the window
     output logic       done      // search finished, code final
 );
 
@@ -36,6 +41,7 @@ module sar (
     localparam logic [7:0] WAIT_LAST   = 8'd191;  // 192 periods of waiting
     localparam logic [7:0] SETTLE_LAST = 8'd4;    // 5 periods with int_rst high
     localparam logic [7:0] INTEG_LAST  = 8'd15;   // 16 periods with int_rst low
+    localparam logic [7:0] CHOP_FIRST  = 8'd7;    // chop rises after 8 periods of the window
 
     state_t     state;
     logic [7:0] count;  // periods spent in the present state, less one
@@ -47,6 +53,7 @@ module sar (
             count <= 8'd0;
             bit_n <= 3'd4;
             code  <= 5'd16;
+            chop  <= 1'b0;
         end else begin
             case (state)
                 S_WAIT: begin
@@ -66,6 +73,7 @@ module sar (
                     end
                 end
                 S_INTEG: begin
+                    if (count == CHOP_FIRST) chop <= 1'b1;
                     if (count == INTEG_LAST) begin
                         state <= S_STROBE;
                         count <= 8'd0;
@@ -75,6 +83,7 @@ module sar (
                 end
                 S_STROBE: begin
                     count <= 8'd0;
+                    chop  <= 1'b0;
                     if (bit_n == 3'd0) begin
                         state   <= S_DONE;
                         code[0] <= code[0] & ~cmp;
@@ -87,12 +96,14 @@ module sar (
                 end
                 S_DONE: begin
                     count <= 8'd0;
+                    chop  <= 1'b0;
                 end
                 default: begin  // unreachable encodings: restart the search
                     state <= S_WAIT;
                     count <= 8'd0;
                     bit_n <= 3'd4;
                     code  <= 5'd16;
+                    chop  <= 1'b0;
                 end
             endcase
         end

@@ -1,11 +1,11 @@
 // d_cosim wrapper of sar: one input and one output vector (vlnggen reorders separate ports).
-// Bit order (element 0 of each d_cosim port list is the MSB): din = {cmp, rst_n, clk}, dout = {done, strobe, int_rst, code[4:0]}
+// Bit order (element 0 of each d_cosim port list is the MSB): din = {cmp, rst_n, clk}, dout = {chop, done, strobe, int_rst, code[4:0]}
 module sar_cosim (
     input  wire [2:0] din,
-    output wire [7:0] dout
+    output wire [8:0] dout
 );
     wire [4:0] code;
-    wire       int_rst, strobe, done;
+    wire       int_rst, strobe, chop, done;
 
     sar u_sar (
         .clk(din[0]),
@@ -14,8 +14,9 @@ module sar_cosim (
         .code(code),
         .int_rst(int_rst),
         .strobe(strobe),
+        .chop(chop),
         .done(done)
     );
 
-    assign dout = {done, strobe, int_rst, code};
+    assign dout = {chop, done, strobe, int_rst, code};
 endmodule

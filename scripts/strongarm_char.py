@@ -54,7 +54,7 @@ TARGETS = {
 }
 
 
-def netlist(c, clock, intp, intn, int_ohms=SOURCE_OHMS, stiff=False, seed=None, cell=CELL):
+def netlist(c, clock, intp, intn, int_ohms=SOURCE_OHMS, stiff=False, seed=None):
     """The comparator with the replica's Cr and Gr load on int, the bench pins on th, a kit clock driver and its logic load."""
     pins = ""
     for pin in PINS:
@@ -67,7 +67,7 @@ def netlist(c, clock, intp, intn, int_ohms=SOURCE_OHMS, stiff=False, seed=None, 
     cm = COMMON_MODE[c.name]
     seeding = f".option seed={seed}\n" if seed is not None else ""
     return f"""* strongarm at {c.name}
-{kit.header(c, mismatch=seed is not None)}{seeding}.include {cell}
+{kit.header(c, mismatch=seed is not None)}{seeding}.include {CELL}
 .include {STDCELLS}
 
 vdd vdd 0 {{vdd}}
@@ -101,9 +101,10 @@ def strobes(starts):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
-def overdrive_deck(c, levels):
-    """One strobe a frame, each with its own overdrive of (intp - intn) - (thp - thn)."""
+def overdrive_deck(c, levels, centre):
+    """One strobe a frame, each with its own overdrive of (intp - intn) - (thp - thn) from the trip point `centre`."""
     cm = COMMON_MODE[c.name]
+    levels = [centre + level for level in levels]
     starts = [FIRST + k * PERIOD for k in range(len(levels))]
 
     def pwl(sign):
@@ -187,12 +188,12 @@ def smallest_resolved(results):
     return resolved
 
 
-def bisection_deck(c, window, steps, stiff=False, seed=None, shift=0.0):
+def bisection_deck(c, window, steps, stiff=False, seed=None, shift=0.0, int_ohms=REPLICA_OHMS):
     """Bisect the overdrive at which cmp goes high, one strobe a transient, with int held through Gr's resistance."""
     cm = COMMON_MODE[c.name] + shift
     clock = f"pulse({{vdd}} 0 {5e-9 - EDGE:.6e} {EDGE:g} {EDGE:g} {STROBE - EDGE:.6e} 1)"
     deck = netlist(c, clock, f"{cm + THRESHOLD / 2:.6f}", f"{cm - THRESHOLD / 2:.6f}",
-                   int_ohms=REPLICA_OHMS, stiff=stiff, seed=seed)
+                   int_ohms=int_ohms, stiff=stiff, seed=seed)
     return deck + f""".control
 let low = {-window:.6e}
 let high = {window:.6e}
@@ -255,14 +256,15 @@ def corner_figures(name):
     c = kit.corner(name)
     folder = RUNS / name
     levels = [sign * magnitude for magnitude in OVERDRIVES for sign in (1, -1)]
-    starts, deck = overdrive_deck(c, levels)
+    centre = trip_point(c, folder / "centre", int_ohms=SOURCE_OHMS)
+    starts, deck = overdrive_deck(c, levels, centre)
     kit.ngspice(deck, folder, "overdrive")
     t, waves = read_wrdata(folder / "overdrive.txt", VECTORS)
     records = decisions(t, waves, c.vdd, starts)
     for record, overdrive in zip(records, levels):
-        if (record["level"] > 0) != (overdrive > 0):
+        if (record["level"] > centre) != (overdrive > 0):
             raise MeasureError(f"{name}: pin overdrive {record['level']:.3e} V does not follow {overdrive:g} V")
-        if math.isnan(record["delay"]):
+        if abs(overdrive) >= 1e-4 and math.isnan(record["delay"]):
             raise MeasureError(f"{name}: cmp did not toggle at overdrive {overdrive:g} V")
 
     figures = {}

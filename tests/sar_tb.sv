@@ -14,9 +14,10 @@ module sar_tb;
     logic       rst_n = 1'b1;  // no reset before the first one: outputs are X until then
     wire        cmp;
     wire  [4:0] code;
-    wire        int_rst, strobe, done;
+    wire        int_rst, strobe, chop, done;
 
-    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .int_rst(int_rst), .strobe(strobe), .done(done));
+    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .int_rst(int_rst), .strobe(strobe), .chop(chop),
+             .done(done));
 
     always #(HALF) clk = ~clk;
 
@@ -36,49 +37,51 @@ module sar_tb;
     assign cmp = scramble ? noise : window ? held : ~(code > target[4:0]);
 
     // ---- edge count since rst_n rose (0 while in reset) and the edge where done rose
-    integer edge_n = 0, done_edge = -1, strobes = 0, low_periods = 0;
+    integer edge_n = 0, done_edge = -1, strobes = 0, low_periods = 0, chop_periods = 0;
     logic   checking = 1'b0;
     always @(negedge rst_n) begin
         edge_n = 0;
         done_edge = -1;
         strobes = 0;
         low_periods = 0;
+        chop_periods = 0;
     end
     always @(posedge done) done_edge = edge_n;
 
-    // expected {done, strobe, int_rst, code} after edge n of a search for target t
-    function automatic [7:0] expected(input integer n, input integer t);
+    // expected {chop, done, strobe, int_rst, code} after edge n of a search for target t
+    function automatic [8:0] expected(input integer n, input integer t);
         integer m, b, p, c;
         begin
             if (n < WAIT) begin
-                expected = {3'b001, 5'd16};
+                expected = {4'b0001, 5'd16};
             end else if (n >= DONE_EDGE) begin
-                expected = {3'b101, t[4:0]};  // the largest code not above the target
+                expected = {4'b0101, t[4:0]};  // the largest code not above the target
             end else begin
                 m = n - WAIT;
                 b = 4 - m / PER_BIT;   // bit under trial
                 p = m % PER_BIT;       // period within the bit
                 c = ((t >> (b + 1)) << (b + 1)) | (1 << b);  // decided bits above, trial bit, zeros below
-                expected = {1'b0, p == PER_BIT - 1, p < 5, c[4:0]};
+                expected = {p >= 13, 1'b0, p == PER_BIT - 1, p < 5, c[4:0]};
             end
         end
     endfunction
 
-    task automatic fail(input [8*60-1:0] what, input [7:0] got, input [7:0] want);
+    task automatic fail(input [8*60-1:0] what, input [8:0] got, input [8:0] want);
         begin
             failures = failures + 1;
             if (printed < 30) begin
-                $display("FAIL t=%0t edge %0d target %0d: %0s: got done/strobe/int_rst/code %b/%b/%b/%0d, want %b/%b/%b/%0d",
-                         $time, edge_n, target, what, got[7], got[6], got[5], got[4:0], want[7], want[6], want[5], want[4:0]);
+                $display("FAIL t=%0t edge %0d target %0d: %0s: got chop/done/strobe/int_rst/code %b/%b/%b/%b/%0d, want %b/%b/%b/%b/%0d",
+                         $time, edge_n, target, what, got[8], got[7], got[6], got[5], got[4:0],
+                         want[8], want[7], want[6], want[5], want[4:0]);
                 printed = printed + 1;
             end
         end
     endtask
 
-    task automatic check(input [8*60-1:0] what, input [7:0] want);
-        logic [7:0] got;
+    task automatic check(input [8*60-1:0] what, input [8:0] want);
+        logic [8:0] got;
         begin
-            got = {done, strobe, int_rst, code};
+            got = {chop, done, strobe, int_rst, code};
             checks = checks + 1;
             if ($isunknown(got)) fail({what, " (X or Z)"}, got, want);
             else if (got !== want) fail(what, got, want);
@@ -92,6 +95,7 @@ module sar_tb;
             check("sequence", expected(edge_n, target));
             if (rst_n === 1'b1 && strobe) strobes = strobes + 1;
             if (rst_n === 1'b1 && !int_rst) low_periods = low_periods + 1;
+            if (rst_n === 1'b1 && chop) chop_periods = chop_periods + 1;
         end
     end
 
@@ -100,7 +104,7 @@ module sar_tb;
         begin
             @(posedge clk);
             #(after_edge) rst_n = 1'b0;
-            #1 check("asynchronous reset", {3'b001, 5'd16});
+            #1 check("asynchronous reset", {4'b0001, 5'd16});
         end
     endtask
 
@@ -120,9 +124,10 @@ module sar_tb;
                 failures = failures + 1;
                 $display("FAIL target %0d: final code %0d", t, code);
             end
-            if (strobes !== 5 || low_periods !== 5 * 17) begin
+            if (strobes !== 5 || low_periods !== 5 * 17 || chop_periods !== 5 * 9) begin
                 failures = failures + 1;
-                $display("FAIL target %0d: %0d strobe periods, %0d periods with int_rst low", t, strobes, low_periods);
+                $display("FAIL target %0d: %0d strobe periods, %0d periods with int_rst low, %0d with chop high",
+                         t, strobes, low_periods, chop_periods);
             end
             checks = checks + 3;
             scramble = 1'b1;  // the held result must ignore cmp
@@ -167,10 +172,10 @@ module sar_tb;
         search(27, 4.0, 3);
         @(posedge clk);
         #(6.0) rst_n = 1'b0;
-        #1 check("short reset", {3'b001, 5'd16});
+        #1 check("short reset", {4'b0001, 5'd16});
         #(10.0) rst_n = 1'b1;
         repeat (DONE_EDGE) @(posedge clk);
-        #3 check("after short reset", {3'b101, 5'd27});
+        #3 check("after short reset", {4'b0101, 5'd27});
         checks = checks + 1;
         if (done_edge !== DONE_EDGE) begin
             failures = failures + 1;

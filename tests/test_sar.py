@@ -25,15 +25,17 @@ PERIOD = 31.25e-9  # 32 MHz bench clock
 DONE_EDGE = 302
 STROBE_EDGES = [213, 235, 257, 279, 301]   # edges where strobe rises (192 + 22*i + 21)
 INT_FALL_EDGES = [197, 219, 241, 263, 285]  # edges where int_rst falls (192 + 22*i + 5)
+CHOP_RISE_EDGES = [205, 227, 249, 271, 293]  # edges where chop rises (192 + 22*i + 13)
 BRIDGE_DELAY = "100p"                       # adc_bridge, d_cosim and dac_bridge, set on purpose
 
-# sar_drivers outputs and the loads they are sized for (pF), as stated in circuit/drivers.spice
+# sar_drivers outputs and the loads they are sized for (pF), as listed in circuit/drivers.spice
 LOADS = {**{f"code{b}": 0.25 for b in range(4, -1, -1)}, **{f"code{b}_n": 0.25 for b in range(4, -1, -1)},
-         "int_rst": 0.1, "int_rst_n": 0.1, "strobe": 0.05, "strobe_n": 0.05, "done": 0.5}
-DRIVER_PORTS = ("vdd vss d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_done "
+         "int_rst": 0.1, "int_rst_n": 0.1, "strobe": 0.05, "strobe_n": 0.05, "chop": 0.15, "chop_n": 0.15,
+         "done": 0.5}
+DRIVER_PORTS = ("vdd vss d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_chop d_done "
                 "code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n "
-                "int_rst int_rst_n strobe strobe_n done")
-TRUE_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "int_rst", "strobe", "done"]
+                "int_rst int_rst_n strobe strobe_n chop chop_n done")
+TRUE_OUTPUTS = ["code4", "code3", "code2", "code1", "code0", "int_rst", "strobe", "chop", "done"]
 
 
 class CosimError(RuntimeError):
@@ -99,10 +101,10 @@ xcmp cmp_a {'vss' if cmp_high else 'vdd'} vdd vss sg13g2_inv_1
 
 aadc [clk_a rst_a cmp_a] [clk rst_n cmp] sar_a2d
 .model sar_a2d adc_bridge in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}
-asar [cmp rst_n clk] [done_d strobe_d int_rst_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+asar [cmp rst_n clk] [chop_d done_d strobe_d int_rst_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 .model sar_logic d_cosim simulation="{lib}" delay={BRIDGE_DELAY}
-adac [code4_d code3_d code2_d code1_d code0_d int_rst_d strobe_d done_d]
-+ [d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_done] sar_d2a
+adac [code4_d code3_d code2_d code1_d code0_d int_rst_d strobe_d chop_d done_d]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_chop d_done] sar_d2a
 .model sar_d2a dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise={BRIDGE_DELAY} t_fall={BRIDGE_DELAY}
 xdrv {DRIVER_PORTS} sar_drivers
 {loads}
@@ -173,9 +175,14 @@ def check_search(w, want_code):
     int_rise = int_rise[int_rise > rst_rise[0]]  # the rise at start-up, from the reset values
     assert [edge_of(edges, x) for x in int_fall] == INT_FALL_EDGES
     assert [edge_of(edges, x) for x in int_rise] == [e + 1 for e in STROBE_EDGES]
+    chop_rise = crossings(t, w["chop"], half)
+    chop_fall = crossings(t, w["chop"], half, rising=False)
+    assert [edge_of(edges, x) for x in chop_rise] == CHOP_RISE_EDGES
+    assert [edge_of(edges, x) for x in chop_fall] == [e + 1 for e in STROBE_EDGES]
     in_reset = (t > 5e-9) & (t < rst_rise[0])  # d_cosim and dac_bridge need 0.2 ns to show the reset values
     assert w["int_rst"][in_reset].min() > 0.9 * 2 * half, "int_rst must be high in reset"
     assert w["code4"][in_reset].min() > 0.9 * 2 * half and w["done"][in_reset].max() < 0.1 * 2 * half
+    assert w["chop"][in_reset].max() < 0.1 * 2 * half
 
     end = t > edges[DONE_EDGE - 1] + 5e-9
     got = 0
@@ -212,7 +219,7 @@ def driver_edges(corner_name="slow"):
     """10-90 % rise and fall times (s) of every sar_drivers output into its load, from ideal 100 ps inputs."""
     c = kit.corner(corner_name)
     lo, hi = 0.1 * c.vdd, 0.9 * c.vdd
-    inputs = ["d_code4", "d_code3", "d_code2", "d_code1", "d_code0", "d_int_rst", "d_strobe", "d_done"]
+    inputs = ["d_code4", "d_code3", "d_code2", "d_code1", "d_code0", "d_int_rst", "d_strobe", "d_chop", "d_done"]
     sources = "\n".join(f"v{n} {n} 0 pulse(0 {c.vdd} 1n 100p 100p 5n 10n)" for n in inputs)
     loads = "\n".join(f"cl_{name} {name} 0 {cl}p" for name, cl in LOADS.items())
     meas = []

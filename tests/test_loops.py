@@ -1,0 +1,174 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loops  # noqa: E402
+from measure import MeasureError, phase_margin  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F = np.logspace(3, 10, 7 * 20 + 1)
+
+# values of tests/cases/loop_known.spice
+G1, R1, C1 = 1e-3, 10e3, 1e-12
+G2, RD, CD = 2e-3, 5e3, 2e-12
+RL, CL = 20e3, 3e-12
+
+
+def impedance(r, c, f=F):
+    return 1 / (1 / r + 2j * np.pi * f * c)
+
+
+def known_loop(f=F):
+    """(T, driver, load, forward) of the known loop for 1 V and 1 A injected at its cut."""
+    gain = G1 * impedance(R1, C1, f) * G2
+    zd, zl = impedance(RD, CD, f), impedance(RL, CL, f)
+    voltage_ratio = gain * zd + zd / zl
+    load = 1 / (1 + voltage_ratio)
+    driver = load - 1
+    forward = 1 / (1 / zl + 1 / zd + gain) / zl
+    return gain * zd * zl / (zd + zl), driver, load, forward
+
+
+# double injection
+
+def test_double_injection_known():
+    expected, driver, load, forward = known_loop()
+    found = loops.double_injection(driver, load, forward, 1)
+    assert np.max(np.abs(found / expected - 1)) < 1e-9
+    # the voltage ratio alone is 25% high at DC, so the current injection counts
+    assert abs(-driver[0] / load[0] / expected[0] - 1) > 0.2
+
+
+def test_double_injection_two_probes_sum():
+    expected, driver, load, forward = known_loop()
+    found = loops.double_injection(2 * driver, 2 * load, 2 * forward, 2)
+    assert np.max(np.abs(found / expected - 1)) < 1e-9
+    miscounted = loops.double_injection(2 * driver, 2 * load, 2 * forward, 1)
+    assert np.max(np.abs(miscounted / expected - 1)) > 0.1
+
+
+def test_double_injection_garbled():
+    _, driver, load, forward = known_loop()
+    with pytest.raises(MeasureError, match="shape"):
+        loops.double_injection(driver[:-1], load, forward, 1)
+    bad = forward.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        loops.double_injection(driver, load, bad, 1)
+    with pytest.raises(MeasureError, match="not in the loop"):
+        loops.double_injection(driver, load, np.zeros_like(forward), 1)
+
+
+# margins
+
+def test_margin_ordinary_loop():
+    expected, *_ = known_loop()
+    assert loops.margin(F, expected) == phase_margin(F, expected)
+
+
+def test_margin_right_half_plane_pole():
+    # T = A / (s/w1 - 1) / (1 + s/w2): -A at DC, phase from -180 degrees
+    gain, first, second = 1e3, 1e3, 1e6
+    s = 1j * F
+    loop = gain / (s / first - 1) / (1 + s / second)
+    a, b = first**2, second**2
+    unity = np.sqrt(np.roots([1 / (a * b), 1 / a + 1 / b, 1 - gain**2]).max())
+    expected = np.degrees(np.arctan(unity / first) - np.arctan(unity / second))
+    found, crossing = loops.margin(F, loop)
+    assert expected == pytest.approx(51.75, abs=0.01)
+    assert found == pytest.approx(expected, abs=0.3)
+    assert crossing == pytest.approx(unity, rel=0.01)
+
+
+def test_margin_wrong_sign_reads_low():
+    expected, *_ = known_loop()
+    right, _ = loops.margin(F, expected)
+    wrong, _ = loops.margin(F, -expected)
+    assert wrong == pytest.approx(right - 180, abs=1e-9)
+    assert wrong < 0
+
+
+# netlist cut
+
+def cell_body(path=ROOT / "cells" / "gm_cell.spice", name="gm_cell"):
+    lines = loops.logical_lines(path.read_text())
+    first, last = loops.subckt_span(lines, name)
+    return lines[first + 1:last]
+
+
+def test_cut_gate_bus():
+    body, moved = loops.break_net(cell_body(), "gp", loops.gate_or_switch_load)
+    switches = [f"xtp{bit}{half}" for bit in range(5) for half in "ab"]
+    assert moved == sorted(["xm2p", "xm3p", "xlrp", *switches])
+    assert len(body) == len(cell_body()) + 2
+    drivers = [line.split()[0] for line in body if " gp " in f" {line} "]
+    assert sorted(drivers) == ["iloop_gp", "vloop_gp", "xcbp", "xlsp", "xrlp"]
+    assert "vloop_gp gp_load gp dc 0 ac 0" in body
+    assert "iloop_gp 0 gp dc 0 ac 0" in body
+
+
+def test_cut_cmfb_output():
+    _, moved = loops.break_net(cell_body(), "cmo", loops.gate_load)
+    assert moved == ["xscn", "xscp"]
+
+
+def test_cut_threshold_follower():
+    body = cell_body(ROOT / "circuit" / "replica.spice", "replica")
+    _, moved = loops.break_net(body, "cmth", loops.gate_load)
+    assert moved == ["xbb"]
+
+
+def test_cut_missing_net():
+    body = cell_body(CASES / "loop_cell_no_bus.spice")
+    with pytest.raises(loops.NetlistError, match="net gp is missing"):
+        loops.break_net(body, "gp", loops.gate_or_switch_load)
+    with pytest.raises(loops.NetlistError, match="no subckt replica"):
+        loops.probed((CASES / "loop_cell_no_bus.spice").read_text(), "replica", [])
+
+
+def test_cut_without_load():
+    with pytest.raises(loops.NetlistError, match="no load"):
+        loops.break_net(cell_body(), "xdp", loops.gate_load)
+
+
+def test_garbled_netlist():
+    with pytest.raises(loops.NetlistError, match="continuation"):
+        loops.logical_lines("+ xm1p a b c d sg13_lv_pmos\n")
+    with pytest.raises(loops.NetlistError, match="no .ends"):
+        loops.subckt_span(loops.logical_lines(".subckt gm_cell a b\nr1 a b 1k\n"), "gm_cell")
+
+
+# the probe in ngspice
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_probe_in_ngspice(tmp_path):
+    loop = loops.Loop("known", (("xdut", "n"),))
+    control = "\n".join(loops.injection_control(loop, "known", "dec 20 1k 10g"))
+    deck = (f"* known loop\n.include {CASES / 'loop_known.spice'}\nxdut 0 known_loop\n"
+            f".control\n{control}\n.endc\n.end\n")
+    loops.ngspice(deck, tmp_path, "known", minutes=1)
+    f, found = loops.loop_gain(loop, "known", tmp_path)
+    expected, *_ = known_loop(f)
+    assert np.max(np.abs(found / expected - 1)) < 1e-4
+
+
+def test_missing_records(tmp_path):
+    loop = loops.Loop("known", (("xdut", "n"),))
+    with pytest.raises(MeasureError, match="no such wrdata file"):
+        loops.loop_gain(loop, "known", tmp_path)
+
+
+def test_normal_state():
+    values = {"vcm": 0.45, "vcmr": 0.57, **{node: 0.451 for node in loops.FILTER_NODES},
+              "intp": 0.569, "intn": 0.571}
+    assert loops.normal_state(values, "test") == (0.45, 0.57)
+    with pytest.raises(MeasureError, match="outn 1.200"):
+        loops.normal_state({**values, "outn": 1.2}, "test")
+    with pytest.raises(MeasureError, match="missing"):
+        loops.normal_state({key: value for key, value in values.items() if key != "intp"}, "test")

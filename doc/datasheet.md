@@ -1,0 +1,38 @@
+# MODILP datasheet
+
+MODILP is a third-order Butterworth gm-C low-pass filter with a 1 MHz cut-off, calibrated at
+power-up, for IHP SG13G2 at 1.14 to 1.26 V and -40 to 105 C.
+
+## Operation
+
+The filter is a lossy integrator (Ga, Gb, C1) followed by a two-integrator biquad (Gc, Gd, C2 and
+Ge, Gq, C3). All six transconductors are equal, and each node holds 31.5 pF, split into two
+cap_cmim halves with swapped plates. Gb, Gd and Gq have crossed outputs because the cell does not
+invert. The DC gain is 1 and the biquad's Q is 1.
+
+Each transconductor is a flipped super-source follower. Per side, a PMOS follower M1 in its own
+n-well carries a fixed 45 uA, and M2 supplies its source, so the input difference appears across a
+5 kOhm rppd resistor between the two sources. The current of M2 is copied to the output by a
+cascoded PMOS mirror. The output carries cascoded NMOS sinks, part of which the cell's own CMFB
+amplifier sets from two 2 MOhm sense resistors.
+
+After rst_n rises, the search waits 192 clocks for the bias and the common-mode loops to settle.
+For each bit from the MSB it resets the replica integrator for 5 clocks, integrates the 125 mV
+reference on the replica for 16 clocks (500 ns at 32 MHz), strobes the comparator against the
+396.6 mV threshold and keeps the bit unless the replica crossed the threshold. The decision point
+is 1.010 MHz. After 302 clocks done is asserted and the code is held until the next reset.
+
+## Changes from the published cell
+
+| item | published cell | here | reason |
+|---|---|---|---|
+| supply and followers | 1.5 V, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, 0.3 V level shift between X and the gate bus | the PMOS follower has no body effect, and the window without a shift is narrower than the tone needs |
+| common mode | fixed | vcm from a replica of M1 and M2 referred to VDD, buffered | the follower window moves with the threshold voltages, from about 0.31 V at slow to 0.60 V at fast |
+| mirror ratio | 1:1 | 43/57 at code 0 plus binary branches of 1 to 16 units of 1/57 | trim without a switch in the signal path |
+| resistor | silicided-blocked p+ poly | rppd, 260 Ohm/sq | the kit's linear poly resistor |
+| follower loop | no damping | series 1 kOhm and 0.2 pF from X to VDD, clamp of X from below | the gate bus carries up to 1.71 times its code-0 load, and the level shift adds a pole |
+| output sinks | plain | cascoded, with a wide-swing bias | plain sinks leave 20 dB of node gain and a tone gain 1.4 dB low |
+
+## Performance
+
+PERFORMANCE_TABLE
