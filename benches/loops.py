@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 import kit  # noqa: E402
 from measure import MeasureError, least, phase_margin, read_wrdata  # noqa: E402
 
+DRIVERS = ROOT / "circuit" / "drivers.spice"
 STDCELLS = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CODES = (0, 31)
 SWEEP = "dec 20 1k 10g"
@@ -154,15 +155,45 @@ def probed(text, name, cuts):
     first, last = subckt_span(lines, name)
     body = lines[first + 1:last]
     for net, is_load in cuts:
-        body, _ = break_net(body, net, is_load)
+        try:
+            body, _ = break_net(body, net, is_load)
+        except NetlistError as error:
+            raise NetlistError(f"subckt {name}: {error}") from None
     return "\n".join(lines[:first + 1] + body + lines[last:]) + "\n"
 
 
 # bench circuit
 
-def bench_circuit(vdd, code):
-    bits = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    code_lines = " ".join(f"code{bit} code{bit}_n" for bit in range(4, -1, -1))
+def ports(path, name):
+    lines = logical_lines(Path(path).read_text())
+    first, _ = subckt_span(lines, name)
+    return [port for port in lines[first].split()[2:] if "=" not in port and port != "params:"]
+
+
+def instance(label, path, name, nets):
+    """Instance line of subckt `name` in `path`, each port on nets[port], or on a net of its own name."""
+    return f"{label} " + " ".join(nets.get(port, port) for port in ports(path, name)) + f" {name}"
+
+
+def logic_levels(vdd, code, done):
+    """Static level of every input of the kit drivers: the code, replica in reset, strobe low, no chop."""
+    levels = {f"d_code{bit}": vdd if code >> bit & 1 else 0 for bit in range(5)}
+    levels.update({"d_int_rst": vdd, "d_strobe": 0, "d_chop": 0, "d_done": vdd if done else 0})
+    sources = []
+    for port in ports(DRIVERS, "sar_drivers"):
+        if port.startswith("d_"):
+            if port not in levels:
+                raise NetlistError(f"sar_drivers input {port} has no level in the bench")
+            sources.append(f"v{port} {port} 0 {levels[port]}")
+    return "\n".join(sources)
+
+
+def bench_circuit(vdd, code, replica, done=True):
+    code_nets = {f"c{bit}{end}": f"code{bit}{end}" for bit in range(5) for end in ("", "_n")}
+    code_lines = " ".join(code_nets[f"c{bit}{end}"] for bit in range(4, -1, -1) for end in ("", "_n"))
+    replica_line = instance("xreplica", replica, "replica", {"vss": "0", "ib": "ib7", "ibuf": "ib8", **code_nets})
+    drivers_line = instance("xdrv", DRIVERS, "sar_drivers", {"vss": "0"})
+    loads = "\n".join(f"cw{line} {line} 0 100f" for line in code_lines.split())
     return f"""vdd vdd 0 {vdd}
 
 * bench reference current with its pin
@@ -184,7 +215,7 @@ clop outp 0 0.5p
 clon outn 0 0.5p
 
 * replica held in reset, as between calibration windows, with the comparator as its load
-xreplica vdd 0 refp refn intp intn thp thn vcm vcmr ib7 ib8 int_rst int_rst_n {code_lines} replica
+{replica_line}
 xcmp vdd 0 strobe intp intn thp thn cmp cmp_n strongarm
 xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
 cwst strobe 0 20f
@@ -200,13 +231,11 @@ cpthp thp 0 20p
 cpthn thn 0 20p
 
 * static logic levels through the kit drivers
-xdrv vdd 0 d4 d3 d2 d1 d0 drst dstb ddone {code_lines} int_rst int_rst_n strobe strobe_n done sar_drivers
-{bits}
-vdrst drst 0 {vdd}
-vdstb dstb 0 0
-vddone ddone 0 {vdd}
+{drivers_line}
+{logic_levels(vdd, code, done)}
 cldone done 0 0.5p
-""" + "\n".join(f"cw{line} {line} 0 100f" for line in code_lines.split()) + "\n"
+{loads}
+"""
 
 
 def deck(title, header, cell, replica, vdd, code, nodeset, control):
@@ -220,9 +249,9 @@ def deck(title, header, cell, replica, vdd, code, nodeset, control):
 .include {STDCELLS}
 .include {ROOT / "circuit" / "filter.spice"}
 .include {replica}
-.include {ROOT / "circuit" / "drivers.spice"}
+.include {DRIVERS}
 
-{bench_circuit(vdd, code)}
+{bench_circuit(vdd, code, replica)}
 .nodeset {nodesets}
 
 .control
@@ -239,7 +268,8 @@ class Loop:
     name: str
     probes: tuple   # (instance path, net) of each cut, injected together
 
-    def source(self, probe, kind):
+    @staticmethod
+    def source(probe, kind):
         path, net = probe
         return f"{kind}.{path}.{kind}loop_{net}" if path else f"{kind}loop_{net}"
 
@@ -440,10 +470,10 @@ def settle(env, cell, replica, folder):
     nodeset.update({"cmp": 0.0, "cmp_n": vdd})
     control = []
     for code in CODES:
-        control += [f"alter vd{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"alter vd_code{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["op", f"print all > op_code{code}.txt", "destroy all"]
     ngspice(deck("operating points", env["SIGNOFF_HEADER"], cell, replica, vdd, CODES[0], nodeset,
-                     "\n".join(control)), folder, "settle")
+                 "\n".join(control)), folder, "settle")
     points = {}
     for code in CODES:
         points[code] = op_values(Path(folder) / f"op_code{code}.txt")
@@ -451,20 +481,20 @@ def settle(env, cell, replica, folder):
     return points
 
 
-def measure_loops(env, loops, cell, replica, folder, point, code):
+def measure_loops(env, selection, cell, replica, folder, point, code):
     """{loop name: (margin in degrees, unity-gain frequency)} at one code."""
     vdd = float(env["SIGNOFF_VDD"])
     # every plain node from the settled point, so each ac finds it again without gmin stepping
     nodeset = {node: value for node, value in point.items() if re.fullmatch(r"[a-z]\w*(\.\w+)*", node)}
-    saved = sorted({name for loop in loops for name in vectors(loop)})
+    saved = sorted({name for loop in selection for name in vectors(loop)})
     control = ["op", f"print all > check_code{code}.txt", "destroy all", "save " + " ".join(saved)]
-    for loop in loops:
+    for loop in selection:
         control += injection_control(loop, f"{loop.name}_code{code}")
     ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], cell, replica, vdd, code, nodeset,
-                     "\n".join(control)), folder, f"loops_code{code}")
+                 "\n".join(control)), folder, f"loops_code{code}")
     normal_state(op_values(Path(folder) / f"check_code{code}.txt"), f"loop run at code {code}")
     results = {}
-    for loop in loops:
+    for loop in selection:
         f, gain = loop_gain(loop, f"{loop.name}_code{code}", folder)
         results[loop.name] = margin(f, gain)
     return results
@@ -480,7 +510,7 @@ def prepare(env, folder):
     return cell, replica
 
 
-def main(loops, bench):
+def main(selection, bench):
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -493,9 +523,10 @@ def main(loops, bench):
                   f"filter and replica nodes within {NORMAL_MV:.0f} mV")
         margins = {}
         for code in CODES:
-            for name, (margin, unity) in measure_loops(env, loops, cell, replica, folder, points[code], code).items():
-                margins[f"{name}_code{code}"] = margin
-                print(f"pm_{name}_code{code} = {margin:.2f}")
+            found = measure_loops(env, selection, cell, replica, folder, points[code], code)
+            for name, (degrees, unity) in found.items():
+                margins[f"{name}_code{code}"] = degrees
+                print(f"pm_{name}_code{code} = {degrees:.2f}")
                 print(f"fu_{name}_code{code}_mhz = {unity / 1e6:.3f}")
         name, worst = least(margins)
     except (NetlistError, MeasureError, RuntimeError) as error:

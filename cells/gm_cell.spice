@@ -168,7 +168,8 @@ xcb cmo vcm ct ct sg13_lv_pmos w=18u l=1u ng=4
 * pair: gm/ID 18 at L 1 keeps the tail in saturation with the input at the replica's common mode
 xla la la vss vss sg13_lv_nmos w=3.35u l=1u
 xlb cmo la vss vss sg13_lv_nmos w=3.35u l=1u
-xrz cmo cz vss rppd w=0.5u l=38u
-xcc cz vss cap_cmim w=26u l=26u
-* compensation: 1 pF behind 20 kOhm
+xrz cmo cz vss rppd w=0.5u l=8.55u
+xcc cz vss cap_cmim w=96u l=96u
+* compensation: 13.8 pF behind 4.5 kOhm, zero at 2.6 MHz. The floating integrating capacitors leave
+* a node's common mode only a few hundred fF, so the dominant pole must sit here
 .ends gm_cell

@@ -1,39 +1,46 @@
 .subckt strongarm vdd vss clk intp intn thp thn cmp cmp_n
 
-* preamplifier bias, 2 uA
+* preamplifier bias, 2 uA a branch
 xrb pb vss vss rppd w=0.5u l=673u
 xpb pb pb vdd vdd sg13_lv_pmos w=2u l=1u
-xpt tail pb vdd vdd sg13_lv_pmos w=16u l=1u ng=8
-xct tail vdd cap_cmim w=36u l=36u
+xpn nb pb vdd vdd sg13_lv_pmos w=2u l=1u
+xnb nb nb vss vss sg13_lv_nmos w=2u l=2u
+xpt tb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xnt ta nb vss vss sg13_lv_nmos w=6u l=2u ng=3
 
-* preamplifier input pairs
-* static, so that the strobe swings neither their sources nor their drains. int has only its gates
-* and Gr's output to hold its common mode, and a dynamic pair here moved it by 100 mV.
-xinp sn intp tail tail sg13_lv_pmos w=64u l=2u ng=16
-xthn sn thn tail tail sg13_lv_pmos w=64u l=2u ng=16
-xinn sp intn tail tail sg13_lv_pmos w=64u l=2u ng=16
-xthp sp thp tail tail sg13_lv_pmos w=64u l=2u ng=16
+* preamplifier pairs
+* intp meets thp and intn meets thn, so each pair sits balanced at the decision and a common-mode
+* difference between int and the threshold enters both pairs alike and cancels. The pair at
+* vcmr + 198 mV is nmos and the one at vcmr - 198 mV pmos, for headroom at 1.14 V.
+xina da1 intp ta vss sg13_lv_nmos w=48u l=2u ng=12
+xtha da2 thp ta vss sg13_lv_nmos w=48u l=2u ng=12
+xinb x intn tb tb sg13_lv_pmos w=32u l=2u ng=8
+xthb y thn tb tb sg13_lv_pmos w=32u l=2u ng=8
 
-* cascodes and loads
-xcn pn vss sn sn sg13_lv_pmos w=16u l=0.5u ng=4
-xcp pp vss sp sp sg13_lv_pmos w=16u l=0.5u ng=4
-xrn pn vss vss rppd w=1u l=184u
-xrp pp vss vss rppd w=1u l=184u
+* nmos pair folded onto x and y
+xma1 da1 da1 vdd vdd sg13_lv_pmos w=4u l=1u
+xmo1 x da1 vdd vdd sg13_lv_pmos w=4u l=1u
+xma2 da2 da2 vdd vdd sg13_lv_pmos w=4u l=1u
+xmo2 y da2 vdd vdd sg13_lv_pmos w=4u l=1u
+
+* loads
+xrx x vss vss rppd w=1u l=154u
+xry y vss vss rppd w=1u l=154u
 
 * strobe inverter
 xckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 xckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
 * kick neutralization
-* clkb falls as the latch tail rises, so these cancel most of the charge that the latch inputs
-* push into pn and pp, which the cascodes would otherwise pass on to int once they leave saturation
-xnn pn clkb cap_cmim w=2.8u l=2.8u
-xnp pp clkb cap_cmim w=2.8u l=2.8u
+* clkb falls as the latch tail rises, so these take back most of the charge that the latch inputs
+* push into x and y, which the pmos pair would pass on to intn through its gate-drain capacitance
+xnx x clkb cap_cmim w=2u l=2u
+xny y clkb cap_cmim w=2u l=2u
 
 * latch
 xlt lt clkb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xla dp pn lt vdd sg13_lv_pmos w=16u l=0.5u ng=8
-xlb dn pp lt vdd sg13_lv_pmos w=16u l=0.5u ng=8
+xla dp y lt vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xlb dn x lt vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xlpp op on dp vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xlpn on op dn vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xlnp op on vss vss sg13_lv_nmos w=4u l=1u ng=2

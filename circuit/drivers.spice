@@ -16,12 +16,12 @@ xc1b code1 code1_n vdd vss sg13g2_inv_4
 xc0a code0_n d_code0 vdd vss sg13g2_inv_4
 xc0b code0 code0_n vdd vss sg13g2_inv_4
 
-* replica reset and chopper, 0.1 and 0.15 pF a line
+* replica reset and chopper, 0.1 and 0.35 pF a line
 * both pairs match the strobe pair, so the window and its halves keep their clock lengths
 xra int_rst_n d_int_rst vdd vss sg13g2_inv_2
 xrb int_rst int_rst_n vdd vss sg13g2_inv_2
-xka chop_n d_chop vdd vss sg13g2_inv_2
-xkb chop chop_n vdd vss sg13g2_inv_2
+xka chop_n d_chop vdd vss sg13g2_inv_4
+xkb chop chop_n vdd vss sg13g2_inv_4
 
 * comparator strobe, 0.05 pF
 xsa strobe_n d_strobe vdd vss sg13g2_inv_2

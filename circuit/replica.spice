@@ -35,19 +35,23 @@ xsznp gin int_rst_n vcm vdd sg13_lv_pmos w=2u l=0.13u
 xgr vdd vss gip gin gop gon ib vcmr rcm c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
 
 * output chopper
-* about 300 Ohm, so Gr's 25 uA costs its output cascodes under 10 mV of headroom
-xcopn gop chop_n intp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xcopp gop chop intp vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xconn gon chop_n intn vss sg13_lv_nmos w=8u l=0.13u ng=2
-xconp gon chop intn vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xcoxpn gon chop intp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xcoxpp gon chop_n intp vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xcoxnn gop chop intn vss sg13_lv_nmos w=8u l=0.13u ng=2
-xcoxnp gop chop_n intn vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* at slow the gates leave little overdrive at mid-rail, so these show up to 1.3 kOhm there and
+* 100 Ohm near the rails, 30 mV at most of Gr's output headroom
+xcopn gop chop_n intp vss sg13_lv_nmos w=16u l=0.13u ng=4
+xcopp gop chop intp vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xconn gon chop_n intn vss sg13_lv_nmos w=16u l=0.13u ng=4
+xconp gon chop intn vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xcoxpn gon chop intp vss sg13_lv_nmos w=16u l=0.13u ng=4
+xcoxpp gon chop_n intp vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xcoxnn gop chop intn vss sg13_lv_nmos w=16u l=0.13u ng=4
+xcoxnp gop chop_n intn vdd sg13_lv_pmos w=48u l=0.13u ng=12
 
-* Cr in two halves with swapped plates, the same units as the filter
-xcra intp intn cap_cmim w=102u l=102u
-xcrb intn intp cap_cmim w=102u l=102u
+* Cr in two halves with swapped plates
+* 2.2% under the filter's units at the same integrated charge: at each swap the chopper gives up
+* about 1.7% of it to Gr's own output capacitance and to Gr's settling, and the comparator's inputs
+* add about 0.5% to Cr
+xcra intp intn cap_cmim w=100.9u l=100.9u
+xcrb intn intp cap_cmim w=100.9u l=100.9u
 
 * reset of Cr
 * 10 ns with Cr, and it carries Gr's offset current during int_rst, so its resistance sets the
@@ -63,7 +67,9 @@ xbm bpd ibuf vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 xbp bpd bpd vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 xbt bt bpd vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 
-* unity-gain follower of rcm, 10 uA tail, pair at gm/ID 20 with 80 um2 a device
+* unity-gain follower of rcm, 10 uA tail
+* its 2 to 9 mV of systematic offset and int's common-mode shift from the chopper's drops reach
+* the comparator only as a common-mode difference, which its balanced pairs reject
 xba bla rcm bt bt sg13_lv_pmos w=40u l=2u ng=8
 xbb cmth cmth bt bt sg13_lv_pmos w=40u l=2u ng=8
 xla bla bla vss vss sg13_lv_nmos w=10u l=4u ng=2

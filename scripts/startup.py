@@ -11,11 +11,12 @@ import numpy as np
 
 import kit
 
-sys.path.insert(0, str(kit.ROOT))
+sys.path[:0] = [str(kit.ROOT), str(kit.ROOT / "benches")]
+import loops  # noqa: E402
 from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
 
 RUNS = kit.ROOT / "build" / "startup"
-STDCELLS = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+REPLICA = kit.ROOT / "circuit" / "replica.spice"
 NODES = ("xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "outp", "outn")
 CODE = 16
 STOP = 8e-6
@@ -26,66 +27,21 @@ NORMAL = 0.050
 
 
 def deck(c, code=CODE, stop=STOP, max_step=MAX_STEP):
-    vdd = c.vdd
-    code_lines = " ".join(f"code{bit} code{bit}_n" for bit in range(4, -1, -1))
-    bits = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
     saved = " ".join(f"v({node})" for node in ("vcm", *NODES))
-    start = " ".join(f"v({node})={vdd}" for node in NODES)
+    start = " ".join(f"v({node})={c.vdd}" for node in NODES)
     return f"""* filter start-up with every filter node at vdd, code {code}, at {c.name}
 {kit.header(c)}.options method=gear reltol=1e-4 klu
 .include {kit.ROOT / "cells" / "gm_cell.spice"}
 .include {kit.ROOT / "cells" / "bias.spice"}
 .include {kit.ROOT / "cells" / "strongarm.spice"}
-.include {STDCELLS}
+.include {loops.STDCELLS}
 .include {kit.ROOT / "circuit" / "filter.spice"}
-.include {kit.ROOT / "circuit" / "replica.spice"}
-.include {kit.ROOT / "circuit" / "drivers.spice"}
+.include {REPLICA}
+.include {loops.DRIVERS}
 
-vdd vdd 0 {vdd}
-
-* bench reference current with its pin
-iiref vdd iref dc 10u
-cpiref iref 0 2p
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
-cwvcm vcm 0 100f
-cwvcmr vcmr 0 30f
-
-* filter, inputs at vcm through 1 kOhm a side, 0.5 pF a side of output load
-xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 {code_lines} filter
-einp inp_s 0 vcm 0 1
-einn inn_s 0 vcm 0 1
-rinp inp_s inp 1k
-rinn inn_s inn 1k
-cpinp inp 0 1p
-cpinn inn 0 1p
-clop outp 0 0.5p
-clon outn 0 0.5p
-
-* replica and comparator in reset, so that the bias carries its whole load
-xreplica vdd 0 refp refn intp intn thp thn vcm vcmr ib7 ib8 int_rst int_rst_n {code_lines} replica
-xcmp vdd 0 strobe intp intn thp thn cmp cmp_n strongarm
-xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
-vref refp_s refn_s 125m
-rrefp refp_s refp 1k
-rrefn refn_s refn 1k
-cprefp refp 0 20p
-cprefn refn 0 20p
-vth thp_s thn_s 396.6m
-rthp thp_s thp 1k
-rthn thn_s thn 1k
-cpthp thp 0 20p
-cpthn thn 0 20p
-
-* reset code and static logic levels through the kit drivers
-xdrv vdd 0 d4 d3 d2 d1 d0 drst dstb ddone {code_lines} int_rst int_rst_n strobe strobe_n done sar_drivers
-{bits}
-vdrst drst 0 {vdd}
-vdstb dstb 0 0
-vddone ddone 0 0
-cldone done 0 0.5p
-
+{loops.bench_circuit(c.vdd, code, REPLICA, done=False)}
 .ic {start}
-.nodeset v(cmp)=0 v(cmp_n)={vdd}
+.nodeset v(cmp)=0 v(cmp_n)={c.vdd}
 
 .control
 save {saved}

@@ -120,14 +120,18 @@ def test_cut_cmfb_output():
 
 def test_cut_threshold_follower():
     body = cell_body(ROOT / "circuit" / "replica.spice", "replica")
-    _, moved = loops.break_net(body, "cmth", loops.gate_load)
-    assert moved == ["xbb"]
+    gates = [line.split()[0] for line in body if line.split()[2] == "cmth" and "_pmos" in line]
+    new, moved = loops.break_net(body, "cmth", loops.gate_load)
+    assert len(gates) == 1 and moved == gates
+    assert any(line.startswith(f"{gates[0]} ") and " cmth_load " in line for line in new)
 
 
 def test_cut_missing_net():
     body = cell_body(CASES / "loop_cell_no_bus.spice")
     with pytest.raises(loops.NetlistError, match="net gp is missing"):
         loops.break_net(body, "gp", loops.gate_or_switch_load)
+    with pytest.raises(loops.NetlistError, match="subckt gm_cell: net gp is missing"):
+        loops.probed((CASES / "loop_cell_no_bus.spice").read_text(), "gm_cell", [("gp", loops.gate_load)])
     with pytest.raises(loops.NetlistError, match="no subckt replica"):
         loops.probed((CASES / "loop_cell_no_bus.spice").read_text(), "replica", [])
 
@@ -162,6 +166,21 @@ def test_missing_records(tmp_path):
     loop = loops.Loop("known", (("xdut", "n"),))
     with pytest.raises(MeasureError, match="no such wrdata file"):
         loops.loop_gain(loop, "known", tmp_path)
+
+
+def test_logic_levels():
+    levels = loops.logic_levels(1.2, 0b10110, done=True).splitlines()
+    assert "vd_code4 d_code4 0 1.2" in levels and "vd_code0 d_code0 0 0" in levels
+    assert "vd_code1 d_code1 0 1.2" in levels and "vd_code3 d_code3 0 0" in levels
+    assert "vd_int_rst d_int_rst 0 1.2" in levels and "vd_strobe d_strobe 0 0" in levels
+
+
+def test_instance_by_port_name():
+    line = loops.instance("xdrv", loops.DRIVERS, "sar_drivers", {"vss": "0"})
+    ports = loops.ports(loops.DRIVERS, "sar_drivers")
+    assert line.split() == ["xdrv", *["0" if port == "vss" else port for port in ports], "sar_drivers"]
+    with pytest.raises(loops.NetlistError, match="no subckt"):
+        loops.ports(loops.DRIVERS, "drivers")
 
 
 def test_normal_state():

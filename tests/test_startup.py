@@ -69,5 +69,6 @@ def test_missing_record():
 
 def test_filter_starts_from_the_rails():
     result = startup.run("tt")
-    assert result["error"] is None, result["error"]
+    first = f"first within {startup.TOLERANCE * 1e3:.0f} mV of vcm at {result['first'] * 1e6:.2f} us"
+    assert result["error"] is None, f"{result['error']} ({first})"
     assert result["time"] <= startup.LIMIT, f"last node {result['node']} settled at {result['time'] * 1e6:.2f} us"
