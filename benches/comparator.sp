@@ -56,15 +56,17 @@ xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
 
 * Every window starts from the operating point with int_rst high. The first two integrate the
 * reference with each sign, which splits the integrated voltage into signal and Gr's offset.
-* The rest integrate the positive reference and bisect the threshold around the first window's
-* result. comparator_post.py reads the window lines and prints the figures.
+* The rest integrate the positive reference and bisect the threshold source around the level that
+* puts the first window's result at the pins. comparator_post.py reads the window lines and prints
+* the figures, offset_pct positive when the calibration would land with the cut-off high. A failed
+* measure leaves its window line short, and destroy keeps a stale value from standing in for it.
 .csparam half_vdd={vdd/2}
 
 .control
 set numdgt=10
 save v(intp) v(intn) v(thp) v(thn) v(refp) v(refn) v(strobe) v(int_rst) v(cmp)
 let span = 12m
-let steps = 7
+let steps = 6
 let k = 0
 let ref = 125m
 let level = 396.6m
@@ -86,7 +88,7 @@ while k < steps + 2
   end
   alter vref dc = $&ref
   alter vth dc = $&level
-  tran 10n 560n 0 20n
+  tran 10n 560n 0 40n
   let vd = v(intp) - v(intn)
   let td = v(thp) - v(thn)
   let rd = v(refp) - v(refn)
@@ -97,7 +99,7 @@ while k < steps + 2
   let final = v(cmp)[length(v(cmp)) - 1]
   echo window $&k $&ref $&level $&vstart $&vend $&final $&thpin $&refpin
   if k eq 0
-    let centre = vend
+    let centre = vend * level / thpin
   end
   if k ge 2
     if final gt half_vdd

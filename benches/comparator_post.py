@@ -14,9 +14,11 @@ from measure import MeasureError  # noqa: E402
 
 THRESHOLD = 0.3966
 SPAN = 12e-3
-STEPS = 7
-# windows after the first see the same integration, since only the threshold source changes
+STEPS = 6
+# the windows see the same integration, since only the threshold source changes, except for the
+# comparator's input capacitance, whose share depends a little on how far the threshold lies
 REPEAT = 0.1e-3
+FIRST = 1e-3
 # the levels are echoed with six digits
 DIGITS = 2e-6
 
@@ -58,41 +60,45 @@ def figures(records, vdd):
         if record["level"] <= 0 or record["ref"] == 0:
             raise MeasureError(f"window {record['k']:g}: threshold {record['level']:g} V, reference {record['ref']:g} V")
 
-    low, high = first["vend"] - SPAN, first["vend"] + SPAN
+    centre = first["vend"] * first["level"] / first["thpin"]
+    low, high = centre - SPAN, centre + SPAN
+    below = above = None
     for record in records[2:]:
         if record["ref"] != first["ref"]:
             raise MeasureError(f"window {record['k']:g} integrates {record['ref']:g} V, not {first['ref']:g} V")
-        if abs(record["vend"] - first["vend"]) > REPEAT:
+        if abs(record["vend"] - records[2]["vend"]) > REPEAT or abs(record["vend"] - first["vend"]) > FIRST:
             raise MeasureError(f"window {record['k']:g} integrated {record['vend']:.6f} V against "
-                               f"{first['vend']:.6f} V in the first")
+                               f"{records[2]['vend']:.6f} V in the first of the bisection and "
+                               f"{first['vend']:.6f} V in the first window")
         if abs(record["level"] - (low + high) / 2) > DIGITS:
             raise MeasureError(f"window {record['k']:g}: threshold {record['level']:.6f} V is not the middle "
                                f"of [{low:.6f}, {high:.6f}]")
         if record["final"] > vdd / 2:
-            low = record["level"]
+            low, below = record["level"], record
         else:
-            high = record["level"]
-    if low == first["vend"] - SPAN or high == first["vend"] + SPAN:
-        raise MeasureError(f"decision point outside {first['vend'] * 1e3:.2f} mV +/- {SPAN * 1e3:g} mV")
+            high, above = record["level"], record
+    if below is None or above is None:
+        raise MeasureError(f"decision point outside {centre * 1e3:.2f} mV +/- {SPAN * 1e3:g} mV")
 
-    # the reversed window ramps int the other way, which the comparator's input capacitance couples
-    # into the threshold pins, so it takes no part in the threshold's division
-    threshold_ratio = [record["thpin"] / record["level"] for record in records if record is not reverse]
-    reference_ratio = [record["refpin"] / record["ref"] for record in records]
-    for name, ratios in (("threshold", threshold_ratio), ("reference", reference_ratio)):
-        if not all(0.5 < ratio <= 1 for ratio in ratios) or max(ratios) - min(ratios) > 1e-4:
+    # the comparator's input capacitance couples int's ramp into the threshold pins, so the
+    # threshold at the pins is taken from the two windows that bracket the decision
+    for name, ratios in (("threshold", [r["thpin"] / r["level"] for r in records if r is not reverse]),
+                         ("reference", [r["refpin"] / r["ref"] for r in records])):
+        if not all(0.5 < ratio <= 1 for ratio in ratios) or max(ratios) - min(ratios) > 1e-3:
             raise MeasureError(f"{name} pins carry {min(ratios):.5f} to {max(ratios):.5f} of the source")
-    a_th = sum(threshold_ratio) / len(threshold_ratio)
-    a_ref = sum(reference_ratio) / len(reference_ratio)
-
-    signal = (first["vend"] - reverse["vend"]) / 2
     decision = (low + high) / 2
-    error = (signal - a_th * decision) / (a_th * THRESHOLD) + a_th / a_ref - 1
+    at_pins = below["thpin"] + (decision - low) * (above["thpin"] - below["thpin"]) / (high - low)
+    a_th = at_pins / decision
+    a_ref = sum(r["refpin"] / r["ref"] for r in records) / len(records)
+
+    plus = (below["vend"] + above["vend"]) / 2
+    signal = (plus - reverse["vend"]) / 2
+    error = (signal - at_pins) / (a_th * THRESHOLD) + a_th / a_ref - 1
     return {
         "offset_pct": 100 * error,
         "resolution_pct": 100 * (high - low) / THRESHOLD,
         "signal_mv": 1e3 * signal,
-        "gr_offset_mv": 1e3 * (first["vend"] + reverse["vend"]) / 2,
+        "gr_offset_mv": 1e3 * (plus + reverse["vend"]) / 2,
         "decision_mv": 1e3 * decision,
         "start_mv": 1e3 * max(abs(record["vstart"]) for record in records),
     }

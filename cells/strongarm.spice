@@ -18,10 +18,10 @@ xinb x intn tb tb sg13_lv_pmos w=32u l=2u ng=8
 xthb y thn tb tb sg13_lv_pmos w=32u l=2u ng=8
 
 * nmos pair folded onto x and y
-xma1 da1 da1 vdd vdd sg13_lv_pmos w=4u l=1u
-xmo1 x da1 vdd vdd sg13_lv_pmos w=4u l=1u
-xma2 da2 da2 vdd vdd sg13_lv_pmos w=4u l=1u
-xmo2 y da2 vdd vdd sg13_lv_pmos w=4u l=1u
+xma1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmo1 x da1 vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xma2 da2 da2 vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmo2 y da2 vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * loads
 xrx x vss vss rppd w=1u l=154u

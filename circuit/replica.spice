@@ -36,7 +36,7 @@ xgr vdd vss gip gin gop gon ib vcmr rcm c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n 
 
 * output chopper
 * at slow the gates leave little overdrive at mid-rail, so these show up to 1.3 kOhm there and
-* 100 Ohm near the rails, 30 mV at most of Gr's output headroom
+* 100 Ohm near the rails, so they take at most 30 mV of Gr's output headroom
 xcopn gop chop_n intp vss sg13_lv_nmos w=16u l=0.13u ng=4
 xcopp gop chop intp vdd sg13_lv_pmos w=48u l=0.13u ng=12
 xconn gon chop_n intn vss sg13_lv_nmos w=16u l=0.13u ng=4

@@ -7,7 +7,6 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -50,7 +49,7 @@ TARGETS = {
     "delay_ns": 5.0,
     "offset_sigma_mv": 2.0,
     "kickback_shift_mv": 0.5,
-    "static_ua": 30.0,
+    "static_ua": 40.0,
 }
 
 

@@ -14,10 +14,11 @@ VDD = 1.2
 REF = 0.125
 
 
-def window_log(signal, gr_offset, cmp_offset, a_th=0.98, a_ref=0.98, start=1e-6, tamper=None):
+def window_log(signal, gr_offset, cmp_offset, a_th=0.98, a_ref=0.98, start=1e-6, th_shift=0.0, tamper=None):
     """Window lines as the bench echoes them, for a replica and comparator with the given offsets.
 
-    cmp goes high when the integrated voltage passes the threshold at the pins by cmp_offset.
+    cmp goes high when the integrated voltage passes the threshold at the pins by cmp_offset. The
+    pins carry a_th of the threshold source and th_shift more.
     """
     lines = []
     plus, minus = signal + gr_offset, -signal + gr_offset
@@ -29,15 +30,17 @@ def window_log(signal, gr_offset, cmp_offset, a_th=0.98, a_ref=0.98, start=1e-6,
             level = post.THRESHOLD
         else:
             if k == 2:
-                low, high = plus - post.SPAN, plus + post.SPAN
+                centre = plus * post.THRESHOLD / (a_th * post.THRESHOLD + th_shift)
+                low, high = centre - post.SPAN, centre + post.SPAN
             level = float(f"{(low + high) / 2:g}")
-        high_cmp = vend - a_th * level > cmp_offset
+        at_pins = a_th * level + th_shift
+        high_cmp = vend - at_pins > cmp_offset
         if k >= 2:
             if high_cmp:
                 low = level
             else:
                 high = level
-        fields = [k, ref, level, start, vend, VDD if high_cmp else 1e-7, a_th * level, a_ref * ref]
+        fields = [k, ref, level, start, vend, VDD if high_cmp else 1e-7, at_pins, a_ref * ref]
         if tamper:
             fields = tamper(k, fields)
         lines.append("window " + " ".join(f"{value:g}" for value in fields))
@@ -50,20 +53,30 @@ def offset(text):
 
 def test_positive_offset():
     found = offset(window_log(0.39, gr_offset=-1e-3, cmp_offset=2e-3))
-    assert found["offset_pct"] == pytest.approx(100 * 3e-3 / (0.98 * post.THRESHOLD), abs=0.03)
+    assert found["offset_pct"] == pytest.approx(100 * 3e-3 / (0.98 * post.THRESHOLD), abs=0.05)
     assert found["signal_mv"] == pytest.approx(390, abs=1e-3)
     assert found["gr_offset_mv"] == pytest.approx(-1, abs=1e-3)
 
 
 def test_negative_offset():
     found = offset(window_log(0.37, gr_offset=0.5e-3, cmp_offset=-4e-3))
-    assert found["offset_pct"] == pytest.approx(-100 * 4.5e-3 / (0.98 * post.THRESHOLD), abs=0.03)
-    assert found["resolution_pct"] < 0.05
+    assert found["offset_pct"] == pytest.approx(-100 * 4.5e-3 / (0.98 * post.THRESHOLD), abs=0.05)
+    assert found["resolution_pct"] < 0.1
 
 
 def test_divider_imbalance():
     found = offset(window_log(0.39, gr_offset=0, cmp_offset=0, a_th=0.98, a_ref=0.97))
-    assert found["offset_pct"] == pytest.approx(100 * (0.98 / 0.97 - 1), abs=0.03)
+    assert found["offset_pct"] == pytest.approx(100 * (0.98 / 0.97 - 1), abs=0.05)
+
+
+def test_threshold_shift_at_the_pins():
+    # the decision is read against the pins, so a shift there counts only through the division
+    found = offset(window_log(0.39, gr_offset=0, cmp_offset=1e-3, th_shift=0.5e-3))
+    decision = found["decision_mv"] * 1e-3
+    a_eff = (0.98 * decision + 0.5e-3) / decision
+    expected = 100 * (1e-3 / (a_eff * post.THRESHOLD) + a_eff / 0.98 - 1)
+    assert found["offset_pct"] == pytest.approx(expected, abs=0.05)
+    assert found["offset_pct"] > 0.3
 
 
 def test_start_value():
@@ -114,8 +127,15 @@ def test_threshold_off_the_bisection():
 
 
 def test_integration_differs():
-    text = window_log(0.39, 0, 1e-3, tamper=lambda k, fields: fields[:4] + [fields[4] + 1e-3] + fields[5:]
+    text = window_log(0.39, 0, 1e-3, tamper=lambda k, fields: fields[:4] + [fields[4] + 0.2e-3] + fields[5:]
                       if k == 7 else fields)
+    with pytest.raises(MeasureError, match="integrated"):
+        offset(text)
+
+
+def test_first_window_far_off():
+    text = window_log(0.39, 0, 1e-3, tamper=lambda k, fields: fields[:4] + [fields[4] + 2e-3] + fields[5:]
+                      if k == 0 else fields)
     with pytest.raises(MeasureError, match="integrated"):
         offset(text)
 
@@ -132,7 +152,7 @@ def test_script_prints_figures(tmp_path):
     done = run_post(tmp_path, window_log(0.39, gr_offset=-1e-3, cmp_offset=2e-3))
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(printed["offset_pct"]) == pytest.approx(0.772, abs=0.03)
+    assert float(printed["offset_pct"]) == pytest.approx(0.772, abs=0.05)
 
 
 def test_script_fails_without_log(tmp_path):

@@ -30,7 +30,7 @@ BRIDGE_DELAY = "100p"                       # adc_bridge, d_cosim and dac_bridge
 
 # sar_drivers outputs and the loads they are sized for (pF), as listed in circuit/drivers.spice
 LOADS = {**{f"code{b}": 0.25 for b in range(4, -1, -1)}, **{f"code{b}_n": 0.25 for b in range(4, -1, -1)},
-         "int_rst": 0.1, "int_rst_n": 0.1, "strobe": 0.05, "strobe_n": 0.05, "chop": 0.15, "chop_n": 0.15,
+         "int_rst": 0.1, "int_rst_n": 0.1, "strobe": 0.05, "strobe_n": 0.05, "chop": 0.35, "chop_n": 0.35,
          "done": 0.5}
 DRIVER_PORTS = ("vdd vss d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_chop d_done "
                 "code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n "
