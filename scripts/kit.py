@@ -74,8 +74,10 @@ def ngspice(deck_text, folder, name="run", minutes=10):
                           timeout=minutes * 60)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|aborted|"
-                                                          r"Unable to open|no such vector|failed!?\s*$", line)]
+    # gmin stepping that fails hands over to source stepping, whose own failure still counts
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(Error|error:)|Timestep too small|aborted|Unable to open|no such vector|failed!?\s*$", line)
+           and not re.search(r"^Warning: (Dynamic|True) gmin stepping failed", line)]
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {folder / name}.sp: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log

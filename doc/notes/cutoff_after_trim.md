@@ -36,6 +36,26 @@ Probes at tt and code 16 narrow it down:
 - The replica output rises at 0.787 mV/ns in mid-window. With 204.6 uS that is the slope of 31.8 pF, against 31.2 pF drawn for Cr. The filter's cut-off at the same code (1.054 MHz) corresponds to 30.9 pF a node.
 - Removing the comparator from the replica output raised the integrated value by 0.2% only, so the comparator's input capacitance does not explain the gap.
 
-## Status
+## Fix
 
-Open. The comparator's trip point at the real operating point is the larger error at tt and fast. The replica-to-filter gap is not in the transconductance at DC, so the capacitance that Gr and each filter node see in operation is the next place to look.
+The comparator now has a static preamplifier ahead of the latch, with one pair comparing intp
+with thp and the other intn with thn (see the comparator note), so the strobe no longer kicks the
+replica's common mode and the trip point lies within a few mV of the threshold.
+
+The replica-to-filter gap was taken into Cr. Gr is chopped at mid-window, which costs about 1.7%
+of the charge at each swap, and the filter's -3 dB point lies about 3.7% above what the replica's
+integration gives at the same code (3.0% at tt, 4.4% at slow and 4.0% at fast, from the runs
+above with the new comparator). The halves of Cr are now 99.1 um square against 102 um in the
+filter. A share of the gap is the cells' excess phase in the biquad, which lifts its -3 dB point
+above gm/(2 pi C); that share was not separated from the rest by a run of its own.
+
+With both fixes, `signoff sim signoff/modilp.toml trim --corner C` on the schematic gives:
+
+| corner | code | fc (MHz) | attenuation at 4 MHz (dB) | noise (uVrms) |
+|---|---|---|---|---|
+| tt, 27 C | 13 | 1.000 | 36.2 | 132.5 |
+| slow, -40 C | 25 | 1.024 | 35.7 | 153.0 |
+| slow, 105 C | 28 | 1.024 | 35.6 | 147.0 |
+| fast, 105 C | 4 | 1.011 | 36.0 | 129.8 |
+
+The noise row is judged at slow, 105 C only, where 147.0 uVrms leaves 2% under the limit.
