@@ -38,7 +38,9 @@ First review
      - At the decision point one device of each comparator pair is nearly off, so a common-mode
        difference between the replica output and the threshold enters doubled.
      - breaks the cut-off goal unseen
-     - The threshold common mode is a buffered copy of the replica's own CMFB sense node.
+     - The threshold common mode is a buffered copy of the replica's own CMFB sense node. The
+       comparator has a static preamplifier whose pairs compare intp with thp and intn with thn,
+       so a common-mode difference no longer counts double.
      - comparator bench, 30 mismatch samples at the real operating point
    * - R4
      - From the rails, M1 is off, the mirrors run fully on and a loop of cells holds itself at
@@ -99,8 +101,10 @@ Second review
        moves the cut-off by 0.8%, while a small-signal gm comparison and a comparator offset
        search both miss it.
      - breaks the cut-off goal unseen
-     - PENDING_S1
-     - comparator bench integrates a full window with every mismatch enabled
+     - Gr is chopped at mid-window: its reference and its output connection to Cr swap together,
+       so the reference charge keeps its sign and the offset integrates with both signs. With
+       every mismatch enabled the integrated offset fell from 12.2 mV to 0.04 mV sigma at tt.
+     - comparator bench integrates full windows with every mismatch enabled, 30 samples
    * - S2
      - Threshold pins with 20 pF each, fed only through the megohm CMFB sense of the replica,
        take over 14 us to reach their common mode, after the search has ended.

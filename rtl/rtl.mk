@@ -1,7 +1,3 @@
-# Calibration logic sar: the d_cosim library for ngspice, and its tests.
-#   make logic       build/sar/sar_cosim.so from rtl/sar_cosim.v + rtl/sar.sv (Verilator through ngspice's vlnggen)
-#   make logic-test  the RTL testbench, lint, the cosimulation decks and the drivers' edges (tests/test_sar.py)
-
 NGSPICE_SCRIPTS ?= /usr/local/share/ngspice/scripts
 SAR_BUILD := build/sar
 SAR_LIB := $(SAR_BUILD)/sar_cosim.so

@@ -1,22 +1,5 @@
-// sar: one successive-approximation search of the 5-bit transconductance trim code
-// after each rising rst_n, then hold the result until the next reset.
-//
-// Clock edges are counted from the first rising clk edge after rst_n rises (edge 1).
-//   edges 1..192   wait (6 us at 32 MHz, longer than the 5 us analog start-up); code = 16, int_rst = 1
-//   per bit b = 4..0, starting at edge s = 192 + 22*(4-b) (the edge that sets bit b; for bit 4 the
-//   reset value already has it set):
-//     int_rst high  for 5 periods  (edges s   .. s+5)   transconductors settle on the new code
-//     int_rst low   for 16 periods (edges s+5 .. s+21)  integration window, 500 ns
-//     strobe high   for 1 period   (edges s+21.. s+22)  comparator decides at strobe's rising edge
-//     chop high     for 9 periods  (edges s+13.. s+22)  the last 8 periods of the window and the strobe
-//   at edge s+22 cmp is read, strobe falls, int_rst rises, code[b] is cleared if cmp = 1
-//   (replica integrated past the threshold: transconductance too high) and bit b-1 is set.
-//   edge 302: after bit 0, done = 1; code held with int_rst = 1, strobe = 0 until the next reset.
-// rst_n low returns everything to the reset values at once (asynchronous).
-// Every output is a flip-flop output (no decoding glitches into the drivers).
-// chop swaps the replica's reference and output connections for the second half of each window, so
-// that Gr's own offset integrates with opposite signs in the two halves. It stays high through the
-// strobe and falls with int_rst, so the swap never moves while the comparator decides.
+// chop stays high through the strobe and falls with int_rst, so the replica's swap never moves
+// while the comparator decides
 
 module sar (
     input  logic       clk,      // 32 MHz bench clock

@@ -1,5 +1,5 @@
-// d_cosim wrapper of sar: one input and one output vector (vlnggen reorders separate ports).
-// Bit order (element 0 of each d_cosim port list is the MSB): din = {cmp, rst_n, clk}, dout = {chop, done, strobe, int_rst, code[4:0]}
+// one input and one output vector, because vlnggen reorders separate ports
+// element 0 of each d_cosim port list is the msb
 module sar_cosim (
     input  wire [2:0] din,
     output wire [8:0] dout

@@ -11,7 +11,6 @@ import kit  # noqa: E402
 from measure import MeasureError, gain_db, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-RUN = ROOT / "build" / "measure" / "wave"
 
 # 1 kOhm and 159 pF put the pole at 1.001 MHz
 POLE = 1 / (2 * np.pi * 1e3 * 159e-12)
@@ -32,9 +31,10 @@ wrdata ac.txt v(out) v(in)
 
 
 @pytest.fixture(scope="module")
-def rc_run():
-    kit.ngspice(DECK, RUN, name="rc")
-    return RUN
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wave")
+    kit.ngspice(DECK, folder, name="rc")
+    return folder
 
 
 def test_ngspice_transient(rc_run):

@@ -21,7 +21,30 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet), from
+`signoff sim signoff/modilp.toml BENCH --corner C`, one run per bench and corner. The corners are
+tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.26 V, 105 C,
+best-case passives).
+
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| cut-off after calibration | 0.95 to 1.05 MHz | 1.000 | 1.024 | 1.011 | trim |
+| settled code | 1 to 30 | 13 | 25 | 4 | top |
+| attenuation at 4 MHz | at least 30 dB | 36.2 | 35.7 | 36.0 | trim |
+| HD3, 300 mVpp at 200 kHz | at most -40 dBc | -66.9 | -43.3 | -59.2 | top |
+| tone gain at 200 kHz | within 0.5 dB (tt), 1 dB | -0.16 | -0.41 | -0.17 | top |
+| code held after done | 1 | 1 | 1 | 1 | top |
+| start-up of every common mode | at most 5 us | 2.55 | 2.08 | 2.81 | top |
+| supply current | at most 2.5 mA (tt) | 1.80 | 1.90 | 1.80 | top |
+| least super-source-follower phase margin | at least 45 deg | 82.7 | 85.4 | 83.1 | ssf_loop |
+| least CMFB phase margin | at least 45 deg | 53.4 | 50.4 | 47.5 | cmfb_loop |
+| input-referred noise, 10 kHz to 1 MHz, .noise estimate | at most 150 uVrms (slow, 105 C) | | 147.0 | | trim |
+| replica-to-filter gm mismatch, sigma of 30 samples | at most 1.667% | 0.85 | | | gm_match |
+| comparator offset of the threshold, sigma of 30 samples | at most 1.667% | 0.38 | | | comparator |
+
+The comparator offset has a mean of +1.2% at tt, which the trim bench includes at every corner.
+The Verilog-A model, the logic bench, the OpenROAD flow, the layout of gm_cell and the planted
+faults are not built yet; they and every other open item stand in `signoff/pending`.
 
 ## Ports
 

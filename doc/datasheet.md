@@ -30,9 +30,33 @@ is 1.010 MHz. After 302 clocks done is asserted and the code is held until the n
 | common mode | fixed | vcm from a replica of M1 and M2 referred to VDD, buffered | the follower window moves with the threshold voltages, from about 0.31 V at slow to 0.60 V at fast |
 | mirror ratio | 1:1 | 43/57 at code 0 plus binary branches of 1 to 16 units of 1/57 | trim without a switch in the signal path |
 | resistor | silicided-blocked p+ poly | rppd, 260 Ohm/sq | the kit's linear poly resistor |
-| follower loop | no damping | series 1 kOhm and 0.2 pF from X to VDD, clamp of X from below | the gate bus carries up to 1.71 times its code-0 load, and the level shift adds a pole |
+| follower loop | no damping | series 2 kOhm and 0.22 pF from X to VDD, clamp of X from below | the gate bus carries up to 1.71 times its code-0 load, and the level shift adds a pole |
 | output sinks | plain | cascoded, with a wide-swing bias | plain sinks leave 20 dB of node gain and a tone gain 1.4 dB low |
 
 ## Performance
 
-PERFORMANCE_TABLE
+The sign-off figures at tt, slow and fast are in the results table of the README. The cell's own
+figures below come from `make cell` on the schematic (doc/notes/cell.md).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| vcm (V) | 0.445 | 0.298 | 0.609 |
+| gm at code 0 (uS) | 150.1 | 138.7 | 162.1 |
+| gm at code 31 (uS) | 255.0 | 236.0 | 274.5 |
+| LSB, share of the code-0 gm (%) | 2.25 | 2.26 | 2.23 |
+| differential output conductance, code 0 to 31 (uS) | 0.74 to 1.13 | 1.26 to 1.60 | 0.85 to 1.48 |
+| worst static HD3 of one cell, 75 mV a side (dBc) | -66.1 | -71.3 | -57.7 |
+
+## Calibration pins
+
+The reference and threshold are floating sources. Each pin is tied inside through 50 kOhm to its
+common mode (vcm for the reference, a buffered copy of the replica's sense node for the
+threshold), so the source resistance of the driving circuit divides both alike. A pin may carry
+at most 20 pF. Gr is chopped at the middle of each window, so its own offset integrates with both
+signs and cancels.
+
+## Known limits
+
+The open items of `signoff/pending` apply. In particular the cell's output conductance exceeds
+1 uS at the upper codes, the gm/ID tables give stack margins under 50 mV at every corner, and HD3
+at slow (-43.3 dBc) leaves 3.3 dB to the limit.
