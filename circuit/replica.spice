@@ -47,12 +47,12 @@ xcoxnn gop chop intn vss sg13_lv_nmos w=16u l=0.13u ng=4
 xcoxnp gop chop_n intn vdd sg13_lv_pmos w=48u l=0.13u ng=12
 
 * Cr in two halves with swapped plates
-* 5.8% under the filter's units. At each swap the chopper gives up about 1.7% of the charge to Gr's
+* 6.6% under the filter's units. At each swap the chopper gives up about 1.7% of the charge to Gr's
 * output capacitance and settling, and the comparator's inputs add about 0.5% to Cr. The filter's
-* -3 dB point also lies about 3.7% above the integrator's gm/C, as found by the trim testbench at
-* tt, slow and fast with equal units, so Cr takes that ratio as well.
-xcra intp intn cap_cmim w=99.1u l=99.1u
-xcrb intn intp cap_cmim w=99.1u l=99.1u
+* -3 dB point also lies 3.0% (tt) to 4.4% (slow) above the integrator's gm/C, as found by the trim
+* testbench with equal units, so Cr takes 4.7%, which centres the three corners on 1 MHz.
+xcra intp intn cap_cmim w=98.6u l=98.6u
+xcrb intn intp cap_cmim w=98.6u l=98.6u
 
 * reset of Cr
 * 10 ns with Cr, and it carries Gr's offset current during int_rst, so its resistance sets the
