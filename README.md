@@ -28,21 +28,24 @@ best-case passives).
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| cut-off after calibration | 0.95 to 1.05 MHz | 1.000 | 1.024 | 1.011 | trim |
-| settled code | 1 to 30 | 13 | 25 | 4 | top |
-| attenuation at 4 MHz | at least 30 dB | 36.2 | 35.7 | 36.0 | trim |
-| HD3, 300 mVpp at 200 kHz | at most -40 dBc | -66.9 | -43.3 | -59.2 | top |
-| tone gain at 200 kHz | within 0.5 dB (tt), 1 dB | -0.16 | -0.41 | -0.17 | top |
+| cut-off after calibration | 0.95 to 1.05 MHz | 1.000 | 1.009 | 0.990 | trim |
+| settled code | 1 to 30 | 13 | 24 | 3 | top |
+| attenuation at 4 MHz | at least 30 dB | 36.2 | 36.0 | 36.5 | trim |
+| HD3, 300 mVpp at 200 kHz | at most -40 dBc | -66.9 | -43.2 | -59.4 | top |
+| tone gain at 200 kHz | within 0.5 dB (tt), 1 dB | -0.16 | -0.42 | -0.18 | top |
 | code held after done | 1 | 1 | 1 | 1 | top |
 | start-up of every common mode | at most 5 us | 2.55 | 2.08 | 2.81 | top |
-| supply current | at most 2.5 mA (tt) | 1.80 | 1.90 | 1.80 | top |
+| supply current | at most 2.5 mA (tt) | 1.80 | 1.89 | 1.79 | top |
 | least super-source-follower phase margin | at least 45 deg | 82.7 | 85.4 | 83.1 | ssf_loop |
 | least CMFB phase margin | at least 45 deg | 53.4 | 50.4 | 47.5 | cmfb_loop |
 | input-referred noise, 10 kHz to 1 MHz, .noise estimate | at most 150 uVrms (slow, 105 C) | | 147.0 | | trim |
 | replica-to-filter gm mismatch, sigma of 30 samples | at most 1.667% | 0.85 | | | gm_match |
-| comparator offset of the threshold, sigma of 30 samples | at most 1.667% | 0.38 | | | comparator |
+| comparator offset of the threshold, sigma of 30 samples | at most 1.667% | 0.39 | | | comparator |
+| cut-off error with 3 sigma of mismatch | at most 5% | 3.8 (worst corner) | | | goal |
 
 The comparator offset has a mean of +1.2% at tt, which the trim bench includes at every corner.
+The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V) are in
+doc/notes/crossings.md. A top run takes about 5 minutes on one thread.
 The Verilog-A model, the logic bench, the OpenROAD flow, the layout of gm_cell and the planted
 faults are not built yet; they and every other open item stand in `signoff/pending`.
 

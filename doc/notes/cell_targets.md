@@ -22,9 +22,25 @@ At fast the third-order coefficient changes sign at code 22 (a3 of +12 uA/V^3 at
 -12 uA/V^3 at code 31). The higher odd-order terms grow with the code, so the static HD3 at code 31
 reaches -57.7 dBc though its a3 is no larger than at code 0, where HD3 is -65.1 dBc.
 
+## Attempts
+
+Three changes were tried on copies of the cell with `scripts/cell_char.py --no-note` (schematic),
+after the CMFB compensation fix. None was kept.
+
+| change | Go worst, tt (uS) | slow (uS) | fast (uS) |
+|---|---:|---:|---:|
+| cell as it is | 1.13 | 1.60 | 1.48 |
+| nmos output cascodes 80/2 in place of 40/1 | 0.96 | 4.34 | 1.13 |
+| pmos output cascodes 100/1 in place of 50/0.5 | 1.10 | 1.56 | 1.44 |
+| sense resistors 4 MOhm a side in place of 2 | 1.03 | 1.52 | 1.31 |
+
+The nmos cascodes carry most of the conductance at tt and fast, but a longer cascode needs more
+gate drive than the L 1 device that biases its gate, so at slow (vcm 0.30 V) it pushes the bottom
+sinks into triode. A cascode bias that matches the longer device, or a gain-boosted cascode, with
+a vcm raised at slow, is the way left.
+
 ## Status
 
-Open. The cell is unchanged. Because gm grows with the code as well, the DC gain of a node with two
-cells, gm / (2 Go), stays near 40 dB at tt (40.1 dB at code 0, 41.1 dB at code 31) and at fast
-(39.6 and 39.4 dB), but falls to 34.8 and 37.4 dB at slow. Whether this moves the tone gain or the
-calibration is shown by the top and trim benches, which were not run here.
+Open, and listed in `signoff/pending`. The top and trim benches meet their rows at every corner
+with the cell as it is: the tone gain is -0.16 dB at tt and -0.42 dB at slow, and the calibration
+carries the replica's finite output conductance in its Cr ratio.
