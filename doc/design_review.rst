@@ -71,7 +71,8 @@ First review
        1.4 dB low and the replica integrates 6% short.
      - breaks function and cutoff
      - Cascoded output sinks, sense resistors of 2 MOhm a side, output conductance at most 1 uS.
-     - ``make cell`` (output conductance at tt, slow and fast); top and trim benches
+     - ``make cell`` (output conductance at tt, slow and fast, still over 1 uS at the upper codes
+       and listed as open); top and trim benches
    * - R9
      - The per-cell HD3 of -60 dBc was assumed; a probe cell of the topology gave -38 to -55 dBc.
      - costs hd3 margin

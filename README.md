@@ -21,8 +21,9 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from
-`signoff sim signoff/modilp.toml BENCH --corner C`, one run per bench and corner. The corners are
+Every figure below comes from the schematic netlists (no layout is drawn yet). The worst case of
+each row is the CI's `signoff run signoff/modilp.toml`, and the figures at each corner come from
+`signoff sim signoff/modilp.toml BENCH --corner C`, which gave the same values. The corners are
 tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.26 V, 105 C,
 best-case passives).
 
@@ -43,11 +44,14 @@ best-case passives).
 | comparator offset of the threshold, sigma of 30 samples | at most 1.667% | 0.39 | | | comparator |
 | cut-off error with 3 sigma of mismatch | at most 5% | 3.8 (worst corner) | | | goal |
 
+The stretch row for HD3 with extracted transconductors (at most -50 dBc) is missed at slow on the
+schematic, at -43.2 dBc. Stretch rows are printed and gate nothing.
+
 The comparator offset has a mean of +1.2% at tt, which the trim bench includes at every corner.
 The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V) are in
 doc/notes/crossings.md. A top run takes about 5 minutes on one thread.
 The Verilog-A model, the logic bench, the OpenROAD flow, the layout of gm_cell and the planted
-faults are not built yet; they and every other open item stand in `signoff/pending`.
+faults are not built yet. They and every other open item stand in `signoff/pending`.
 
 ## Ports
 
@@ -89,4 +93,5 @@ in `signoff/pending`.
 `make sim` builds the logic library and runs the whole circuit at the typical corner, printing its
 figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests and then
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses and calls
-`make check`. CI_TIME
+`make check`. On a clean clone with an empty HOME and 8 cores, the whole CI took 6 minutes
+38 seconds of wall time (35 CPU minutes), of which `signoff run` took about 5 minutes.
