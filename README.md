@@ -93,5 +93,6 @@ in `signoff/pending`.
 `make sim` builds the logic library and runs the whole circuit at the typical corner, printing its
 figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests and then
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses and calls
-`make check`. On a clean clone with an empty HOME and 8 cores, the whole CI took 6 minutes
-38 seconds of wall time (35 CPU minutes), of which `signoff run` took about 5 minutes.
+`make check`. On a clean clone with an empty HOME and 8 cores, the whole CI took 8 minutes
+19 seconds of wall time (44 CPU minutes), of which `signoff run` took about 6.5 minutes and the
+project's tests 1.5 minutes. It ends with SIGNOFF OPEN.
