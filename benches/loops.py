@@ -3,7 +3,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,8 +30,6 @@ FILTER_NODES = ("xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "out
 REPLICA_NODES = ("intp", "intn")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CODE_NET = re.compile(r"c[0-4](_n)?$")
-FAILED = re.compile(r"^\s*error|error:|source stepping failed|transient op started|timestep too small|aborted|"
-                    r"unable to open|no such vector|iteration limit reached", re.IGNORECASE)
 
 
 class NetlistError(RuntimeError):
@@ -388,30 +385,6 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def ngspice(text, folder, name, minutes=5):
-    """Run one deck in `folder` and return its log; any ngspice failure raises.
-
-    Unlike kit.ngspice this lets gmin stepping fail when source stepping then finds the
-    operating point, because a code-31 point at fast is reached only that way. Each point
-    is checked against the normal state afterwards.
-    """
-    folder = Path(folder)
-    kit.spiceinit(folder)
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"ngspice ran past {minutes} minutes on {folder / name}.sp") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {folder / name}.sp: {(bad or [f'exit code {done.returncode}'])[0]}")
-    return log
-
-
 def op_values(path):
     """{node: volts} from an ngspice 'print all' file of an operating point."""
     values = {}
@@ -453,7 +426,7 @@ print v(vcm) v(vcmr) > bias_op.txt
 .endc
 .end
 """
-    ngspice(text, folder, "bias")
+    kit.ngspice(text, folder, "bias", minutes=5)
     values = op_values(Path(folder) / "bias_op.txt")
     try:
         return values["v(vcm)"], values["v(vcmr)"]
@@ -472,8 +445,8 @@ def settle(env, cell, replica, folder):
     for code in CODES:
         control += [f"alter vd_code{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["op", f"print all > op_code{code}.txt", "destroy all"]
-    ngspice(deck("operating points", env["SIGNOFF_HEADER"], cell, replica, vdd, CODES[0], nodeset,
-                 "\n".join(control)), folder, "settle")
+    kit.ngspice(deck("operating points", env["SIGNOFF_HEADER"], cell, replica, vdd, CODES[0], nodeset,
+                     "\n".join(control)), folder, "settle", minutes=5)
     points = {}
     for code in CODES:
         points[code] = op_values(Path(folder) / f"op_code{code}.txt")
@@ -490,8 +463,8 @@ def measure_loops(env, selection, cell, replica, folder, point, code):
     control = ["op", f"print all > check_code{code}.txt", "destroy all", "save " + " ".join(saved)]
     for loop in selection:
         control += injection_control(loop, f"{loop.name}_code{code}")
-    ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], cell, replica, vdd, code, nodeset,
-                 "\n".join(control)), folder, f"loops_code{code}")
+    kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], cell, replica, vdd, code, nodeset,
+                     "\n".join(control)), folder, f"loops_code{code}", minutes=5)
     normal_state(op_values(Path(folder) / f"check_code{code}.txt"), f"loop run at code {code}")
     results = {}
     for loop in selection:

@@ -62,6 +62,14 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# a failed operating point that turns into a transient one leaves latches undecided, so it fails too
+FAILED = re.compile(r"^\s*(Error|error:)|Timestep too small|aborted|Unable to open|no such vector|failed!?\s*$|"
+                    r"(?i:^\s*error|error:|transient op started|timestep too small|unable to open|"
+                    r"iteration limit reached)")
+# gmin stepping that fails hands over to source stepping, whose own failure still counts
+HANDED_OVER = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed")
+
+
 def ngspice(deck_text, folder, name="run", minutes=10):
     """Write and run one deck in its own folder. Returns the log; any ngspice error raises."""
     folder = Path(folder)
@@ -70,16 +78,16 @@ def ngspice(deck_text, folder, name="run", minutes=10):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=minutes * 60)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice ran past {minutes} minutes on {deck}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    # gmin stepping that fails hands over to source stepping, whose own failure still counts
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|error:)|Timestep too small|aborted|Unable to open|no such vector|failed!?\s*$", line)
-           and not re.search(r"^Warning: (Dynamic|True) gmin stepping failed", line)]
+    bad = [line for line in log.split("\n") if FAILED.search(line) and not HANDED_OVER.search(line)]
     if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {folder / name}.sp: {(bad or ['exit code %d' % done.returncode])[0]}")
+        raise RuntimeError(f"ngspice failed in {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log
 
 

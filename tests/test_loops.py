@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -150,13 +149,12 @@ def test_garbled_netlist():
 
 # the probe in ngspice
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_probe_in_ngspice(tmp_path):
     loop = loops.Loop("known", (("xdut", "n"),))
     control = "\n".join(loops.injection_control(loop, "known", "dec 20 1k 10g"))
     deck = (f"* known loop\n.include {CASES / 'loop_known.spice'}\nxdut 0 known_loop\n"
             f".control\n{control}\n.endc\n.end\n")
-    loops.ngspice(deck, tmp_path, "known", minutes=1)
+    loops.kit.ngspice(deck, tmp_path, "known", minutes=1)
     f, found = loops.loop_gain(loop, "known", tmp_path)
     expected, *_ = known_loop(f)
     assert np.max(np.abs(found / expected - 1)) < 1e-4
