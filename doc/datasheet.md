@@ -27,7 +27,7 @@ is 1.010 MHz. After 302 clocks done is asserted and the code is held until the n
 | item | published cell | here | reason |
 |---|---|---|---|
 | supply and followers | 1.5 V, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, 0.3 V level shift between X and the gate bus | the PMOS follower has no body effect, and the window without a shift is narrower than the tone needs |
-| common mode | fixed | vcm from a replica of M1 and M2 referred to VDD, buffered | the follower window moves with the threshold voltages, from about 0.31 V at slow to 0.60 V at fast |
+| common mode | fixed | vcm from a replica of M1 and M2 referred to VDD, buffered | the follower window moves with the threshold voltages, and vcm runs from 0.30 V at slow to 0.61 V at fast (make cell, schematic) |
 | mirror ratio | 1:1 | 43/57 at code 0 plus binary branches of 1 to 16 units of 1/57 | trim without a switch in the signal path |
 | resistor | silicided-blocked p+ poly | rppd, 260 Ohm/sq | the kit's linear poly resistor |
 | follower loop | no damping | series 2 kOhm and 0.22 pF from X to VDD, clamp of X from below | the gate bus carries up to 1.71 times its code-0 load, and the level shift adds a pole |
@@ -59,4 +59,4 @@ signs and cancels.
 
 The open items of `signoff/pending` apply. In particular the cell's output conductance exceeds
 1 uS at the upper codes, the gm/ID tables give stack margins under 50 mV at every corner, and HD3
-at slow (-43.3 dBc) leaves 3.3 dB to the limit.
+at slow (-43.2 dBc, top bench on the schematic) leaves 3.2 dB to the limit.

@@ -2,7 +2,7 @@
 
 Gr integrates its own input offset together with the 125 mV reference through the whole window.
 With the reference at zero, 30 mismatch seeds at tt integrated 12.2 mV (sigma) by the end of the
-window, 3.1% of the threshold, which alone misses the comparator_offset limit of 1.667%.
+window (comparator bench, `signoff sim signoff/modilp.toml comparator --corner tt`, schematic), 3.1% of the threshold, which alone misses the comparator_offset limit of 1.667%.
 
 ## Chopper
 

@@ -18,4 +18,5 @@ The decks set `xtrtol=7`, the usual analog truncation tolerance. The clock pin d
 input bridge directly through its 50 Ohm source, since the bridge stands for the logic's own input
 cell. The clock still has 1 ns edges from a pulse source, whose corners are breakpoints, so the
 bridge sees each edge at a consistent point and the 16-period window keeps its length. A 21 us run
-now takes about 5.5 minutes on one thread at tt.
+now takes about 5 minutes on one thread at tt (`signoff sim signoff/modilp.toml top --corner tt`,
+schematic).
