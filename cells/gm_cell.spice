@@ -71,11 +71,11 @@ xcpn outn vbpc dn_p vdd sg13_lv_pmos w=50u l=0.5u ng=10
 * shared pmos cascodes: gm/ID 14 at 60 uA, gm/gds 45
 
 * output sinks, cascoded
-xcnp outp ibias sp_n vss sg13_lv_nmos w=40u l=1u ng=12
-xcnn outn ibias sn_n vss sg13_lv_nmos w=40u l=1u ng=12
+xcnp outp ibias sp_n vss sg13_lv_nmos w=39.96u l=1u ng=12
+xcnn outn ibias sn_n vss sg13_lv_nmos w=39.96u l=1u ng=12
 * shared nmos cascodes: gm/ID 16 at 60 uA
-xsfp sp_n vbn vss vss sg13_lv_nmos w=12.66u l=1u ng=4
-xsfn sn_n vbn vss vss sg13_lv_nmos w=12.66u l=1u ng=4
+xsfp sp_n vbn vss vss sg13_lv_nmos w=12.64u l=1u ng=4
+xsfn sn_n vbn vss vss sg13_lv_nmos w=12.64u l=1u ng=4
 * fixed share: 18.9 uA, so that with 15 uA from the CMFB the sinks take the 43 units
 xscp sp_n cmo vss vss sg13_lv_nmos w=10.05u l=1u ng=3
 xscn sn_n cmo vss vss sg13_lv_nmos w=10.05u l=1u ng=3
@@ -91,8 +91,8 @@ xup4 g4p c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtn4a gn c4 g4n vss sg13_lv_nmos w=0.5u l=0.13u
 xtn4b gn c4_n g4n vdd sg13_lv_pmos w=1u l=0.13u
 xun4 g4n c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsp4 sp_n s4 vss vss sg13_lv_nmos w=9.792u l=1u ng=16
-xsn4 sn_n s4 vss vss sg13_lv_nmos w=9.792u l=1u ng=16
+xsp4 sp_n s4 vss vss sg13_lv_nmos w=9.76u l=1u ng=16
+xsn4 sn_n s4 vss vss sg13_lv_nmos w=9.76u l=1u ng=16
 xts4a vbn c4 s4 vss sg13_lv_nmos w=0.5u l=0.13u
 xts4b vbn c4_n s4 vdd sg13_lv_pmos w=1u l=0.13u
 xds4 s4 c4_n vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -105,8 +105,8 @@ xup3 g3p c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtn3a gn c3 g3n vss sg13_lv_nmos w=0.5u l=0.13u
 xtn3b gn c3_n g3n vdd sg13_lv_pmos w=1u l=0.13u
 xun3 g3n c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsp3 sp_n s3 vss vss sg13_lv_nmos w=4.896u l=1u ng=8
-xsn3 sn_n s3 vss vss sg13_lv_nmos w=4.896u l=1u ng=8
+xsp3 sp_n s3 vss vss sg13_lv_nmos w=4.88u l=1u ng=8
+xsn3 sn_n s3 vss vss sg13_lv_nmos w=4.88u l=1u ng=8
 xts3a vbn c3 s3 vss sg13_lv_nmos w=0.5u l=0.13u
 xts3b vbn c3_n s3 vdd sg13_lv_pmos w=1u l=0.13u
 xds3 s3 c3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -119,8 +119,8 @@ xup2 g2p c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtn2a gn c2 g2n vss sg13_lv_nmos w=0.5u l=0.13u
 xtn2b gn c2_n g2n vdd sg13_lv_pmos w=1u l=0.13u
 xun2 g2n c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsp2 sp_n s2 vss vss sg13_lv_nmos w=2.448u l=1u ng=4
-xsn2 sn_n s2 vss vss sg13_lv_nmos w=2.448u l=1u ng=4
+xsp2 sp_n s2 vss vss sg13_lv_nmos w=2.44u l=1u ng=4
+xsn2 sn_n s2 vss vss sg13_lv_nmos w=2.44u l=1u ng=4
 xts2a vbn c2 s2 vss sg13_lv_nmos w=0.5u l=0.13u
 xts2b vbn c2_n s2 vdd sg13_lv_pmos w=1u l=0.13u
 xds2 s2 c2_n vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -133,8 +133,8 @@ xup1 g1p c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtn1a gn c1 g1n vss sg13_lv_nmos w=0.5u l=0.13u
 xtn1b gn c1_n g1n vdd sg13_lv_pmos w=1u l=0.13u
 xun1 g1n c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsp1 sp_n s1 vss vss sg13_lv_nmos w=1.223u l=1u ng=2
-xsn1 sn_n s1 vss vss sg13_lv_nmos w=1.223u l=1u ng=2
+xsp1 sp_n s1 vss vss sg13_lv_nmos w=1.22u l=1u ng=2
+xsn1 sn_n s1 vss vss sg13_lv_nmos w=1.22u l=1u ng=2
 xts1a vbn c1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xts1b vbn c1_n s1 vdd sg13_lv_pmos w=1u l=0.13u
 xds1 s1 c1_n vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -147,8 +147,8 @@ xup0 g0p c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xtn0a gn c0 g0n vss sg13_lv_nmos w=0.5u l=0.13u
 xtn0b gn c0_n g0n vdd sg13_lv_pmos w=1u l=0.13u
 xun0 g0n c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsp0 sp_n s0 vss vss sg13_lv_nmos w=0.6117u l=1u
-xsn0 sn_n s0 vss vss sg13_lv_nmos w=0.6117u l=1u
+xsp0 sp_n s0 vss vss sg13_lv_nmos w=0.61u l=1u
+xsn0 sn_n s0 vss vss sg13_lv_nmos w=0.61u l=1u
 xts0a vbn c0 s0 vss sg13_lv_nmos w=0.5u l=0.13u
 xts0b vbn c0_n s0 vdd sg13_lv_pmos w=1u l=0.13u
 xds0 s0 c0_n vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -169,7 +169,8 @@ xcb cmo vcm ct ct sg13_lv_pmos w=18u l=1u ng=4
 xla la la vss vss sg13_lv_nmos w=3.35u l=1u
 xlb cmo la vss vss sg13_lv_nmos w=3.35u l=1u
 xrz cmo cz vss rppd w=0.5u l=8.55u
-xcc cz vss cap_cmim w=96u l=96u
+xcca cz vss cap_cmim w=67.9u l=67.9u
+xccb cz vss cap_cmim w=67.9u l=67.9u
 * compensation: 13.8 pF behind 4.5 kOhm, zero at 2.6 MHz. The floating integrating capacitors leave
 * a node's common mode only a few hundred fF, so the dominant pole must sit here
 .ends gm_cell
