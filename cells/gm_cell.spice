@@ -74,11 +74,11 @@ xcpn outn vbpc dn_p vdd sg13_lv_pmos w=50u l=0.5u ng=10
 xcnp outp ibias sp_n vss sg13_lv_nmos w=39.96u l=1u ng=12
 xcnn outn ibias sn_n vss sg13_lv_nmos w=39.96u l=1u ng=12
 * shared nmos cascodes: gm/ID 16 at 60 uA
-xsfp sp_n vbn vss vss sg13_lv_nmos w=12.64u l=1u ng=4
-xsfn sn_n vbn vss vss sg13_lv_nmos w=12.64u l=1u ng=4
+xsfp sp_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
+xsfn sn_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
 * fixed share: 18.9 uA, so that with 15 uA from the CMFB the sinks take the 43 units
-xscp sp_n cmo vss vss sg13_lv_nmos w=10.05u l=1u ng=3
-xscn sn_n cmo vss vss sg13_lv_nmos w=10.05u l=1u ng=3
+xscp sp_n cmo vss vss sg13_lv_nmos w=2.9u l=0.5u
+xscn sn_n cmo vss vss sg13_lv_nmos w=2.9u l=0.5u
 * CMFB share: three times the amplifier's load device
 
 * trim branches: a unit is 1/57 of M2 (1.4/1) and 0.79 uA of sink
@@ -161,16 +161,13 @@ xcsp outp cms cap_cmim w=8.2u l=8.2u
 xcsn outn cms cap_cmim w=8.2u l=8.2u
 
 * CMFB amplifier
-xct ct pb vdd vdd sg13_lv_pmos w=12u l=1u ng=4
-* 10 uA tail
-xca la cms ct ct sg13_lv_pmos w=18u l=1u ng=4
-xcb cmo vcm ct ct sg13_lv_pmos w=18u l=1u ng=4
-* pair: gm/ID 18 at L 1 keeps the tail in saturation with the input at the replica's common mode
-xla la la vss vss sg13_lv_nmos w=3.35u l=1u
-xlb cmo la vss vss sg13_lv_nmos w=3.35u l=1u
-xrz cmo cz vss rppd w=0.5u l=8.55u
-xcca cz vss cap_cmim w=67.9u l=67.9u
-xccb cz vss cap_cmim w=67.9u l=67.9u
-* compensation: 13.8 pF behind 4.5 kOhm, zero at 2.6 MHz. The floating integrating capacitors leave
-* a node's common mode only a few hundred fF, so the dominant pole must sit here
+xct ct pb vdd vdd sg13_lv_pmos w=3u l=2u
+xrca ct cta vss rhigh w=0.5u l=55u
+xrcb ct ctb vss rhigh w=0.5u l=55u
+xca la cms cta cta sg13_lv_pmos w=2u l=1u
+xcb cmo vcm ctb ctb sg13_lv_pmos w=2u l=1u
+xla la la vss vss sg13_lv_nmos w=0.3u l=1.2u
+xlb cmo la vss vss sg13_lv_nmos w=0.3u l=1.2u
+xrz cmo cz vss rppd w=0.5u l=173u
+xcc cz vss cap_cmim w=36.5u l=36.5u
 .ends gm_cell

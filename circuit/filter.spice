@@ -16,15 +16,32 @@ xge vdd vss v2p v2n outp outn ib5 vcm cm_e c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0
 xgq vdd vss outp outn outn outp ib6 vcm cm_q c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
 * Gb, Gd and Gq have their outputs crossed, since the cell does not invert
 
-* integrating capacitors, each in two halves with swapped plates
-xc1a v1p v1n cap_cmim w=102u l=102u
-xc1b v1n v1p cap_cmim w=102u l=102u
-xc2a v2p v2n cap_cmim w=102u l=102u
-xc2b v2n v2p cap_cmim w=102u l=102u
-xc3a outp outn cap_cmim w=101.6u l=101.6u
-xc3b outn outp cap_cmim w=101.6u l=101.6u
-* 15.6 pF a half, so that each node holds 31.5 pF with two cell outputs (0.1 pF each), the cell
-* inputs (23 fF each), its wires and, at node 3, the 0.5 pF a side of the output load
+* integrating capacitors, each in two halves with swapped plates, each half two devices under the kit's
+* largest MIM device
+xc1a v1p v1n cap_cmim w=71.5u l=71.5u
+xc1b v1p v1n cap_cmim w=71.5u l=71.5u
+xc1c v1n v1p cap_cmim w=71.5u l=71.5u
+xc1d v1n v1p cap_cmim w=71.5u l=71.5u
+xc2a v2p v2n cap_cmim w=71.5u l=71.5u
+xc2b v2p v2n cap_cmim w=71.5u l=71.5u
+xc2c v2n v2p cap_cmim w=71.5u l=71.5u
+xc2d v2n v2p cap_cmim w=71.5u l=71.5u
+xc3a outp outn cap_cmim w=71.2u l=71.2u
+xc3b outp outn cap_cmim w=71.2u l=71.2u
+xc3c outn outp cap_cmim w=71.2u l=71.2u
+xc3d outn outp cap_cmim w=71.2u l=71.2u
+* 15.3 pF a half, so that each node holds 31.5 pF with the grounded capacitors below, two cell outputs,
+* the cell inputs, its wires and, at node 3, the 0.5 pF a side of the output load
+
+* common-mode capacitors, 1 pF a side
+* the floating capacitors leave a node's common mode only a few hundred fF, which put the CMFB loops'
+* crossover near 100 MHz; these set it near 8 MHz
+xg1p v1p vss cap_cmim w=25.8u l=25.8u
+xg1n v1n vss cap_cmim w=25.8u l=25.8u
+xg2p v2p vss cap_cmim w=25.8u l=25.8u
+xg2n v2n vss cap_cmim w=25.8u l=25.8u
+xg3p outp vss cap_cmim w=25.8u l=25.8u
+xg3n outn vss cap_cmim w=25.8u l=25.8u
 
 * wire loads until a layout replaces them: 250 um of Metal2 to 4 a side at 0.16 fF/um
 cw1p v1p vss 40f
