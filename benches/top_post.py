@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, gain_db, hd3_dbc, held, read_wrdata, settle_time  # noqa: E402
+from measure import MeasureError, crossings, gain_db, hd3_dbc, held, read_wrdata, settle_time  # noqa: E402
 
 VECTORS = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)",
            "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(done)",
@@ -48,11 +48,11 @@ def figures(t, v, vdd):
     found["idd_ma"] = float(np.trapezoid(supply, t[window]) / np.ptp(t[window])) * 1e3
 
     # start-up: from the end of the ramp to the first integration window, when calibration starts to move the replica
-    reset = v["v(xdut.xcal.int_rst)"]
-    falls = np.flatnonzero((t[:-1] > RAMP) & (reset[:-1] > vdd / 2) & (reset[1:] <= vdd / 2))
+    falls = crossings(t, v["v(xdut.xcal.int_rst)"], vdd / 2, -1)
+    falls = falls[falls > RAMP]
     if not falls.size:
         raise MeasureError("int_rst never fell after the ramp, so no window bounds the start-up record")
-    before = t <= t[falls[0]] - MARGIN
+    before = t <= falls[0] - MARGIN
     common = {
         "vcm": v["v(vcm)"],
         "vcmr": v["v(xdut.vcmr)"],

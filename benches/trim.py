@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import kit  # noqa: E402
-from measure import (MeasureError, attenuation_db, crossings, cutoff, integrated_noise,  # noqa: E402
-                     read_wrdata, sample, settled_code)
+from measure import (MeasureError, attenuation_db, crossings, cutoff, held, integrated_noise,  # noqa: E402
+                     read_wrdata, sample)
 
 CLOCK = 32e6
 RAMP = 1e-6
@@ -212,7 +212,10 @@ def calibrate(folder, header, netlist, vdd):
     kit.ngspice(calibration_deck(header, netlist, folder), folder, "calibration", minutes=3)
     t, waves = read_wrdata(folder / "calibration.txt", [f"v({node})" for node in CALIBRATION_NODES])
 
-    code = settled_code(t, [waves[f"v({bit})"] for bit in BITS], waves["v(done)"], vdd)
+    # the lines follow the supply up its ramp, so they are read from its end
+    powered = t >= RAMP
+    code, _, _ = held(t[powered], [waves[f"v({bit})"][powered] for bit in BITS], waves["v(done)"][powered], vdd,
+                      strict=True)
 
     start = crossings(t, waves["v(rst_n)"], vdd / 2, 1)
     end = crossings(t, waves["v(done)"], vdd / 2, 1)

@@ -1,11 +1,11 @@
 from .checks import MeasureError
-from .wave import read_wrdata
+from .wave import read_wrdata, crossings, sample
 from .spectrum import amplitude, harmonics, hd3_dbc, gain_db
 from .loop import phase_margin, least
 from .settle import settle_time
 from .code import decode, held
-from .response import cutoff, attenuation_db, integrated_noise, crossings, sample, settled_code
+from .response import cutoff, attenuation_db, integrated_noise
 
-__all__ = ["MeasureError", "read_wrdata", "amplitude", "harmonics", "hd3_dbc", "gain_db",
+__all__ = ["MeasureError", "read_wrdata", "crossings", "sample", "amplitude", "harmonics", "hd3_dbc", "gain_db",
            "phase_margin", "least", "settle_time", "decode", "held",
-           "cutoff", "attenuation_db", "integrated_noise", "crossings", "sample", "settled_code"]
+           "cutoff", "attenuation_db", "integrated_noise"]

@@ -3,23 +3,23 @@ from collections.abc import Mapping
 import numpy as np
 
 from .checks import MeasureError, ascending, finite, positive
+from .wave import crossings
 
 BITS = ("code4", "code3", "code2", "code1", "code0")
-LOW = 0.3
-HIGH = 0.7
 
-
-def _crossing(t, wave, index, level):
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return t[index] + share * (t[index + 1] - t[index])
+# a logic line sits at a rail when it is within this share of vdd from it
+RAIL = 0.1
 
 
 def _check_rail(t, wave, vdd, settle, name):
-    """Fail where the wave stays between LOW and HIGH of vdd for longer than settle."""
-    low, high = LOW * vdd, HIGH * vdd
-    middle = (wave > low) & (wave < high)
+    """Fail where the wave stays off both rails for longer than settle."""
+    low, high = RAIL * vdd, (1 - RAIL) * vdd
+    # the same comparisons as crossings(), so each entry and exit of the band has exactly one crossing
+    middle = (wave > low) & ~(wave > high)
     if not middle.any():
         return
+    edges = np.sort(np.concatenate([crossings(t, wave, level, direction)
+                                    for level in (low, high) for direction in (1, -1)]))
     steps = np.diff(middle.astype(int))
     firsts = np.flatnonzero(steps == 1) + 1
     lasts = np.flatnonzero(steps == -1)
@@ -29,17 +29,11 @@ def _check_rail(t, wave, vdd, settle, name):
         lasts = np.r_[lasts, t.size - 1]
 
     for first, last in zip(firsts, lasts):
-        if first == 0:
-            enter = t[0]
-        else:
-            enter = _crossing(t, wave, first - 1, low if wave[first - 1] <= low else high)
-        if last == t.size - 1:
-            leave = t[-1]
-        else:
-            leave = _crossing(t, wave, last, low if wave[last + 1] <= low else high)
+        enter = t[0] if first == 0 else edges[np.searchsorted(edges, t[first], side="right") - 1]
+        leave = t[-1] if last == t.size - 1 else edges[np.searchsorted(edges, t[last], side="left")]
         if leave - enter > settle:
-            raise MeasureError(f"{name}: between {LOW:g} and {HIGH:g} of vdd from {enter:.4g} s to {leave:.4g} s, "
-                               f"longer than {settle:.3g} s (a line stuck mid-rail)")
+            raise MeasureError(f"{name} is not at a rail from {enter:.4g} s to {leave:.4g} s, longer than "
+                               f"{settle:.3g} s (a line stuck mid-rail)")
 
 
 def _wave(t, wave, vdd, settle, name):
@@ -59,7 +53,7 @@ def decode(t, bits, vdd, settle=5e-9):
         raise MeasureError("bits must be a sequence of five waves, msb first, not a mapping")
     bits = list(bits)
     if len(bits) != len(BITS):
-        raise MeasureError(f"need {len(BITS)} bit waves ({', '.join(BITS)}), got {len(bits)}")
+        raise MeasureError(f"need five bit waves ({', '.join(BITS)}), got {len(bits)}")
 
     codes = np.zeros(t.size, dtype=int)
     for name, wave in zip(BITS, bits):
@@ -67,11 +61,12 @@ def decode(t, bits, vdd, settle=5e-9):
     return codes
 
 
-def held(t, bits, done, vdd, settle=5e-9):
+def held(t, bits, done, vdd, settle=5e-9, strict=False):
     """(final code, code_held, t_done) of a search that ends by raising done.
 
     code_held is 1 when done rises exactly once, stays high to the end, and the code stays
     at its final value from settle after the rise. t_done is the first rise, or nan without one.
+    With strict, a code that is not held raises MeasureError, which says why.
     """
     codes = decode(t, bits, vdd, settle)
     t = ascending(t, "time")
@@ -79,17 +74,31 @@ def held(t, bits, done, vdd, settle=5e-9):
     done = _wave(t, done, vdd, settle, "done")
     final = int(codes[-1])
 
-    high = done > vdd / 2
-    rises = np.flatnonzero(~high[:-1] & high[1:])
+    rises = crossings(t, done, vdd / 2, 1)
     if not rises.size:
+        if strict:
+            raise MeasureError("done never rises")
         return final, 0, float("nan")
-    t_done = float(_crossing(t, done, int(rises[0]), vdd / 2))
+    t_done = float(rises[0])
 
     if t[-1] < t_done + 2 * settle:
         raise MeasureError(f"record ends {t[-1] - t_done:.3g} s after done rises, "
                            f"too soon to tell whether the code holds")
 
+    falls = crossings(t, done, vdd / 2, -1)
+    falls = falls[falls > t_done]
+    if falls.size and strict:
+        raise MeasureError(f"done rises {rises.size} time(s) and falls {falls.size} time(s) after its first rise, "
+                           f"so it does not hold")
+
     # the last bit is written on the clock edge that raises done, so it may cross a little after done
     steady = t >= t_done + settle
-    code_held = rises.size == 1 and high[rises[0] + 1:].all() and np.all(codes[steady] == final)
-    return final, int(code_held), t_done
+    late = codes[steady]
+    moves = np.flatnonzero(np.diff(late) != 0) + 1
+    if moves.size and strict:
+        index = int(moves[0])
+        changed = int(late[index] ^ late[index - 1]).bit_length() - 1
+        when = float(t[steady][index])
+        raise MeasureError(f"code{changed} is not at a rail steadily after done: it changes at {when:.4g} s, "
+                           f"{when - t_done:.3g} s after done")
+    return final, int(not falls.size and not moves.size), t_done

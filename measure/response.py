@@ -7,9 +7,6 @@ HALF_POWER_DB = 10 * np.log10(2)
 # the first point of a sweep stands for the passband when it lies this far below the cut-off
 PASSBAND_DECADES = 1.5
 
-# a bit counts as settled within this share of vdd from its rail
-RAIL = 0.1
-
 
 def _sweep(f, response, what):
     f = ascending(f, "frequency")
@@ -98,73 +95,3 @@ def integrated_noise(f, density, low, high):
     safe = np.where(flat, 1.0, exponent)
     pieces = np.where(flat, s1 * f1 * np.log(ratio), s1 * f1 * (ratio ** safe - 1) / safe)
     return float(np.sqrt(np.sum(pieces)))
-
-
-def crossings(t, wave, level, direction):
-    """Times where wave passes `level`, rising (direction +1) or falling (-1), by linear interpolation."""
-    t = ascending(t, "time")
-    wave = finite(wave, "wave")
-    if wave.size != t.size:
-        raise MeasureError(f"wave has {wave.size} points against {t.size} time points")
-    if direction not in (1, -1):
-        raise MeasureError(f"direction must be +1 or -1, got {direction!r}")
-    above = wave > level
-    if direction > 0:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return t[index] + share * (t[index + 1] - t[index])
-
-
-def sample(t, wave, times):
-    """Values of wave at `times`, linearly interpolated; every time must lie inside the record."""
-    t = ascending(t, "time")
-    wave = finite(wave, "wave")
-    if wave.size != t.size:
-        raise MeasureError(f"wave has {wave.size} points against {t.size} time points")
-    times = finite(np.atleast_1d(times), "times")
-    if np.any((times < t[0]) | (times > t[-1])):
-        raise MeasureError(f"sample time outside the record, {t[0]:g} to {t[-1]:g} s")
-    return np.interp(times, t, wave)
-
-
-def settled_code(t, bits, done, vdd, settle=5e-9):
-    """Code held on the five bit waves (msb first) once done has risen.
-
-    done must rise exactly once and stay high, and from `settle` after its rise every bit must
-    stay within 10% of vdd of one rail, without changing, to the end of the record.
-    """
-    t = ascending(t, "time")
-    vdd = positive(vdd, "vdd")
-    settle = positive(settle, "settle")
-    bits = list(bits)
-    if len(bits) != 5:
-        raise MeasureError(f"need five bit waves, msb first, got {len(bits)}")
-
-    rises = crossings(t, done, vdd / 2, 1)
-    falls = crossings(t, done, vdd / 2, -1)
-    if not rises.size:
-        raise MeasureError("done never rises")
-    if rises.size > 1 or np.any(falls > rises[0]):
-        raise MeasureError(f"done rises {rises.size} time(s) and falls {np.count_nonzero(falls > rises[0])} "
-                           f"time(s) after its first rise, so it does not hold")
-    steady = t >= rises[0] + settle
-    if np.count_nonzero(steady) < 2:
-        raise MeasureError(f"record ends {t[-1] - rises[0]:.3g} s after done rises, too soon to read the code")
-
-    code = 0
-    for number, wave in enumerate(bits):
-        name = f"code{4 - number}"
-        wave = finite(wave, name)
-        if wave.size != t.size:
-            raise MeasureError(f"{name}: {wave.size} points against {t.size} time points")
-        late = wave[steady]
-        if np.all(late < RAIL * vdd):
-            level = 0
-        elif np.all(late > (1 - RAIL) * vdd):
-            level = 1
-        else:
-            raise MeasureError(f"{name} is not at a rail after done (from {late.min():.3g} to {late.max():.3g} V)")
-        code = 2 * code + level
-    return code

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .checks import MeasureError, ascending
+from .checks import MeasureError, ascending, finite
 
 
 def _numbers(tokens):
@@ -74,3 +74,32 @@ def read_wrdata(path, names, complex=False, increasing=True):
         first = per_vector * index + 1
         waves[name] = table[:, first] + 1j * table[:, first + 1] if complex else table[:, first].copy()
     return x, waves
+
+
+def crossings(t, wave, level, direction):
+    """Times where wave passes `level`, rising (direction +1) or falling (-1), by linear interpolation."""
+    t = ascending(t, "time")
+    wave = finite(wave, "wave")
+    if wave.size != t.size:
+        raise MeasureError(f"wave has {wave.size} points against {t.size} time points")
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be +1 or -1, got {direction!r}")
+    above = wave > level
+    if direction > 0:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def sample(t, wave, times):
+    """Values of wave at `times`, linearly interpolated; every time must lie inside the record."""
+    t = ascending(t, "time")
+    wave = finite(wave, "wave")
+    if wave.size != t.size:
+        raise MeasureError(f"wave has {wave.size} points against {t.size} time points")
+    times = finite(np.atleast_1d(times), "times")
+    if np.any((times < t[0]) | (times > t[-1])):
+        raise MeasureError(f"sample time outside the record, {t[0]:g} to {t[-1]:g} s")
+    return np.interp(times, t, wave)

@@ -110,3 +110,73 @@ def test_bad_input():
     waves[1][40] = np.nan
     with pytest.raises(MeasureError, match="code3.*non-finite"):
         decode(T, waves, VDD)
+
+
+def test_band_is_ten_percent_of_vdd():
+    # a line 20% of vdd off its rail is stuck, as is one at 80%; 5% off is at the rail
+    for level, fails in ((0.05, False), (0.2, True), (0.8, True), (0.95, False)):
+        waves = bits(TO_13)
+        waves[1] = np.where((T > 100e-9) & (T < 120e-9), level * VDD, waves[1])
+        if fails:
+            with pytest.raises(MeasureError, match=r"code3 is not at a rail from 9.99\de-08 s to 1.2e-07 s"):
+                decode(T, waves, VDD)
+        else:
+            decode(T, waves, VDD)
+
+
+# the strict reading that the trim bench uses, on its own record
+SHORT = np.linspace(0, 100e-9, 1001)
+
+
+def ramp(start, end, when, edge=0.5e-9):
+    return np.interp(SHORT, [0, when, when + edge, SHORT[-1]], [start, start, end, end])
+
+
+def code_waves(before, after, when=60e-9):
+    return [ramp(VDD * (before >> bit & 1), VDD * (after >> bit & 1), when) for bit in range(4, -1, -1)]
+
+
+@pytest.mark.parametrize("code", [13, 18, 1, 30])
+def test_strict_code(code):
+    found = held(SHORT, code_waves(16, code), ramp(0, VDD, 60e-9), VDD, strict=True)
+    assert found == (code, 1, pytest.approx(60.25e-9, abs=1e-13))
+
+
+def test_strict_bit_order():
+    waves = code_waves(16, 0b00011)
+    assert held(SHORT, waves[::-1], ramp(0, VDD, 60e-9), VDD, strict=True)[0] == 0b11000
+
+
+def test_strict_done_never_rises():
+    with pytest.raises(MeasureError, match="never rises"):
+        held(SHORT, code_waves(16, 13), np.zeros(SHORT.size), VDD, strict=True)
+
+
+def test_strict_done_falls_again():
+    done = ramp(0, VDD, 60e-9) - ramp(0, VDD, 80e-9)
+    with pytest.raises(MeasureError, match="does not hold"):
+        held(SHORT, code_waves(16, 13), done, VDD, strict=True)
+    assert held(SHORT, code_waves(16, 13), done, VDD)[:2] == (13, 0)
+
+
+def test_strict_bit_off_rail():
+    waves = code_waves(16, 13)
+    waves[2] = ramp(0, 0.25 * VDD, 60e-9)
+    with pytest.raises(MeasureError, match="code2 is not at a rail"):
+        held(SHORT, waves, ramp(0, VDD, 60e-9), VDD, strict=True)
+    with pytest.raises(MeasureError, match="code2 is not at a rail"):
+        held(SHORT, waves, ramp(0, VDD, 60e-9), VDD)
+
+
+def test_strict_bit_moves_after_done():
+    waves = code_waves(16, 13)
+    waves[4] = ramp(VDD, 0, 90e-9)
+    message = r"code0 is not at a rail steadily after done: it changes at 9.03e-08 s, 3e-08 s after done"
+    with pytest.raises(MeasureError, match=message):
+        held(SHORT, waves, ramp(0, VDD, 60e-9), VDD, strict=True)
+    assert held(SHORT, waves, ramp(0, VDD, 60e-9), VDD)[:2] == (12, 0)
+
+
+def test_strict_too_few_bits():
+    with pytest.raises(MeasureError, match="five bit waves"):
+        held(SHORT, code_waves(16, 13)[:4], ramp(0, VDD, 60e-9), VDD, strict=True)

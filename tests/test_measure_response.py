@@ -6,8 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import (MeasureError, attenuation_db, crossings, cutoff, integrated_noise,  # noqa: E402
-                     sample, settled_code)
+from measure import MeasureError, attenuation_db, crossings, cutoff, integrated_noise, sample  # noqa: E402
 
 F = np.logspace(3, 7, 4 * 50 + 1)
 
@@ -123,56 +122,11 @@ def test_garbled_noise(garble):
         integrated_noise(NOISE_F, density, low, high)
 
 
-VDD = 1.2
 T = np.linspace(0, 100e-9, 1001)
 
 
 def ramp(start, end, when, edge=0.5e-9):
     return np.interp(T, [0, when, when + edge, T[-1]], [start, start, end, end])
-
-
-def code_waves(before, after, when=60e-9):
-    return [ramp(VDD * (before >> bit & 1), VDD * (after >> bit & 1), when) for bit in range(4, -1, -1)]
-
-
-@pytest.mark.parametrize("code", [13, 18, 1, 30])
-def test_settled_code(code):
-    assert settled_code(T, code_waves(16, code), ramp(0, VDD, 60e-9), VDD) == code
-
-
-def test_code_bit_order():
-    waves = code_waves(16, 0b00011)
-    assert settled_code(T, waves[::-1], ramp(0, VDD, 60e-9), VDD) == 0b11000
-
-
-def test_done_never_rises():
-    with pytest.raises(MeasureError, match="never rises"):
-        settled_code(T, code_waves(16, 13), np.zeros(T.size), VDD)
-
-
-def test_done_falls_again():
-    done = ramp(0, VDD, 60e-9) - ramp(0, VDD, 80e-9)
-    with pytest.raises(MeasureError, match="does not hold"):
-        settled_code(T, code_waves(16, 13), done, VDD)
-
-
-def test_bit_off_rail():
-    waves = code_waves(16, 13)
-    waves[2] = ramp(0, 0.25 * VDD, 60e-9)
-    with pytest.raises(MeasureError, match="code2 is not at a rail"):
-        settled_code(T, waves, ramp(0, VDD, 60e-9), VDD)
-
-
-def test_bit_moves_after_done():
-    waves = code_waves(16, 13)
-    waves[4] = ramp(VDD, 0, 90e-9)
-    with pytest.raises(MeasureError, match="code0 is not at a rail"):
-        settled_code(T, waves, ramp(0, VDD, 60e-9), VDD)
-
-
-def test_too_few_bits():
-    with pytest.raises(MeasureError, match="five bit waves"):
-        settled_code(T, code_waves(16, 13)[:4], ramp(0, VDD, 60e-9), VDD)
 
 
 def test_crossings_and_sample():

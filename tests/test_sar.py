@@ -13,8 +13,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 import kit  # noqa: E402
+from measure import crossings  # noqa: E402
 
 BUILD = ROOT / "build" / "sar"
 LIB = BUILD / "sar_cosim.so"
@@ -138,13 +139,6 @@ def run_cosim(lib, cmp_high, name, stop="9.9u", check_exists=True):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation)."""
-    above = v > level
-    idx = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def edge_of(edges, when):
     """1-based index of the last clock edge at or before `when`."""
     return int(np.searchsorted(edges, when, side="right"))
@@ -153,30 +147,30 @@ def edge_of(edges, when):
 def check_search(w, want_code):
     half = kit.corner("tt").vdd / 2
     t = w["time"]
-    rst_rise = crossings(t, w["rst_a"], half)
+    rst_rise = crossings(t, w["rst_a"], half, 1)
     assert len(rst_rise) == 1
-    edges = crossings(t, w["clk_a"], half)
+    edges = crossings(t, w["clk_a"], half, 1)
     edges = edges[edges > rst_rise[0]]
     assert len(edges) > DONE_EDGE, "the run stopped before the search could end"
     assert np.allclose(np.diff(edges), PERIOD, atol=0.05e-9)
 
-    done_rise = crossings(t, w["done"], half)
+    done_rise = crossings(t, w["done"], half, 1)
     assert len(done_rise) == 1, f"done rose {len(done_rise)} times"
     assert edge_of(edges, done_rise[0]) == DONE_EDGE
     lag = done_rise[0] - edges[DONE_EDGE - 1]
     assert 0.2e-9 < lag < 3e-9, f"done {lag * 1e9:.2f} ns after clock edge {DONE_EDGE}"
 
-    strobe_rise = crossings(t, w["strobe"], half)
-    strobe_fall = crossings(t, w["strobe"], half, rising=False)
+    strobe_rise = crossings(t, w["strobe"], half, 1)
+    strobe_fall = crossings(t, w["strobe"], half, -1)
     assert [edge_of(edges, x) for x in strobe_rise] == STROBE_EDGES
     assert [edge_of(edges, x) for x in strobe_fall] == [e + 1 for e in STROBE_EDGES]
-    int_fall = crossings(t, w["int_rst"], half, rising=False)
-    int_rise = crossings(t, w["int_rst"], half)
+    int_fall = crossings(t, w["int_rst"], half, -1)
+    int_rise = crossings(t, w["int_rst"], half, 1)
     int_rise = int_rise[int_rise > rst_rise[0]]  # the rise at start-up, from the reset values
     assert [edge_of(edges, x) for x in int_fall] == INT_FALL_EDGES
     assert [edge_of(edges, x) for x in int_rise] == [e + 1 for e in STROBE_EDGES]
-    chop_rise = crossings(t, w["chop"], half)
-    chop_fall = crossings(t, w["chop"], half, rising=False)
+    chop_rise = crossings(t, w["chop"], half, 1)
+    chop_fall = crossings(t, w["chop"], half, -1)
     assert [edge_of(edges, x) for x in chop_rise] == CHOP_RISE_EDGES
     assert [edge_of(edges, x) for x in chop_fall] == [e + 1 for e in STROBE_EDGES]
     in_reset = (t > 5e-9) & (t < rst_rise[0])  # d_cosim and dac_bridge need 0.2 ns to show the reset values
