@@ -13,7 +13,7 @@ VECTORS = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)",
            "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(done)",
            "v(xdut.vcmr)", "v(xdut.xfilter.v1p)", "v(xdut.xfilter.v1n)", "v(xdut.xfilter.v2p)",
            "v(xdut.xfilter.v2n)", "v(xdut.xcal.intp)", "v(xdut.xcal.intn)", "v(xdut.xcal.xreplica.cmth)",
-           "v(xdut.xcal.int_rst)", "v(xdut.xcal.strobe)", "v(xdut.xcal.cmp)", "i(vsup)"]
+           "v(xdut.xcal.int_rst)", "v(xdut.xcal.strobe)", "v(xdut.xcal.cmp)", "i(v.xsupply.vsup)"]
 
 TONE = 200e3
 CYCLES = 2
@@ -44,7 +44,7 @@ def figures(t, v, vdd):
     vout = v["v(outp)"] - v["v(outn)"]
     found["tone_gain_db"] = gain_db(t[window], vin[window], vout[window], TONE, CYCLES)
     found["hd3_dbc"] = hd3_dbc(t[window], vout[window], TONE, CYCLES)
-    supply = -v["i(vsup)"][window]
+    supply = -v["i(v.xsupply.vsup)"][window]
     found["idd_ma"] = float(np.trapezoid(supply, t[window]) / np.ptp(t[window])) * 1e3
 
     # start-up: from the end of the ramp to the first integration window, when calibration starts to move the replica

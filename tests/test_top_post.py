@@ -50,7 +50,7 @@ def record(code=19, gain=0.9, third=0.01, slow="vcm", tau=0.5e-6, done=True, win
     v["v(inn)"] = common["vcm"] - vin / 2
     v["v(outp)"] = common["node3"] + vout / 2
     v["v(outn)"] = common["node3"] - vout / 2
-    v["i(vsup)"] = np.full_like(t, -1.5e-3)
+    v["i(v.xsupply.vsup)"] = np.full_like(t, -1.5e-3)
     return t, v
 
 
