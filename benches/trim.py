@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts"), str(ROOT / "benches")]
 
 import kit  # noqa: E402
+import loops  # noqa: E402
 from measure import (MeasureError, attenuation_db, crossings, cutoff, held, integrated_noise,  # noqa: E402
                      read_wrdata, sample)
+from measure.noise import device_noise, shares  # noqa: E402
 
 CLOCK = 32e6
 RAMP = 1e-6
@@ -29,8 +30,18 @@ STOPBAND = 4e6
 # filter nodes must sit this close to vcm at the operating point, or the filter has latched
 COMMON_MODE_TOLERANCE = 0.1
 
+# calibration sources at the datasheet's limit: the reference pins at the largest source resistance,
+# the threshold pins lower by the largest mismatch of the two pairs' means
+SOURCE_LIMIT = 2e3
+SOURCE_MISMATCH = 200.0
+
+CELLS = ["xga", "xgb", "xgc", "xgd", "xge", "xgq"]
+NOISE_GROUPS = ("followers", "m2", "x_sinks", "level_shift", "mirror_trim", "pmos_cascodes", "nmos_cascodes",
+                "output_sinks", "cmfb", "resistor", "local_bias", "clamp_damping", "bias_block", "rest")
+
 BITS = ["code4", "code3", "code2", "code1", "code0"]
 CALIBRATION_NODES = BITS + ["done", "rst_n", "vcm", "thp", "thn", "xcal.int_rst", "xcal.intp", "xcal.intn"]
+STIMULUS = ROOT / "benches" / "stimulus.spice"
 STANDARD_CELLS = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
@@ -56,11 +67,11 @@ def includes(paths):
     return "".join(f".include {path}\n" for path in paths)
 
 
-def calibration_deck(header, netlist, folder):
+def calibration_deck(header, netlist, folder, name="calibration", reference=1e3, threshold=1e3):
     cells = [header, netlist, ROOT / "cells" / "bias.spice", ROOT / "cells" / "strongarm.spice", STANDARD_CELLS,
-             level(folder, "drivers"), level(folder, "replica"), level(folder, "calibration")]
+             level(folder, "drivers"), level(folder, "replica"), level(folder, "calibration"), STIMULUS]
     saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
-    return f"""MODILP trim bench: power-up calibration on transistors
+    return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources
 {includes(cells)}
 xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
 * ib1 to ib6 feed the filter, which this run leaves out
@@ -68,33 +79,9 @@ xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
 xcal vdd 0 refp refn thp thn vcm vcmr ib7 ib8 clk rst_n
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n done calibration
 
-* supply and reference current
-vsup vsup 0 pwl(0 0 {RAMP} {{vdd}})
-rsup vsup vdd 0.2
-iiref vdd iref pwl(0 0 {RAMP} 10u)
-cpiref iref 0 2p
-
-* floating reference and threshold, 1 kOhm and 20 pF a pin
-vref refp_s refn_s 125m
-rrefp refp_s refp 1k
-rrefn refn_s refn 1k
-cprefp refp 0 20p
-cprefn refn 0 20p
-vth thp_s thn_s 396.6m
-rthp thp_s thp 1k
-rthn thn_s thn 1k
-cpthp thp 0 20p
-cpthn thn 0 20p
-
-* clock from 50 Ohm with 1 ns edges
-* no pin capacitor: clk enters the logic's input bridge directly, as in the calibration block
-vclk clk_s 0 pulse(0 {{vdd}} 0 1n 1n {0.5 / CLOCK - 1e-9:.6g} {1 / CLOCK:.6g})
-rclk clk_s clk 50
-
-* reset
-vrst rst_s 0 pwl(0 0 {RESET} 0 {RESET + 1e-9:.6g} {{vdd}})
-rrst rst_s rst_n 1k
-cprst rst_n 0 1p
+xsupply vdd iref supply_ramp ramp={RAMP:.6g}
+xpins refp refn thp thn calibration_pins reference_resistance={reference:.6g} threshold_resistance={threshold:.6g}
+xlogic clk rst_n done logic_pins reset={RESET:.6g}
 
 * loads of the filter that this run leaves out
 * each code line: 600 um of wire and the trim gates of six cells, about 8 fF a cell
@@ -111,20 +98,19 @@ cwc0n code0_n 0 150f
 * vcm: its wire and the six cells' CMFB input gates
 cwvcm vcm 0 1p
 cwvcmr vcmr 0 30f
-cldone done 0 0.5p
 
 .control
 save {saved}
 tran 2n {STOP:.6g} 0 10n
 rusage all
-wrdata calibration.txt {saved}
+wrdata {name}.txt {saved}
 .endc
 .end
 """
 
 
-def filter_deck(header, netlist, folder, code, vcm):
-    cells = [header, netlist, ROOT / "cells" / "bias.spice", STANDARD_CELLS, level(folder, "filter")]
+def filter_deck(header, netlist, folder, code, vcm, name="filter", noise=True):
+    cells = [header, netlist, ROOT / "cells" / "bias.spice", STANDARD_CELLS, level(folder, "filter"), STIMULUS]
     drivers = []
     for bit in range(4, -1, -1):
         drive = "{vdd}" if code >> bit & 1 else "0"
@@ -137,36 +123,31 @@ def filter_deck(header, netlist, folder, code, vcm):
     nodeset = " ".join(f"v({node})={vcm:.4f}" for node in nodes)
     operating = "\n".join(f"let op_{node.split('.')[-1]} = v({node})" for node in nodes + ["vcm"])
     printed = " ".join(f"op_{node.split('.')[-1]}" for node in nodes + ["vcm"])
-    saved = " ".join(f"v({node})" for node in nodes + ["vcm", "inp_s", "inn_s"])
+    saved = " ".join(f"v({node})" for node in nodes + ["vcm", "xsource.inp_s", "xsource.inn_s"])
     drivers = "\n".join(drivers)
-    return f"""MODILP trim bench: filter response and noise at code {code}
+    noise_control = f"""* .noise keeps only what the save list names, so the list goes
+delete all
+noise v(outp, outn) v.xsource.vin dec 50 {NOISE_LOW:.6g} {NOISE_HIGH:.6g} 1
+setplot noise1
+wrdata {name}_noise.txt inoise_spectrum
+setplot noise2
+print all
+"""
+    return f"""MODILP trim bench: filter response{" and noise" if noise else ""} at code {code}
 {includes(cells)}
 xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
 
 xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n filter
 
-vsup vdd 0 {{vdd}}
-iiref vdd iref 10u
-cpiref iref 0 2p
+xsupply vdd iref supply
 
 * settled code through kit inverter pairs, with the code-line wires
 {drivers}
 cwvcm vcm 0 100f
 
-* differential source around vcm, 1 kOhm a side
-* the source resistors are noiseless so that the noise figure is the filter's own
-ecm cm_s 0 vcm 0 1
-vin inp_s inn_s dc 0 ac 1
-einn inn_s cm_s inp_s inn_s -0.5
-rinp inp_s inp 1k noisy=0
-rinn inn_s inn 1k noisy=0
-cpinp inp 0 1p
-cpinn inn 0 1p
-
-* next stage
-clop outp 0 0.5p
-clon outn 0 0.5p
+xsource inp inn vcm signal_source ac_magnitude=1
+xload outp outn output_load
 
 .nodeset {nodeset}
 
@@ -178,16 +159,9 @@ op
 {operating}
 print {printed}
 ac dec 100 1k 20Meg
-let h = (v(outp) - v(outn)) / (v(inp_s) - v(inn_s))
-wrdata filter_ac.txt h
-* .noise keeps only what the save list names, so the list goes
-delete all
-noise v(outp, outn) vin dec 50 {NOISE_LOW:.6g} {NOISE_HIGH:.6g} 1
-setplot noise1
-wrdata filter_noise.txt inoise_spectrum
-setplot noise2
-print all
-rusage all
+let h = (v(outp) - v(outn)) / (v(xsource.inp_s) - v(xsource.inn_s))
+wrdata {name}_ac.txt h
+{noise_control if noise else ""}rusage all
 .endc
 .end
 """
@@ -208,9 +182,10 @@ def rppd_instances():
     return names
 
 
-def calibrate(folder, header, netlist, vdd):
-    kit.ngspice(calibration_deck(header, netlist, folder), folder, "calibration", minutes=3)
-    t, waves = read_wrdata(folder / "calibration.txt", [f"v({node})" for node in CALIBRATION_NODES])
+def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3):
+    deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance)
+    kit.ngspice(deck, folder, name, minutes=3)
+    t, waves = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in CALIBRATION_NODES])
 
     # the lines follow the supply up its ramp, so they are read from its end
     powered = t >= RAMP
@@ -237,30 +212,104 @@ def calibrate(folder, header, netlist, vdd):
     return code, window_starts, window_ends, threshold, vcm
 
 
-def respond(folder, header, netlist, code, vcm):
-    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm), folder, "filter", minutes=3)
+def cell_devices():
+    """{instance: (model, nets)} of the transconductor in $SIGNOFF_NETLIST, instance names in lower case."""
+    lines = loops.logical_lines(Path(setting("SIGNOFF_NETLIST")).read_text())
+    first, last = loops.subckt_span(lines, "gm_cell")
+    devices = {}
+    for line in lines[first + 1:last]:
+        if line.startswith("."):
+            continue
+        part = loops.element(line)
+        devices[part.tokens[0]] = (part.model, [part.node(index) for index in range(len(part.nodes))])
+    return devices
+
+
+def noise_group(model, nets):
+    """Device group of one transconductor device, from the nets it touches.
+
+    The nets are the schematic's, which an extracted netlist keeps while it renumbers the devices.
+    A MOS device is placed by its gate and its channel (drain and source in either order), any
+    other device by its first two terminals.
+    """
+    mos = "nmos" in model or "pmos" in model
+    if mos and len(nets) < 4:
+        raise MeasureError(f"{model} device with {len(nets)} terminals")
+    gate = nets[1] if mos else None
+    ends = {nets[0], nets[2]} if mos else set(nets[:2])
+    nmos, pmos = mos and "nmos" in model, mos and "pmos" in model
+    two_terminal = not mos
+
+    if gate in ("inp", "inn"):
+        return "followers"
+    if two_terminal and ends == {"sp", "sn"}:
+        return "resistor"
+    if pmos and ends & {"sp", "sn"}:
+        return "m2"
+    if (pmos and "vdd" in ends and ends & {"gp", "gn"}) or (two_terminal and ends & {"gp", "gn"}
+                                                             and ends & {"xp", "xn"}):
+        return "level_shift"
+    if nmos and ends & {"xp", "xn", "xp_c", "xn_c"} and "vdd" not in ends:
+        return "x_sinks"
+    if (ends | {gate}) & {"lp", "ln", "xdp", "xdn"}:
+        return "clamp_damping"
+    if (pmos and "vdd" in ends and ends & {"dp", "dn_p"}) or any(re.fullmatch(r"g[0-4][pn]", net) for net in ends):
+        return "mirror_trim"
+    if pmos and ends & {"outp", "outn"}:
+        return "pmos_cascodes"
+    if nmos and ends & {"outp", "outn"}:
+        return "nmos_cascodes"
+    if (nmos and ends & {"sp_n", "sn_n"}) or any(re.fullmatch(r"s[0-4]", net) for net in ends):
+        return "output_sinks"
+    if ends & {"ct", "la", "cmo", "cz", "cms"}:
+        return "cmfb"
+    if ends & {"ibias", "vbn", "nbc", "npc", "pb", "qp", "vbpc", "nqc"}:
+        return "local_bias"
+    return "rest"
+
+
+def grouping(devices):
+    """group_of(device) for the noise listing: a filter cell's devices by their nets, the bias block, the rest."""
+    def group_of(device):
+        parts = device.split(".")
+        if parts[0] == "xfilter" and len(parts) > 2 and parts[1] in CELLS:
+            if parts[2] not in devices:
+                raise MeasureError(f"noise listing names {device}, whose {parts[2]} is no device of the "
+                                   f"transconductor netlist")
+            return noise_group(*devices[parts[2]])
+        if parts[0] == "xbias":
+            return "bias_block"
+        return "rest"
+    return group_of
+
+
+def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
+    """Figures of the filter at one code: fc and attenuation, and with noise the noise figures."""
+    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm, name, noise), folder, name, minutes=3)
     values = kit.printed(log)
 
-    operating = {name: values.get(f"op_{name}") for name in ["v1p", "v1n", "v2p", "v2n", "outp", "outn", "vcm"]}
-    missing = [name for name, value in operating.items() if value is None]
+    operating = {node: values.get(f"op_{node}") for node in ["v1p", "v1n", "v2p", "v2n", "outp", "outn", "vcm"]}
+    missing = [node for node, value in operating.items() if value is None]
     if missing:
         raise MeasureError(f"operating point of {', '.join(missing)} not printed")
-    for name, value in operating.items():
+    for node, value in operating.items():
         if abs(value - operating["vcm"]) > COMMON_MODE_TOLERANCE:
-            raise MeasureError(f"filter node {name} sits at {value:.3f} V against vcm {operating['vcm']:.3f} V "
+            raise MeasureError(f"filter node {node} sits at {value:.3f} V against vcm {operating['vcm']:.3f} V "
                                f"at the operating point")
 
-    f, response = read_wrdata(folder / "filter_ac.txt", "h", complex=True)
+    f, response = read_wrdata(folder / f"{name}_ac.txt", "h", complex=True)
     response = response["h"]
-    fc = cutoff(f, response)
-    attenuation = attenuation_db(f, response, STOPBAND)
+    found = {"fc": cutoff(f, response), "attenuation": attenuation_db(f, response, STOPBAND),
+             "gain": 20 * np.log10(abs(response[0]))}
+    if not noise:
+        return found
 
-    f, density = read_wrdata(folder / "filter_noise.txt", "inoise_spectrum")
-    noise = integrated_noise(f, density["inoise_spectrum"], NOISE_LOW, NOISE_HIGH)
+    f, density = read_wrdata(folder / f"{name}_noise.txt", "inoise_spectrum")
+    found["noise"] = integrated_noise(f, density["inoise_spectrum"], NOISE_LOW, NOISE_HIGH)
     if "inoise_total" not in values:
         raise MeasureError("ngspice printed no inoise_total")
-    if abs(values["inoise_total"] / noise - 1) > 0.02:
-        raise MeasureError(f"integrated input noise {noise * 1e6:.2f} uVrms disagrees with ngspice's "
+    if abs(values["inoise_total"] / found["noise"] - 1) > 0.02:
+        raise MeasureError(f"integrated input noise {found['noise'] * 1e6:.2f} uVrms disagrees with ngspice's "
                            f"{values['inoise_total'] * 1e6:.2f} uVrms")
 
     # every rppd of the six cells must show thermal noise, since a silent resistor model reads low
@@ -268,16 +317,18 @@ def respond(folder, header, netlist, code, vcm):
     for match in re.finditer(r"(?m)^onoise_total_n\.xfilter\.(x\w+)\.(x\w+)\.n\w+_body thermal noise\s*=\s*(\S+)", log):
         thermal[(match[1], match[2])] = float(match[3])
     resistors = rppd_instances()
-    cells = ["xga", "xgb", "xgc", "xgd", "xge", "xgq"]
-    silent = [f"{cell}.{name}" for cell in cells for name in resistors if not thermal.get((cell, name), 0) > 0]
+    silent = [f"{cell}.{device}" for cell in CELLS for device in resistors if not thermal.get((cell, device), 0) > 0]
     if not resistors or silent:
         raise MeasureError(f"rppd resistors without thermal noise in .noise: {', '.join(silent) or 'none found'}")
     if "onoise_total" not in values:
         raise MeasureError("ngspice printed no onoise_total")
-    share = sum(thermal[(cell, name)] ** 2 for cell in cells for name in resistors) / values["onoise_total"] ** 2
+    found["rppd_share"] = sum(thermal[(cell, device)] ** 2 for cell in CELLS for device in resistors) \
+        / values["onoise_total"] ** 2
 
-    gain = 20 * np.log10(abs(response[0]))
-    return fc, attenuation, noise, share, gain
+    # output noise power by device group
+    total, powers = device_noise(log)
+    found["shares"] = shares(powers, total, grouping(cell_devices()), NOISE_GROUPS)
+    return found
 
 
 def main():
@@ -287,27 +338,38 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     folder.mkdir(parents=True, exist_ok=True)
 
+    figures = []
     try:
         code, window_starts, window_ends, threshold, vcm = calibrate(folder, header, netlist, vdd)
         calibration_seconds = child_seconds()
-        print(f"code = {code}")
-        for bit, value in zip(range(4, -1, -1), window_starts):
-            print(f"window_start_mv_b{bit} = {value:.4f}")
-        for bit, value, level in zip(range(4, -1, -1), window_ends, threshold):
-            print(f"window_end_over_threshold_mv_b{bit} = {value - level:.2f}")
+        figures.append(f"code = {code}")
+        figures += [f"window_start_mv_b{bit} = {value:.4f}" for bit, value in zip(range(4, -1, -1), window_starts)]
+        figures += [f"window_end_over_threshold_mv_b{bit} = {value - level:.2f}"
+                    for bit, value, level in zip(range(4, -1, -1), window_ends, threshold)]
 
-        fc, attenuation, noise, share, gain = respond(folder, header, netlist, code, vcm)
-    except (RuntimeError, MeasureError, OSError) as error:
+        found = respond(folder, header, netlist, code, vcm)
+        figures.append(f"passband_gain_db = {found['gain']:.3f}")
+        figures.append(f"fc_mhz = {found['fc'] / 1e6:.4f}")
+        figures.append(f"atten_4mhz_db = {found['attenuation']:.2f}")
+        # a .noise estimate on transistors at the settled code, since ngspice has no periodic noise analysis
+        figures.append(f"noise_uvrms = {found['noise'] * 1e6:.2f}")
+        figures.append(f"rppd_noise_pct = {found['rppd_share'] * 100:.1f}")
+        figures += [f"noise_share_{group}_pct = {share:.2f}" for group, share in found["shares"].items()]
+
+        # the reference pins' sources above the threshold pins' sources move the cut-off up, as does the
+        # charge that Gr's gates draw through them, so this order is the worst one
+        limit, *_ = calibrate(folder, header, netlist, vdd, "calibration_limit", SOURCE_LIMIT,
+                              SOURCE_LIMIT - SOURCE_MISMATCH)
+        figures.append(f"code_source_limit = {limit}")
+        if limit != code:
+            found = respond(folder, header, netlist, limit, vcm, "filter_limit", noise=False)
+        figures.append(f"fc_source_limit_mhz = {found['fc'] / 1e6:.4f}")
+    except (RuntimeError, MeasureError, OSError, loops.NetlistError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"passband_gain_db = {gain:.3f}")
-    print(f"fc_mhz = {fc / 1e6:.4f}")
-    print(f"atten_4mhz_db = {attenuation:.2f}")
-    # a .noise estimate on transistors at the settled code, since ngspice has no periodic noise analysis
-    print(f"noise_uvrms = {noise * 1e6:.2f}")
-    print(f"rppd_noise_pct = {share * 100:.1f}")
-    print(f"cpu seconds: calibration {calibration_seconds:.1f}, filter {child_seconds() - calibration_seconds:.1f}")
+    print("\n".join(figures))
+    print(f"cpu seconds: calibration {calibration_seconds:.1f}, all {child_seconds():.1f}")
     return 0
 
 

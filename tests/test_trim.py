@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
 trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim)
+sys.path.insert(0, str(ROOT / "benches"))
+import loops  # noqa: E402
 
 VDD = 1.2
 STEP = 2e-9
@@ -52,20 +55,58 @@ def wrdata(path, x, columns, complex=False):
     np.savetxt(path, np.column_stack(table), fmt="%.9e")
 
 
-def butterworth(f):
-    s = 1j * f / 1e6
+def butterworth(f, fc=1e6):
+    s = 1j * f / fc
     return 1 / ((s + 1) * (s * s + s + 1))
 
 
-def filter_log(operating=0.45, silent=None, total=None):
+# share of the output noise power that the mock listing gives each group, in percent
+WEIGHTS = {"followers": 10, "m2": 20, "x_sinks": 15, "level_shift": 5, "mirror_trim": 15, "pmos_cascodes": 2,
+           "nmos_cascodes": 3, "output_sinks": 10, "cmfb": 5, "resistor": 4, "local_bias": 3, "clamp_damping": 5,
+           "bias_block": 2, "rest": 1}
+NOISE_POWER = 1e-8
+# what the groups hold in the mock listing, outside the cells
+OUTSIDE = {"bias_block": ["n.xbias.xn.nsg13_lv_nmos", "n.xbias.xp.nsg13_lv_pmos"],
+           "rest": ["n.xc0a.xn0.nsg13_lv_nmos", "r.xfilter.xc1a.r1"]}
+
+
+def noise_listing(skip=None, stranger=False):
+    """A 'print all' of the integrated noise plot with known group shares. Each device line reads 30% above
+    the sum of its sources, as ngspice's do, and every rppd has a body thermal source of 1 uV rms."""
+    members = {group: list(names) for group, names in OUTSIDE.items()}
+    for instance, (model, nets) in trim.cell_devices().items():
+        if "cap" in model:
+            continue
+        inner = "nr1" if model in ("rppd", "rhigh") else f"n{model}"
+        for cell in CELLS:
+            members.setdefault(trim.noise_group(model, nets), []).append(f"n.xfilter.{cell}.{instance}.{inner}")
+    if stranger:
+        members["m2"].append("n.xfilter.xga.xm9.nsg13_lv_pmos")
+    lines = [f"onoise_total = {NOISE_POWER ** 0.5:e}"]
+    for group, names in members.items():
+        for name in names:
+            power = NOISE_POWER * WEIGHTS[group] / 100 / len(names)
+            if name == skip:
+                continue
+            lines.append(f"onoise_total_{name} = {1.3 * power ** 0.5:e}")
+            if name.endswith(".nr1"):
+                lines += [f"onoise_total_{name}_body 1/f noise = 0.000000e+00",
+                          f"onoise_total_{name}_body thermal noise = 1.000000e-06",
+                          f"onoise_total_{name}_end 1 resistance thermal noise = {(power - 1e-12) ** 0.5:e}"]
+            else:
+                lines += [f"onoise_total_{name}_flicker = 0.000000e+00",
+                          f"onoise_total_{name}_flicker = {(0.6 * power) ** 0.5:e}",
+                          f"onoise_total_{name}_idid = {(0.4 * power) ** 0.5:e}"]
+    return lines
+
+
+def filter_log(operating=0.45, silent=None, total=None, skip=None, stranger=False):
     lines = [f"op_{name} = {operating if name == 'outp' else 0.45:e}"
              for name in ["v1p", "v1n", "v2p", "v2n", "outp", "outn", "vcm"]]
     noise = 100e-9 * np.sqrt(990e3)
-    lines += [f"inoise_total = {total or noise:e}", "onoise_total = 1.000000e-04"]
-    for cell in CELLS:
-        for name in trim.rppd_instances():
-            if (cell, name) != silent:
-                lines.append(f"onoise_total_n.xfilter.{cell}.{name}.nr1_body thermal noise = 3.000000e-06")
+    lines.append(f"inoise_total = {total or noise:e}")
+    silent_line = silent and f"onoise_total_n.xfilter.{silent[0]}.{silent[1]}.nr1_body thermal noise"
+    lines += [line for line in noise_listing(skip, stranger) if not (silent and line.startswith(silent_line))]
     return "\n".join(lines) + "\n"
 
 
@@ -75,23 +116,28 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "gm_cell.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    runs = {"calibration": calibration_waves(), "log": filter_log(), "garbled": False}
+    runs = {"calibration": calibration_waves(), "calibration_limit": calibration_waves(), "log": filter_log(),
+            "garbled": False, "decks": {}}
 
     def ngspice(deck, folder, name, minutes):
         (folder / f"{name}.sp").write_text(deck)
-        if name == "calibration":
-            if runs["calibration"] is None:
-                raise RuntimeError("ngspice failed in calibration.sp: Timestep too small")
-            wrdata(folder / "calibration.txt", T, runs["calibration"])
+        runs["decks"][name] = deck
+        if name.startswith("calibration"):
+            if runs[name] is None:
+                raise RuntimeError(f"ngspice failed in {name}.sp: Timestep too small")
+            wrdata(folder / f"{name}.txt", T, runs[name])
             if runs["garbled"]:
-                lines = (folder / "calibration.txt").read_text().splitlines()
+                lines = (folder / f"{name}.txt").read_text().splitlines()
                 lines[100] = lines[100].replace("e", "x", 1)
-                (folder / "calibration.txt").write_text("\n".join(lines))
+                (folder / f"{name}.txt").write_text("\n".join(lines))
             return ""
         f = np.logspace(3, np.log10(20e6), 431)
-        wrdata(folder / "filter_ac.txt", f, [butterworth(f)], complex=True)
+        wrdata(folder / f"{name}_ac.txt", f, [butterworth(f, 1.02e6 if name == "filter_limit" else 1e6)],
+               complex=True)
+        if name == "filter_limit":
+            return filter_log()
         f = np.logspace(4, 6, 101)
-        wrdata(folder / "filter_noise.txt", f, [np.full(f.size, 100e-9)])
+        wrdata(folder / f"{name}_noise.txt", f, [np.full(f.size, 100e-9)])
         return runs["log"]
 
     monkeypatch.setattr(trim.kit, "ngspice", ngspice)
@@ -113,7 +159,32 @@ def test_figures(bench, capsys):
     assert found["fc_mhz"] == pytest.approx(1.000, abs=0.001)
     assert found["atten_4mhz_db"] == pytest.approx(36.12, abs=0.02)
     assert found["noise_uvrms"] == pytest.approx(99.50, abs=0.01)
-    assert found["rppd_noise_pct"] == pytest.approx(100 * 6 * len(trim.rppd_instances()) * 9e-12 / 1e-8, abs=0.1)
+    assert found["rppd_noise_pct"] == pytest.approx(100 * 6 * len(trim.rppd_instances()) * 1e-12 / 1e-8, abs=0.1)
+    for group, weight in WEIGHTS.items():
+        assert found[f"noise_share_{group}_pct"] == pytest.approx(weight, abs=0.006), group
+    assert sorted(name for name in found if name.startswith("noise_share_")) == sorted(
+        f"noise_share_{group}_pct" for group in trim.NOISE_GROUPS)
+
+    # the limit run settles the same code, so the response at that code stands
+    assert found["code_source_limit"] == 13
+    assert found["fc_source_limit_mhz"] == found["fc_mhz"]
+    assert "filter_limit" not in bench["decks"]
+    assert re.search(r"(?m)^xpins refp refn thp thn calibration_pins reference_resistance=2000 "
+                     r"threshold_resistance=1800$", bench["decks"]["calibration_limit"])
+    assert re.search(r"(?m)^xpins refp refn thp thn calibration_pins reference_resistance=1000 "
+                     r"threshold_resistance=1000$", bench["decks"]["calibration"])
+
+
+def test_source_limit_new_code(bench, capsys):
+    bench["calibration_limit"] = calibration_waves(code=14)
+    assert trim.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["code"], found["code_source_limit"]) == (13, 14)
+    assert found["fc_mhz"] == pytest.approx(1.000, abs=0.001)
+    assert found["fc_source_limit_mhz"] == pytest.approx(1.020, abs=0.001)
+    levels = dict(re.findall(r"(?m)^vd(\d) d\d 0 (\S+)$", bench["decks"]["filter_limit"]))
+    assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "{vdd}", "0": "0"}
+    assert "noise v(" not in bench["decks"]["filter_limit"]
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -124,6 +195,10 @@ def test_figures(bench, capsys):
     ("latched", "filter node outp sits at 1.150 V"),
     ("silent", "without thermal noise in .noise: xgc.xr"),
     ("total", "disagrees with ngspice"),
+    ("lost device", "the noise shares add up to 98.33% of the output noise power"),
+    ("doubled listing", "onoise_total printed 2 times"),
+    ("stranger", "noise listing names xfilter.xga.xm9.nsg13_lv_pmos, whose xm9 is no device"),
+    ("limit crash", "calibration_limit.sp: Timestep too small"),
 ])
 def test_failures(bench, capsys, fault, message):
     if fault == "no done":
@@ -140,6 +215,15 @@ def test_failures(bench, capsys, fault, message):
         bench["log"] = filter_log(total=50e-6)
     elif fault == "garbled":
         bench["garbled"] = True
+    elif fault == "lost device":
+        # M2 of one side of one cell holds a twelfth of the 20% of M2
+        bench["log"] = filter_log(skip="n.xfilter.xga.xm2p.nsg13_lv_pmos")
+    elif fault == "doubled listing":
+        bench["log"] = filter_log() + "\n".join(noise_listing()) + "\n"
+    elif fault == "stranger":
+        bench["log"] = filter_log(stranger=True)
+    elif fault == "limit crash":
+        bench["calibration_limit"] = None
     assert trim.main() == 1
     output = capsys.readouterr()
     assert message in output.err
@@ -158,10 +242,24 @@ def test_calibration_deck(tmp_path):
     for name in ["drivers", "replica", "calibration"]:
         assert re.search(rf"(?m)^\.include \S+/{name}\.spice$", deck)
     assert not any("$ROOT" in path.read_text() for path in tmp_path.glob("*.spice"))
-    assert re.search(r"(?m)^rclk clk_s clk 50$", deck)
+    assert re.search(rf"(?m)^\.include {trim.STIMULUS}$", deck)
+    assert re.search(r"(?m)^xsupply vdd iref supply_ramp ramp=1e-06$", deck)
+    assert re.search(r"(?m)^xpins refp refn thp thn calibration_pins reference_resistance=1000 "
+                     r"threshold_resistance=1000$", deck)
+    assert re.search(r"(?m)^xlogic clk rst_n done logic_pins reset=1e-06$", deck)
     assert not re.search(r"(?m)^c\w* clk ", deck)
-    assert re.search(r"(?m)^vref refp_s refn_s 125m$", deck)
-    assert re.search(r"(?m)^vth thp_s thn_s 396.6m$", deck)
+    logic = stimulus("logic_pins")
+    assert "rclk clk_s clk 50" in logic
+    assert not any(re.match(r"c\w* clk ", line) for line in logic)
+    pins = stimulus("calibration_pins")
+    assert "vref refp_s refn_s 125m" in pins
+    assert "vth thp_s thn_s 396.6m" in pins
+
+
+def stimulus(name):
+    lines = loops.logical_lines(trim.STIMULUS.read_text())
+    first, last = loops.subckt_span(lines, name)
+    return lines[first + 1:last]
 
 
 def test_filter_deck_code(tmp_path):
@@ -170,3 +268,61 @@ def test_filter_deck_code(tmp_path):
     assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "0", "0": "{vdd}"}
     assert "v(xfilter.v1p)=0.4500" in deck
     assert re.search(r"(?m)^option sparse$", deck)
+    assert re.search(r"(?m)^xsource inp inn vcm signal_source ac_magnitude=1$", deck)
+    assert re.search(r"(?m)^noise v\(outp, outn\) v\.xsource\.vin ", deck)
+    assert re.search(r"(?m)^xsupply vdd iref supply$", deck)
+
+
+EXPECTED_GROUPS = {
+    "followers": ["xm1p", "xm1n"], "m2": ["xm2p", "xm2n"], "x_sinks": ["xi1p", "xi1pc", "xi1nc"],
+    "level_shift": ["xlsp", "xrlp", "xlsn", "xrln"],
+    "mirror_trim": ["xm3p", "xm3n", "xbp4", "xbn0", "xtp4a", "xtn2b", "xup0", "xun3"],
+    "pmos_cascodes": ["xcpp", "xcpn"], "nmos_cascodes": ["xcnp", "xcnn"],
+    "output_sinks": ["xsfp", "xsfn", "xscp", "xscn", "xsp4", "xsn0", "xts2a", "xts1b", "xds0"],
+    "cmfb": ["xct", "xca", "xcb", "xla", "xlb", "xrz", "xrsp", "xrsn"], "resistor": ["xr"],
+    "local_bias": ["xrb", "xnbc", "xnb", "xnpc", "xnp", "xpb", "xpq", "xrpq", "xnqc", "xnq"],
+    "clamp_damping": ["xlrp", "xllp", "xlcp", "xdrp", "xdrn"],
+}
+
+
+def test_noise_groups(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "gm_cell.spice"))
+    devices = trim.cell_devices()
+    for group, instances in EXPECTED_GROUPS.items():
+        for instance in instances:
+            assert trim.noise_group(*devices[instance]) == group, instance
+    # every transistor and resistor of the cell has a group of its own kind
+    strays = [name for name, (model, _) in devices.items() if "cap" not in model
+              and trim.noise_group(*devices[name]) == "rest"]
+    assert strays == []
+
+
+def test_noise_groups_follow_nets(tmp_path, monkeypatch):
+    # an extracted cell renumbers its devices and swaps drain and source, but keeps the nets
+    text = (ROOT / "cells" / "gm_cell.spice").read_text()
+    lines = loops.logical_lines(text)
+    renamed, names = [], {}
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].startswith("x") and not line.startswith("."):
+            names[tokens[0]] = f"x{len(names) + 100}"
+            tokens[0] = names[tokens[0]]
+            if "nmos" in line or "pmos" in line:
+                tokens[1], tokens[3] = tokens[3], tokens[1]
+        renamed.append(" ".join(tokens))
+    path = tmp_path / "gm_cell_extracted.spice"
+    path.write_text("\n".join(renamed) + "\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "gm_cell.spice"))
+    schematic = trim.cell_devices()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    extracted = trim.cell_devices()
+    assert len(extracted) == len(schematic)
+    for old, new in names.items():
+        assert trim.noise_group(*extracted[new]) == trim.noise_group(*schematic[old]), old
+    group_of = trim.grouping(extracted)
+    assert group_of(f"xfilter.xgd.{names['xm2n']}.nsg13_lv_pmos") == "m2"
+    with pytest.raises(trim.MeasureError, match="whose xm2n is no device"):
+        group_of("xfilter.xgd.xm2n.nsg13_lv_pmos")
+    assert group_of("xbias.xn.nsg13_lv_nmos") == "bias_block"
+    assert group_of("xc0a.xn0.nsg13_lv_nmos") == "rest"
+    assert group_of("xfilter.xc1a.r1") == "rest"
