@@ -1,4 +1,4 @@
-"""Loop-gain benches of gm_cell in the filter and the replica, by double injection."""
+"""Loop-gain benches of gm_cell, in the filter and the replica or alone, by double injection."""
 
 import os
 import re
@@ -16,6 +16,9 @@ import kit  # noqa: E402
 from measure import MeasureError, least, phase_margin, read_wrdata  # noqa: E402
 
 DRIVERS = ROOT / "circuit" / "drivers.spice"
+STIMULUS = ROOT / "benches" / "stimulus.spice"
+# their inner nodes are set by ideal sources, and KLU refuses a .nodeset on a node without a conductance
+STIMULUS_INSTANCES = ("xsupply", "xsource", "xpins", "xload")
 STDCELLS = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CODES = (0, 31)
 SWEEP = "dec 20 1k 10g"
@@ -28,6 +31,7 @@ CELLS = {
 }
 FILTER_NODES = ("xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "outp", "outn")
 REPLICA_NODES = ("intp", "intn")
+FILTER_LEVELS = {**dict.fromkeys(FILTER_NODES, "vcm"), **dict.fromkeys(REPLICA_NODES, "vcmr")}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CODE_NET = re.compile(r"c[0-4](_n)?$")
 
@@ -191,41 +195,22 @@ def bench_circuit(vdd, code, replica, done=True):
     replica_line = instance("xreplica", replica, "replica", {"vss": "0", "ib": "ib7", "ibuf": "ib8", **code_nets})
     drivers_line = instance("xdrv", DRIVERS, "sar_drivers", {"vss": "0"})
     loads = "\n".join(f"cw{line} {line} 0 100f" for line in code_lines.split())
-    return f"""vdd vdd 0 {vdd}
-
-* bench reference current with its pin
-iiref vdd iref dc 10u
-cpiref iref 0 2p
+    return f"""xsupply vdd iref supply
 xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
 cwvcm vcm 0 100f
 cwvcmr vcmr 0 30f
 
-* filter, driven at vcm through 1 kOhm a side, 0.5 pF a side of output load
+* filter, driven at vcm, with the next stage on its outputs
 xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 {code_lines} filter
-einp inp_s 0 vcm 0 1
-einn inn_s 0 vcm 0 1
-rinp inp_s inp 1k
-rinn inn_s inn 1k
-cpinp inp 0 1p
-cpinn inn 0 1p
-clop outp 0 0.5p
-clon outn 0 0.5p
+xsource inp inn vcm signal_source
+xload outp outn output_load
 
 * replica held in reset, as between calibration windows, with the comparator as its load
 {replica_line}
 xcmp vdd 0 strobe intp intn thp thn cmp cmp_n strongarm
 xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
 cwst strobe 0 20f
-vref refp_s refn_s 125m
-rrefp refp_s refp 1k
-rrefn refn_s refn 1k
-cprefp refp 0 20p
-cprefn refn 0 20p
-vth thp_s thn_s 396.6m
-rthp thp_s thp 1k
-rthn thn_s thn 1k
-cpthp thp 0 20p
-cpthn thn 0 20p
+xpins refp refn thp thn calibration_pins
 
 * static logic levels through the kit drivers
 {drivers_line}
@@ -235,20 +220,25 @@ cldone done 0 0.5p
 """
 
 
-def deck(title, header, cell, replica, vdd, code, nodeset, control):
+@dataclass(frozen=True)
+class Setup:
+    """A loop bench's circuit: the files it includes after the header, its text at a code, and the nodes
+    that must sit at vcm or vcmr in the normal state."""
+    includes: tuple
+    circuit: object     # (vdd, code) -> SPICE text
+    levels: dict        # {node: "vcm" or "vcmr"}
+    nodeset: dict       # more starting values, {node: volts}
+    checked: str        # what the normal state covers, for the log
+
+
+def deck(title, header, setup, vdd, code, nodeset, control):
     nodesets = " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
+    includes = "".join(f".include {path}\n" for path in setup.includes)
     return f"""* {title}
 .include {header}
 .options klu
-.include {cell}
-.include {ROOT / "cells" / "bias.spice"}
-.include {ROOT / "cells" / "strongarm.spice"}
-.include {STDCELLS}
-.include {ROOT / "circuit" / "filter.spice"}
-.include {replica}
-.include {DRIVERS}
-
-{bench_circuit(vdd, code, replica)}
+{includes}
+{setup.circuit(vdd, code)}
 .nodeset {nodesets}
 
 .control
@@ -256,6 +246,14 @@ def deck(title, header, cell, replica, vdd, code, nodeset, control):
 .endc
 .end
 """
+
+
+def filter_setup(cell, replica, vdd):
+    """The filter and the replica in reset, with the bias block, the comparator and the kit drivers."""
+    includes = (cell, ROOT / "cells" / "bias.spice", ROOT / "cells" / "strongarm.spice", STDCELLS,
+                ROOT / "circuit" / "filter.spice", replica, DRIVERS, STIMULUS)
+    return Setup(includes, lambda vdd, code: bench_circuit(vdd, code, replica), FILTER_LEVELS,
+                 {"cmp": 0.0, "cmp_n": vdd}, "filter and replica nodes")
 
 
 # loops and their probes
@@ -397,12 +395,11 @@ def op_values(path):
     return values
 
 
-def normal_state(values, what):
-    """Raise unless every filter node sits near vcm and the replica outputs near vcmr."""
+def normal_state(values, what, levels=FILTER_LEVELS):
+    """Raise unless every node of `levels` sits near its common mode, vcm or vcmr. Returns (vcm, vcmr)."""
     try:
         vcm, vcmr = values["vcm"], values["vcmr"]
-        checked = [(node, values[node], vcm) for node in FILTER_NODES]
-        checked += [(node, values[node], vcmr) for node in REPLICA_NODES]
+        checked = [(node, values[node], values[target]) for node, target in levels.items()]
     except KeyError as error:
         raise MeasureError(f"{what}: node {error} missing from the operating point") from None
     off = [f"{node} {value:.3f} V against {target:.3f} V" for node, value, target in checked
@@ -412,12 +409,12 @@ def normal_state(values, what):
     return vcm, vcmr
 
 
-def bias_point(header, vdd, folder):
+def bias_point(header, folder):
     text = f"""* bias alone
 .include {header}
 .include {ROOT / "cells" / "bias.spice"}
-vdd vdd 0 {vdd}
-iiref vdd iref dc 10u
+.include {STIMULUS}
+xsupply vdd iref supply
 xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
 """ + "\n".join(f"vib{k} ib{k} 0 0.5" for k in range(1, 9)) + """
 .control
@@ -434,38 +431,38 @@ print v(vcm) v(vcmr) > bias_op.txt
         raise MeasureError(f"bias operating point lacks {error}") from None
 
 
-def settle(env, cell, replica, folder):
-    """Operating points at each code from a nodeset of the filter nodes alone: {code: {node: volts}}."""
+def settle(env, setup, folder):
+    """Operating points at each code from a nodeset of the checked nodes alone: {code: {node: volts}}."""
     vdd = float(env["SIGNOFF_VDD"])
-    vcm, vcmr = bias_point(env["SIGNOFF_HEADER"], vdd, folder)
-    nodeset = {node: vcm for node in FILTER_NODES}
-    nodeset.update({node: vcmr for node in REPLICA_NODES})
-    nodeset.update({"cmp": 0.0, "cmp_n": vdd})
+    common = dict(zip(("vcm", "vcmr"), bias_point(env["SIGNOFF_HEADER"], folder)))
+    nodeset = {node: common[target] for node, target in setup.levels.items()}
+    nodeset.update(setup.nodeset)
     control = []
     for code in CODES:
         control += [f"alter vd_code{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["op", f"print all > op_code{code}.txt", "destroy all"]
-    kit.ngspice(deck("operating points", env["SIGNOFF_HEADER"], cell, replica, vdd, CODES[0], nodeset,
+    kit.ngspice(deck("operating points", env["SIGNOFF_HEADER"], setup, vdd, CODES[0], nodeset,
                      "\n".join(control)), folder, "settle", minutes=5)
     points = {}
     for code in CODES:
         points[code] = op_values(Path(folder) / f"op_code{code}.txt")
-        normal_state(points[code], f"code {code}")
+        normal_state(points[code], f"code {code}", setup.levels)
     return points
 
 
-def measure_loops(env, selection, cell, replica, folder, point, code):
+def measure_loops(env, selection, setup, folder, point, code):
     """{loop name: (margin in degrees, unity-gain frequency)} at one code."""
     vdd = float(env["SIGNOFF_VDD"])
-    # every plain node from the settled point, so each ac finds it again without gmin stepping
-    nodeset = {node: value for node, value in point.items() if re.fullmatch(r"[a-z]\w*(\.\w+)*", node)}
+    # every plain node of the circuit from the settled point, so each ac finds it again without gmin stepping
+    nodeset = {node: value for node, value in point.items()
+               if re.fullmatch(r"[a-z]\w*(\.\w+)*", node) and node.split(".")[0] not in STIMULUS_INSTANCES}
     saved = sorted({name for loop in selection for name in vectors(loop)})
     control = ["op", f"print all > check_code{code}.txt", "destroy all", "save " + " ".join(saved)]
     for loop in selection:
         control += injection_control(loop, f"{loop.name}_code{code}")
-    kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], cell, replica, vdd, code, nodeset,
+    kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], setup, vdd, code, nodeset,
                      "\n".join(control)), folder, f"loops_code{code}", minutes=5)
-    normal_state(op_values(Path(folder) / f"check_code{code}.txt"), f"loop run at code {code}")
+    normal_state(op_values(Path(folder) / f"check_code{code}.txt"), f"loop run at code {code}", setup.levels)
     results = {}
     for loop in selection:
         f, gain = loop_gain(loop, f"{loop.name}_code{code}", folder)
@@ -473,30 +470,34 @@ def measure_loops(env, selection, cell, replica, folder, point, code):
     return results
 
 
-def prepare(env, folder):
-    cell_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+def probed_cell(env, folder):
+    """The transconductor of $SIGNOFF_NETLIST with its gate buses and CMFB output cut for probes."""
     cuts = [("gp", gate_or_switch_load), ("gn", gate_or_switch_load), ("cmo", gate_load)]
     cell = folder / "gm_cell_probed.spice"
-    cell.write_text(probed(cell_text, "gm_cell", cuts))
+    cell.write_text(probed(Path(env["SIGNOFF_NETLIST"]).read_text(), "gm_cell", cuts))
+    return cell
+
+
+def prepare(env, folder):
     replica = folder / "replica_probed.spice"
     replica.write_text(probed((ROOT / "circuit" / "replica.spice").read_text(), "replica", [("cmth", gate_load)]))
-    return cell, replica
+    return filter_setup(probed_cell(env, folder), replica, float(env["SIGNOFF_VDD"]))
 
 
-def main(selection, bench):
+def main(selection, bench, prepare=prepare):
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        cell, replica = prepare(env, folder)
-        points = settle(env, cell, replica, folder)
+        setup = prepare(env, folder)
+        points = settle(env, setup, folder)
         for code in CODES:
             vcm, vcmr = points[code]["vcm"], points[code]["vcmr"]
             print(f"{bench}: code {code} at {env['SIGNOFF_CORNER']}, vcm {vcm:.3f} V, vcmr {vcmr:.3f} V, "
-                  f"filter and replica nodes within {NORMAL_MV:.0f} mV")
+                  f"{setup.checked} within {NORMAL_MV:.0f} mV")
         margins = {}
         for code in CODES:
-            found = measure_loops(env, selection, cell, replica, folder, points[code], code)
+            found = measure_loops(env, selection, setup, folder, points[code], code)
             for name, (degrees, unity) in found.items():
                 margins[f"{name}_code{code}"] = degrees
                 print(f"pm_{name}_code{code} = {degrees:.2f}")

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cell_loop  # noqa: E402
 import loops  # noqa: E402
 from measure import MeasureError, phase_margin  # noqa: E402
 
@@ -189,3 +190,44 @@ def test_normal_state():
         loops.normal_state({**values, "outn": 1.2}, "test")
     with pytest.raises(MeasureError, match="missing"):
         loops.normal_state({key: value for key, value in values.items() if key != "intp"}, "test")
+
+
+# bench of the drawn cell alone
+
+
+def test_cell_bench_circuit():
+    text = cell_loop.cell_circuit(1.2, 0b10110, ROOT / "cells" / "gm_cell.spice")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and not line.startswith("*")}
+    ports = loops.ports(ROOT / "cells" / "gm_cell.spice", "gm_cell")
+
+    def nets(label):
+        return dict(zip(ports, lines[label][1:-1]))
+
+    assert nets("xdut")["inp"] == "inp" and (nets("xdut")["outp"], nets("xdut")["outn"]) == ("v1p", "v1n")
+    # the other cell on node 1 takes it in and drives it back crossed, as Gb does
+    assert (nets("xother")["inp"], nets("xother")["outp"], nets("xother")["outn"]) == ("v1p", "v1n", "v1p")
+    assert (nets("xnext")["inp"], nets("xnext")["inn"], nets("xnext")["outp"]) == ("v1p", "v1n", "v2p")
+    assert (nets("xclose")["inp"], nets("xclose")["outp"]) == ("v2p", "v2n")
+    assert [nets(label)["ibias"] for label in ("xdut", "xother", "xnext", "xclose")] == ["ib1", "ib2", "ib3", "ib4"]
+    assert nets("xdut")["c4"] == "code4" and nets("xdut")["c0_n"] == "code0_n"
+    assert "vd_code4 d_code4 0 1.2" in text and "vd_code0 d_code0 0 0" in text
+    assert "\nxsource inp inn vcm signal_source\n" in text
+
+
+def test_cell_bench_node_capacitance():
+    text = cell_loop.node_capacitors(("v2p", "v2n"), "2")
+    parts = [loops.element(line) for line in text.splitlines()]
+    halves = [part for part in parts if part.model == "cap_cmim"]
+    # both halves of C1 with swapped plates, and a wire load a side
+    assert len(halves) >= 2 and {(part.node(0), part.node(1)) for part in halves} == {("v2p", "v2n"), ("v2n", "v2p")}
+    assert sorted(part.node(0) for part in parts if part.kind == "c") == ["v2n", "v2p"]
+    assert all(part.tokens[0].startswith(("x2", "c2")) for part in parts)
+    no_node = ".subckt filter vdd vss v1p v1n\nxc2a v2p v2n cap_cmim w=10u l=10u\n.ends filter\n"
+    with pytest.raises(loops.NetlistError, match="no integrating capacitor on node 1"):
+        cell_loop.node_capacitors(("v1p", "v1n"), "1", no_node)
+
+
+def test_cell_loops():
+    probes = [loop.probes for loop in cell_loop.cell_loops()]
+    assert probes == [(("xdut", "gp"),), (("xdut", "gn"),)]
+    assert loops.vectors(cell_loop.cell_loops()[0]) == ["v(xdut.gp)", "v(xdut.gp_load)", "i(v.xdut.vloop_gp)"]
