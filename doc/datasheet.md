@@ -49,11 +49,37 @@ figures below come from `make cell` on the schematic (doc/notes/cell.md).
 
 ## Calibration pins
 
-The reference and threshold are floating sources. Each pin is tied inside through 50 kOhm to its
-common mode (vcm for the reference, a buffered copy of the replica's sense node for the
-threshold), so the source resistance of the driving circuit divides both alike. A pin may carry
-at most 20 pF. Gr is chopped at the middle of each window, so its own offset integrates with both
-signs and cancels.
+The reference and threshold are floating sources. Each pin is tied inside through a 50 kOhm rppd
+resistor (Rt) to its common mode (vcm for the reference, a buffered copy of the replica's sense
+node for the threshold), so the source resistance of the driving circuit divides both. Gr is
+chopped at the middle of each window, so its own offset integrates with both signs and cancels.
+
+| pin | function | source resistance | matching | capacitance |
+|---|---|---|---|---|
+| refp, refn | 125 mV floating reference | at most 2 kOhm a pin | mean of refp and refn within 200 Ohm of the mean of thp and thn | at most 20 pF a pin |
+| thp, thn | 396.6 mV floating threshold | at most 2 kOhm a pin | as for refp and refn | at most 20 pF a pin |
+
+With source resistances R_refp, R_refn, R_thp and R_thn, the reference reaches Gr's gates as
+Vref Rt / (Rt + R_ref) and the threshold reaches the comparator as Vth Rt / (Rt + R_th), where
+R_ref = (R_refp + R_refn) / 2 and R_th = (R_thp + R_thn) / 2. Only the means count, because the
+loop current of a floating source leaves the pins symmetric about their common mode. The search
+sets gm in proportion to the threshold over the reference, so the cut-off moves by
+
+    dfc / fc = (R_ref - R_th) / (Rt + R_th)
+
+Rt is 48.9 kOhm at the typical corner and 43.6 kOhm at least (best-case sheet resistance at
+-40 C), so 200 Ohm of mismatch moves the cut-off by at most 0.44%. Gr's inputs (about 23 fF a
+gate) also draw charge through the reference's source when a window starts and when the chopper
+swaps, which lowers the integrated reference by about 3 Cin R_ref / Tw (Tw = 500 ns). The
+calibration was centred with 1 kOhm sources, so a reference at 2 kOhm adds 0.014% to the shift
+above, and the sum stays under 0.5%. The means cancel whatever their size, so the 2 kOhm limit
+is set by that charge and by sources that track within 10%, which meet the matching at 2 kOhm.
+
+The trim bench runs one more calibration at this limit, with 2 kOhm a pin on the reference and
+1.8 kOhm a pin on the threshold, and prints the cut-off at the code it settles
+(fc_source_limit_mhz, row cutoff_source_limit). That order is the worst one, because the static
+shift and the charge drawn by Gr's gates both raise the cut-off there, while in the other order
+they partly cancel.
 
 ## Known limits
 
