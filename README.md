@@ -30,6 +30,7 @@ best-case passives).
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | cut-off after calibration | 0.95 to 1.05 MHz | 1.000 | 1.009 | 0.990 | trim |
+| cut-off with the calibration sources at the datasheet's limit | 0.95 to 1.05 MHz | 1.000 | 1.009 | 1.011 | trim |
 | settled code | 1 to 30 | 13 | 24 | 3 | top |
 | attenuation at 4 MHz | at least 30 dB | 36.2 | 36.0 | 36.5 | trim |
 | HD3, 300 mVpp at 200 kHz | at most -40 dBc | -66.9 | -43.2 | -59.4 | top |
@@ -38,6 +39,7 @@ best-case passives).
 | start-up of every common mode | at most 5 us | 2.55 | 2.08 | 2.81 | top |
 | supply current | at most 2.5 mA (tt) | 1.80 | 1.89 | 1.79 | top |
 | least super-source-follower phase margin | at least 45 deg | 82.7 | 85.4 | 83.1 | ssf_loop |
+| the same, one gm_cell loaded by its next stage (signoff/gm_cell.toml) | at least 45 deg | 86.4 | 89.4 | 85.7 | cell_loop |
 | least CMFB phase margin | at least 45 deg | 53.4 | 50.4 | 47.5 | cmfb_loop |
 | input-referred noise, 10 kHz to 1 MHz, .noise estimate | at most 150 uVrms (slow, 105 C) | | 147.0 | | trim |
 | replica-to-filter gm mismatch, sigma of 30 samples | at most 1.667% | 0.85 | | | gm_match |
