@@ -38,6 +38,7 @@ def deck(c, code=CODE, stop=STOP, max_step=MAX_STEP):
 .include {kit.ROOT / "circuit" / "filter.spice"}
 .include {REPLICA}
 .include {loops.DRIVERS}
+.include {loops.STIMULUS}
 
 {loops.bench_circuit(c.vdd, code, REPLICA, done=False)}
 .ic {start}
