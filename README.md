@@ -64,8 +64,8 @@ faults are not built yet. They and every other open item stand in `signoff/pendi
 | outp, outn | output | filtered signal, at most 0.5 pF a side |
 | vcm | output | input common mode for the driving stage |
 | iref | input | 10 uA reference current |
-| refp, refn | input | 125 mV floating calibration reference, at most 20 pF a pin |
-| thp, thn | input | 396.6 mV floating calibration threshold, at most 20 pF a pin |
+| refp, refn | input | 125 mV floating calibration reference, at most 2 kOhm and 20 pF a pin, matched to thp and thn as the datasheet states |
+| thp, thn | input | 396.6 mV floating calibration threshold, at most 2 kOhm and 20 pF a pin |
 | clk | input | 32 MHz clock |
 | rst_n | input | low resets; a calibration starts when it rises |
 | code[4:0], done | output | trim code, calibration done |
