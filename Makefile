@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables headroom sim test check clean
+.PHONY: all venv tables headroom sim test layout-rules check clean
 
 all: venv tables logic
 
@@ -34,8 +34,13 @@ sim: venv logic
 test: venv tables logic
 	$(PY) -m pytest -q -n 4 tests
 
+# LU.b and the wide-metal spacing rules on the drawn gm_cell
+layout-rules: venv build/gds/gm_cell.gds
+	$(PY) scripts/layout_rules.py build/gds/gm_cell.gds --top gm_cell
+
 check: test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

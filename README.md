@@ -77,22 +77,26 @@ faults are not built yet. They and every other open item stand in `signoff/pendi
 | rtl/ | the search logic sar (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice benches and their measurement scripts |
 | measure/ | measurement code shared by the benches |
-| scripts/ | gm/ID tables, headroom margins, comparator characterisation |
+| scripts/ | gm/ID tables, headroom margins, comparator characterisation, layout rules |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, datasheet and design notes |
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with venv,
-the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with a
-verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item
-in `signoff/pending`.
+the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. gdstk and KLayout's
+Python module (klayout) come from the package index into the project's venv. `signoff run` ends
+with a verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an
+open item in `signoff/pending`.
 
 ## Use
 
 `make sim` builds the logic library and runs the whole circuit at the typical corner, printing its
-figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests and then
-`signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses and calls
-`make check`. On a clean clone with an empty HOME and 8 cores, the whole CI took 8 minutes
-19 seconds of wall time (44 CPU minutes), of which `signoff run` took about 6.5 minutes and the
-project's tests 1.5 minutes. It ends with SIGNOFF OPEN.
+figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests, then
+`signoff run` on every configuration in `signoff/`, then `make layout-rules`, which measures LU.b
+and the wide-metal spacing rules on build/gds/gm_cell.gds (doc/notes/layout_rules.md). Until
+gm_cell is drawn there is no rule to make that GDS, so `make check` fails at that last step.
+`.ci/run` installs what the project uses and calls `make check`. On a clean clone with an empty
+HOME and 8 cores, the whole CI took 8 minutes 19 seconds of wall time (44 CPU minutes), of which
+`signoff run` took about 6.5 minutes and the project's tests 1.5 minutes. It ended with SIGNOFF
+OPEN, in a run made before `make layout-rules` was part of `make check`.
