@@ -23,6 +23,10 @@ STDCELLS = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
 CODES = (0, 31)
 SWEEP = "dec 20 1k 10g"
 NORMAL_MV = 50.0
+SETTLE_STEP = 10e-9
+SETTLE_TIME = 6e-6
+STATIC_SUPPLY = "xsupply vdd iref supply\n"
+RAMPED_SUPPLY = "xsupply vdd iref supply_ramp\n"
 
 CELLS = {
     "ga": "xfilter.xga", "gb": "xfilter.xgb", "gc": "xfilter.xgc",
@@ -34,6 +38,8 @@ REPLICA_NODES = ("intp", "intn")
 FILTER_LEVELS = {**dict.fromkeys(FILTER_NODES, "vcm"), **dict.fromkeys(REPLICA_NODES, "vcmr")}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CODE_NET = re.compile(r"c[0-4](_n)?$")
+# nets that follow the trim code: code lines and driver inputs, trim gates (g4p) and sink switch nodes (s4)
+CODE_NODE = re.compile(r"(d_)?code[0-4](_n)?|g[0-4][pn]|s[0-4]")
 
 
 class NetlistError(RuntimeError):
@@ -239,7 +245,7 @@ def deck(title, header, setup, vdd, code, nodeset, control):
 .options klu
 {includes}
 {setup.circuit(vdd, code)}
-.nodeset {nodesets}
+{f".nodeset {nodesets}" if nodesets else ""}
 
 .control
 {control}
@@ -431,38 +437,84 @@ print v(vcm) v(vcmr) > bias_op.txt
         raise MeasureError(f"bias operating point lacks {error}") from None
 
 
+def raw_final(path):
+    """{node: volts} at the last time point of an ASCII rawfile, node voltages only."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise MeasureError(f"{path}: not an ASCII rawfile ({error})") from None
+    names = [lines[first + k].split()[1:3] for k in range(count)]
+    values = " ".join(lines[start:]).split()
+    if points < 2 or len(values) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(values)} values for {points} points of {count} variables")
+    last = values[-count:]
+    found = {}
+    for (name, kind), value in zip(names, last):
+        if kind == "voltage":
+            name = name.lower()
+            found[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = float(value)
+    return found
+
+
 def settle(env, setup, folder):
-    """Operating points at each code from a nodeset of the checked nodes alone: {code: {node: volts}}."""
+    """Operating point at the first code from a transient of the supply ramp: {node: volts}.
+
+    A plain .op of the whole bench finds the normal state only with some sizings, because the bias
+    lines and the CMFB outputs start from nothing. The ramp is what the circuit meets at power-up, so
+    the state it reaches is the one to measure, and it also shows that the bench starts up. Each
+    other code starts its own .op from this point.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    common = dict(zip(("vcm", "vcmr"), bias_point(env["SIGNOFF_HEADER"], folder)))
-    nodeset = {node: common[target] for node, target in setup.levels.items()}
-    nodeset.update(setup.nodeset)
-    control = []
-    for code in CODES:
-        control += [f"alter vd_code{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += ["op", f"print all > op_code{code}.txt", "destroy all"]
-    kit.ngspice(deck("operating points", env["SIGNOFF_HEADER"], setup, vdd, CODES[0], nodeset,
-                     "\n".join(control)), folder, "settle", minutes=5)
-    points = {}
-    for code in CODES:
-        points[code] = op_values(Path(folder) / f"op_code{code}.txt")
-        normal_state(points[code], f"code {code}", setup.levels)
-    return points
+    control = ["set filetype=ascii", f"tran {SETTLE_STEP:g} {SETTLE_TIME:g} {SETTLE_TIME - 5 * SETTLE_STEP:g}",
+               "write settle.raw"]
+    text = deck("power-up", env["SIGNOFF_HEADER"], setup, vdd, CODES[0], {}, "\n".join(control))
+    if text.count(STATIC_SUPPLY) != 1:
+        raise NetlistError(f"the bench circuit has no single line '{STATIC_SUPPLY.strip()}'")
+    kit.ngspice(text.replace(STATIC_SUPPLY, RAMPED_SUPPLY), folder, "settle", minutes=5)
+    point = raw_final(Path(folder) / "settle.raw")
+    normal_state(point, f"code {CODES[0]} after the supply ramp", setup.levels)
+    return point
+
+
+def plain_nodes(point, any_code=False):
+    """The node voltages of `point` that a .nodeset can name, the stimulus instances' inner nodes left out.
+
+    With any_code, the nodes that follow the trim code (code lines, their drivers, the trim branches' gate
+    and switch nodes) are left out too, so that the point can start the operating point at another code.
+    """
+    found = {}
+    for node, value in point.items():
+        if not re.fullmatch(r"[a-z]\w*(\.\w+)*", node) or node.split(".")[0] in STIMULUS_INSTANCES:
+            continue
+        if any_code and (node.startswith("xdrv.") or CODE_NODE.fullmatch(node.split(".")[-1])):
+            continue
+        found[node] = value
+    return found
 
 
 def measure_loops(env, selection, setup, folder, point, code):
-    """{loop name: (margin in degrees, unity-gain frequency)} at one code."""
+    """{loop name: (margin in degrees, unity-gain frequency)} at one code.
+
+    The operating point at the code is found first from `point`, and every ac then starts from it, since
+    ngspice solves the operating point again for each ac and would otherwise step its way there each time.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    # every plain node of the circuit from the settled point, so each ac finds it again without gmin stepping
-    nodeset = {node: value for node, value in point.items()
-               if re.fullmatch(r"[a-z]\w*(\.\w+)*", node) and node.split(".")[0] not in STIMULUS_INSTANCES}
+    kit.ngspice(deck(f"operating point at code {code}", env["SIGNOFF_HEADER"], setup, vdd, code,
+                     plain_nodes(point, any_code=True),
+                     f"op\nprint all > check_code{code}.txt"), folder, f"op_code{code}", minutes=5)
+    found = op_values(Path(folder) / f"check_code{code}.txt")
+    normal_state(found, f"operating point at code {code}", setup.levels)
+
     saved = sorted({name for loop in selection for name in vectors(loop)})
-    control = ["op", f"print all > check_code{code}.txt", "destroy all", "save " + " ".join(saved)]
+    control = ["save " + " ".join(saved)]
     for loop in selection:
         control += injection_control(loop, f"{loop.name}_code{code}")
-    kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], setup, vdd, code, nodeset,
+    kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], setup, vdd, code, plain_nodes(found),
                      "\n".join(control)), folder, f"loops_code{code}", minutes=5)
-    normal_state(op_values(Path(folder) / f"check_code{code}.txt"), f"loop run at code {code}", setup.levels)
     results = {}
     for loop in selection:
         f, gain = loop_gain(loop, f"{loop.name}_code{code}", folder)
@@ -490,14 +542,12 @@ def main(selection, bench, prepare=prepare):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         setup = prepare(env, folder)
-        points = settle(env, setup, folder)
-        for code in CODES:
-            vcm, vcmr = points[code]["vcm"], points[code]["vcmr"]
-            print(f"{bench}: code {code} at {env['SIGNOFF_CORNER']}, vcm {vcm:.3f} V, vcmr {vcmr:.3f} V, "
-                  f"{setup.checked} within {NORMAL_MV:.0f} mV")
+        point = settle(env, setup, folder)
+        print(f"{bench}: code {CODES[0]} at {env['SIGNOFF_CORNER']} after the supply ramp, vcm {point['vcm']:.3f} V, "
+              f"vcmr {point['vcmr']:.3f} V, {setup.checked} within {NORMAL_MV:.0f} mV")
         margins = {}
         for code in CODES:
-            found = measure_loops(env, selection, setup, folder, points[code], code)
+            found = measure_loops(env, selection, setup, folder, point, code)
             for name, (degrees, unity) in found.items():
                 margins[f"{name}_code{code}"] = degrees
                 print(f"pm_{name}_code{code} = {degrees:.2f}")

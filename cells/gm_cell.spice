@@ -77,8 +77,8 @@ xcnn outn ibias sn_n vss sg13_lv_nmos w=39.96u l=1u ng=12
 xsfp sp_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
 xsfn sn_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
 * fixed share: 18.9 uA, so that with 15 uA from the CMFB the sinks take the 43 units
-xscp sp_n cmo vss vss sg13_lv_nmos w=2.9u l=0.5u
-xscn sn_n cmo vss vss sg13_lv_nmos w=2.9u l=0.5u
+xscp sp_n cmo vss vss sg13_lv_nmos w=2u l=0.5u
+xscn sn_n cmo vss vss sg13_lv_nmos w=2u l=0.5u
 * CMFB share: three times the amplifier's load device
 
 * trim branches: a unit is 1/57 of M2 (1.4/1) and 0.79 uA of sink
@@ -162,12 +162,12 @@ xcsn outn cms cap_cmim w=8.2u l=8.2u
 
 * CMFB amplifier
 xct ct pb vdd vdd sg13_lv_pmos w=3u l=2u
-xrca ct cta vss rhigh w=0.5u l=55u
-xrcb ct ctb vss rhigh w=0.5u l=55u
+xrca ct cta vss rhigh w=0.5u l=36.7u
+xrcb ct ctb vss rhigh w=0.5u l=36.7u
 xca la cms cta cta sg13_lv_pmos w=2u l=1u
 xcb cmo vcm ctb ctb sg13_lv_pmos w=2u l=1u
-xla la la vss vss sg13_lv_nmos w=0.3u l=1.2u
-xlb cmo la vss vss sg13_lv_nmos w=0.3u l=1.2u
-xrz cmo cz vss rppd w=0.5u l=173u
+xla la la vss vss sg13_lv_nmos w=0.3u l=1u
+xlb cmo la vss vss sg13_lv_nmos w=0.3u l=1u
+xrz cmo cz vss rppd w=0.5u l=157.7u
 xcc cz vss cap_cmim w=36.5u l=36.5u
 .ends gm_cell

@@ -26,10 +26,10 @@ xc2a v2p v2n cap_cmim w=71.5u l=71.5u
 xc2b v2p v2n cap_cmim w=71.5u l=71.5u
 xc2c v2n v2p cap_cmim w=71.5u l=71.5u
 xc2d v2n v2p cap_cmim w=71.5u l=71.5u
-xc3a outp outn cap_cmim w=71.2u l=71.2u
-xc3b outp outn cap_cmim w=71.2u l=71.2u
-xc3c outn outp cap_cmim w=71.2u l=71.2u
-xc3d outn outp cap_cmim w=71.2u l=71.2u
+xc3a outp outn cap_cmim w=71.5u l=71.5u
+xc3b outp outn cap_cmim w=71.5u l=71.5u
+xc3c outn outp cap_cmim w=71.5u l=71.5u
+xc3d outn outp cap_cmim w=71.5u l=71.5u
 * 15.3 pF a half, so that each node holds 31.5 pF with the grounded capacitors below, two cell outputs,
 * the cell inputs, its wires and, at node 3, the 0.5 pF a side of the output load
 
@@ -40,8 +40,8 @@ xg1p v1p vss cap_cmim w=25.8u l=25.8u
 xg1n v1n vss cap_cmim w=25.8u l=25.8u
 xg2p v2p vss cap_cmim w=25.8u l=25.8u
 xg2n v2n vss cap_cmim w=25.8u l=25.8u
-xg3p outp vss cap_cmim w=25.8u l=25.8u
-xg3n outn vss cap_cmim w=25.8u l=25.8u
+xg3p outp vss cap_cmim w=18.26u l=18.26u
+xg3n outn vss cap_cmim w=18.26u l=18.26u
 
 * wire loads until a layout replaces them: 250 um of Metal2 to 4 a side at 0.16 fF/um
 cw1p v1p vss 40f

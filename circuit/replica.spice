@@ -46,13 +46,15 @@ xcoxpp gon chop_n intp vdd sg13_lv_pmos w=48u l=0.13u ng=12
 xcoxnn gop chop intn vss sg13_lv_nmos w=16u l=0.13u ng=4
 xcoxnp gop chop_n intn vdd sg13_lv_pmos w=48u l=0.13u ng=12
 
-* Cr in two halves with swapped plates
-* 6.6% under the filter's units. At each swap the chopper gives up about 1.7% of the charge to Gr's
-* output capacitance and settling, and the comparator's inputs add about 0.5% to Cr. The filter's
-* -3 dB point also lies 3.0% (tt) to 4.4% (slow) above the integrator's gm/C, as found by the trim
-* testbench with equal units, so Cr takes 4.7%, which centres the three corners on 1 MHz.
-xcra intp intn cap_cmim w=98.6u l=98.6u
-xcrb intn intp cap_cmim w=98.6u l=98.6u
+* Cr in two halves with swapped plates, each half two devices under the kit's largest MIM device
+* 14.6 pF a half. At each swap the chopper gives up about 1.7% of the charge to Gr's output capacitance
+* and settling, and the comparator's inputs add about 0.5% to Cr. The filter's -3 dB point also lies
+* 3.0% (tt) to 4.4% (slow) above the integrator's gm/C, as found by the trim testbench with equal
+* units, so Cr is set under the filter's units to centre the three corners on 1 MHz.
+xcra intp intn cap_cmim w=69.72u l=69.72u
+xcrb intp intn cap_cmim w=69.72u l=69.72u
+xcrc intn intp cap_cmim w=69.72u l=69.72u
+xcrd intn intp cap_cmim w=69.72u l=69.72u
 
 * reset of Cr
 * 10 ns with Cr, and it carries Gr's offset current during int_rst, so its resistance sets the
