@@ -3,7 +3,7 @@
 .subckt gm_cell vdd vss inp inn outp outn ibias vcm cms c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n
 
 * local bias, a wide-swing cascode from the one cell current
-xrb ibias vbn vss rppd w=0.5u l=38u
+xrb ibias vbn vss rppd w=0.5u l=35.6u
 * 20 kOhm at 10 uA puts every bottom sink at about 0.19 V
 xnbc vbn ibias nbc vss sg13_lv_nmos w=6.7u l=1u ng=2
 xnb nbc vbn vss vss sg13_lv_nmos w=6.7u l=1u ng=2
@@ -14,23 +14,23 @@ xpb pb pb vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 * pmos reference, gm/ID 14 at L 1
 
 * pmos cascode gate, 0.32 V below a diode, so the mirror drain sits where M2's does
-xpq qp qp vdd vdd sg13_lv_pmos w=4u l=0.5u
+xpq qp qp vdd vdd sg13_lv_pmos w=8u l=0.5u
 * same density as the output cascodes at gm/ID 14
-xrpq qp vbpc vss rppd w=0.5u l=123u
+xrpq qp vbpc vss rppd w=0.5u l=115.3u
 * 5 uA through 246 squares gives 0.32 V
 xnqc vbpc ibias nqc vss sg13_lv_nmos w=3.35u l=1u
 xnq nqc vbn vss vss sg13_lv_nmos w=3.35u l=1u
 
 * positive side follower
-xm1p xp inp sp sp sg13_lv_pmos w=64u l=0.5u ng=8
+xm1p xp inp sp sp sg13_lv_pmos w=256u l=0.5u ng=32
 * M1: gm/ID 17 at L 0.5, own n-well tied to its source
 xm2p sp gp vdd vdd sg13_lv_pmos w=39.9u l=0.5u ng=57
 * M2: 57 units of 1.4/1, gm/ID 14 at 45 uA, carries I1 plus the resistor current
 xi1p xp ibias xp_c vss sg13_lv_nmos w=36.85u l=1u ng=11
 xi1pc xp_c vbn vss vss sg13_lv_nmos w=36.85u l=1u ng=11
 * sink at X: I1 of 45 uA and the 10 uA of the level shift, cascoded for loop gain
-xlsp gp pb vdd vdd sg13_lv_pmos w=12u l=1u ng=4
-xrlp gp xp vss rppd w=0.5u l=58u
+xlsp gp pb vdd vdd sg13_lv_pmos w=24u l=2u ng=4
+xrlp gp xp vss rppd w=0.5u l=52.2u
 * level shift: 10 uA through 115 squares gives 0.3 V, which keeps M1 out of triode at the fast corner
 xcbp gp xp cap_cmim w=30u l=30u
 * bypass, 1.35 pF, so the level shift adds no pole to the follower loop
@@ -41,22 +41,22 @@ xdcp xdp vdd cap_cmim w=12u l=12u
 * positive side clamp, M2 limited to about 2.5 times its quiescent current
 xlrp lp gp vdd vdd sg13_lv_pmos w=2u l=0.5u
 * 1/20 of M2
-xllp lp vbn vss vss sg13_lv_nmos w=3.75u l=1u
+xllp lp vbn vss vss sg13_lv_nmos w=3u l=1u
 * 5.6 uA limit current
 xlcp vdd lp xp vss sg13_lv_nmos w=2u l=0.13u
 
 * negative side follower
-xm1n xn inn sn sn sg13_lv_pmos w=64u l=0.5u ng=8
+xm1n xn inn sn sn sg13_lv_pmos w=256u l=0.5u ng=32
 xm2n sn gn vdd vdd sg13_lv_pmos w=39.9u l=0.5u ng=57
 xi1n xn ibias xn_c vss sg13_lv_nmos w=36.85u l=1u ng=11
 xi1nc xn_c vbn vss vss sg13_lv_nmos w=36.85u l=1u ng=11
-xlsn gn pb vdd vdd sg13_lv_pmos w=12u l=1u ng=4
-xrln gn xn vss rppd w=0.5u l=58u
+xlsn gn pb vdd vdd sg13_lv_pmos w=24u l=2u ng=4
+xrln gn xn vss rppd w=0.5u l=52.2u
 xcbn gn xn cap_cmim w=30u l=30u
 xdrn xn xdn vss rppd w=0.5u l=4u
 xdcn xdn vdd cap_cmim w=12u l=12u
 xlrn ln gn vdd vdd sg13_lv_pmos w=2u l=0.5u
-xlln ln vbn vss vss sg13_lv_nmos w=3.75u l=1u
+xlln ln vbn vss vss sg13_lv_nmos w=3u l=1u
 xlcn vdd ln xn vss sg13_lv_nmos w=2u l=0.13u
 
 * input resistor
@@ -66,13 +66,13 @@ xr sp sn vss rppd w=2u l=38u
 * output mirrors, 43 units at code 0, cascoded
 xm3p dp gp vdd vdd sg13_lv_pmos w=30.1u l=0.5u ng=43
 xm3n dn_p gn vdd vdd sg13_lv_pmos w=30.1u l=0.5u ng=43
-xcpp outp vbpc dp vdd sg13_lv_pmos w=50u l=0.5u ng=10
-xcpn outn vbpc dn_p vdd sg13_lv_pmos w=50u l=0.5u ng=10
+xcpp outp vbpc dp vdd sg13_lv_pmos w=100u l=0.5u ng=20
+xcpn outn vbpc dn_p vdd sg13_lv_pmos w=100u l=0.5u ng=20
 * shared pmos cascodes: gm/ID 14 at 60 uA, gm/gds 45
 
 * output sinks, cascoded
-xcnp outp ibias sp_n vss sg13_lv_nmos w=39.96u l=1u ng=12
-xcnn outn ibias sn_n vss sg13_lv_nmos w=39.96u l=1u ng=12
+xcnp outp ibias sp_n vss sg13_lv_nmos w=79.92u l=1u ng=24
+xcnn outn ibias sn_n vss sg13_lv_nmos w=79.92u l=1u ng=24
 * shared nmos cascodes: gm/ID 16 at 60 uA
 xsfp sp_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
 xsfn sn_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
