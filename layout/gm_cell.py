@@ -63,7 +63,7 @@ LAYERS = {
     "metal2": (10, 0), "psd": (14, 0), "via1": (19, 0), "salblock": (28, 0), "via2": (29, 0),
     "metal3": (30, 0), "nwell": (31, 0), "mim": (36, 0), "via3": (49, 0), "metal4": (50, 0),
     "via4": (66, 0), "metal5": (67, 0), "extblock": (111, 0), "topvia1": (125, 0),
-    "topmetal1": (126, 0), "polyres": (128, 0), "vmim": (129, 0),
+    "topmetal1": (126, 0), "polyres": (128, 0), "vmim": (129, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
 PIN_TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 
@@ -379,26 +379,48 @@ def via_stack(row, x, y, top_layer):
 
 
 def draw_capacitor(row, device, x):
-    """A cap_cmim with its bottom plate on Metal5 and a TopMetal1 strap to an island above."""
+    """A cap_cmim: bottom plate on Metal5, top plate out through TopMetal2 to an island above.
+
+    The TopMetal1 plate stays inside the area that Magic reads as the Vmim contact, because Magic
+    takes any TopMetal1 that leaves a MIM area for unrelated metal (MIM.e), as it does for the
+    kit's own PCell. Magic also counts that contact area as TopMetal1 for the 30 um limit without
+    slots, so a wide cap gets several plates.
+    """
     w, l = device.w, device.l
     row.box("mim", x, 0, x + w, l)
     row.box("metal5", x - 0.6, -0.6, x + w + 0.6, l + 0.6)
-    row.box("topmetal1", x + 0.32, 0.32, x + w - 0.32, l - 0.32)
     xs = contacts_along(w, 0.42, 0.84, 0.74)
     ys = contacts_along(l, 0.42, 0.84, 0.74)
-    for cx in xs:
-        for cy in ys:
-            row.box("vmim", x + cx, cy, x + cx + 0.42, cy + 0.42)
-    centre = x + w / 2
 
-    # top plate: strap up past the bottom plate to a Metal5 island
-    strap = 1.64
-    island_y0 = l + 0.6 + 0.6
-    row.box("topmetal1", centre - strap / 2, l - 0.32 - 1.0, centre + strap / 2, island_y0 + strap)
-    row.box("metal5", centre - strap / 2, island_y0, centre + strap / 2, island_y0 + strap)
-    row.box("topvia1", centre - 0.21, island_y0 + strap / 2 - 0.21, centre + 0.21, island_y0 + strap / 2 + 0.21)
-    via_stack(row, centre, island_y0 + 0.3, "metal5")
-    row.box("metal1", centre - M1_WIDTH / 2, island_y0 + 0.3, centre + M1_WIDTH / 2, row.top)
+    # top plates of at most 28 um: two Vmim columns are left out between them (Slt.c)
+    strips = math.ceil((len(xs) + 2) / 24)
+    kept = len(xs) - 2 * (strips - 1)
+    bounds = [round(index * kept / strips) for index in range(strips + 1)]
+    columns = [xs[bounds[index] + 2 * index:bounds[index + 1] + 2 * index] for index in range(strips)]
+    centre = snap(x + w / 2)
+    via_top = ys[-1] + 0.42 + 0.36 - 0.5
+    for group in columns:
+        for cx in group:
+            for cy in ys:
+                row.box("vmim", x + cx, cy, x + cx + 0.42, cy + 0.42)
+        row.box("topmetal1", x + group[0] - 0.36, ys[0] - 0.36, x + group[-1] + 0.42 + 0.36, ys[-1] + 0.42 + 0.36)
+        middle = snap(x + (group[0] + group[-1] + 0.42) / 2)
+        row.box("topvia2", middle - 0.45, via_top - 0.9, middle + 0.45, via_top)
+    first = snap(x + (columns[0][0] + columns[0][-1] + 0.42) / 2)
+    last = snap(x + (columns[-1][0] + columns[-1][-1] + 0.42) / 2)
+    row.box("topmetal2", min(first, centre) - 1.0, via_top - 1.45, max(last, centre) + 1.0, via_top + 0.55)
+
+    # top plate out through TopMetal2 to a stack of islands above the cap
+    island = snap(max(l + 1.4, ys[-1] + 0.42 + 0.36 + 1.64))
+    size = 1.9
+    row.box("topmetal2", centre - 1.0, via_top - 1.45, centre + 1.0, island + size)
+    row.box("topmetal1", centre - size / 2, island, centre + size / 2, island + size)
+    row.box("metal5", centre - size / 2, island, centre + size / 2, island + size)
+    middle = island + size / 2
+    row.box("topvia2", centre - 0.45, middle - 0.45, centre + 0.45, middle + 0.45)
+    row.box("topvia1", centre - 0.21, middle - 0.21, centre + 0.21, middle + 0.21)
+    via_stack(row, centre, middle, "metal5")
+    row.box("metal1", centre - M1_WIDTH / 2, middle, centre + M1_WIDTH / 2, row.top)
     row.terminals.append(Terminal(device.nets[0], centre, "top"))
 
     # bottom plate: a Metal5 tab below the plate
@@ -412,7 +434,7 @@ def draw_capacitor(row, device, x):
 def draw_cap_row(devices):
     row = Row("caps")
     height = max(device.l for device in devices)
-    row.top = snap(height + 0.6 + 0.6 + 1.64 + 0.4)
+    row.top = snap(height + 1.4 + 1.9 + 0.6)
     row.bottom = -2.0
     x = 0.0
     for device in devices:
