@@ -3,8 +3,12 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := build/gds/gm_cell.gds
 
-.PHONY: all venv tables headroom sim test check clean
+.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png
 
 all: venv tables logic
 
@@ -34,7 +38,28 @@ sim: venv logic
 test: venv tables logic
 	$(PY) -m pytest -q -n 4 tests
 
-check: test
+layout: $(GDS)
+
+$(GDS): layout/gm_cell.py cells/gm_cell.spice $(VENV)/.done
+	$(PY) layout/gm_cell.py --out $@
+
+# Magic's full rules on the drawn cell; a missing count is a failure too
+drc-magic: layout
+	@command -v magic >/dev/null 2>&1 || { echo "drc-magic: magic not found on PATH" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "drc-magic: no Magic rc file at $(MAGICRC)" >&2; exit 1; }
+	@rm -rf build/drc-magic && mkdir -p build/drc-magic
+	@cp $(GDS) build/drc-magic/gm_cell.gds
+	@cd build/drc-magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/drc_magic.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log >&2; echo "drc-magic: magic failed, see build/drc-magic/magic.log" >&2; exit 1; }
+	@count=$$(sed -n 's/^drc total: \([0-9][0-9]*\)$$/\1/p' build/drc-magic/magic.log); \
+	  test -n "$$count" || { echo "drc-magic: no error count in build/drc-magic/magic.log" >&2; exit 1; }; \
+	  grep '^drc error:' build/drc-magic/magic.log || true; \
+	  echo "drc-magic: gm_cell: $$count errors"; test "$$count" -eq 0
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png
+
+check: test layout drc-magic
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

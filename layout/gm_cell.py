@@ -594,8 +594,12 @@ def assemble(rows, ports, cell):
     if missing_ports:
         raise SystemExit(f"gm_cell.py: ports with no device terminal: {missing_ports}")
 
-    left_edge = min(row.left + shift for row, shift in zip(rows, shifts))
-    right_edge = max(row.right + shift for row, shift in zip(rows, shifts))
+    # trunks run beside the device rows and over the capacitors, clear of their via stacks
+    devices_only = [(row, shift) for row, shift in zip(rows, shifts) if row.kind != "caps"]
+    left_edge = min(row.left + shift for row, shift in devices_only)
+    right_edge = max(row.right + shift for row, shift in devices_only)
+    stacks = [(terminal.x + shift - 0.5, terminal.x + shift + 0.5)
+              for row, shift in zip(rows, shifts) if row.kind == "caps" for terminal in row.terminals]
     side = {}
     for net in trunk_nets:
         xs = [x for (n, _, _), values in channel_of.items() if n == net for x in values]
@@ -605,9 +609,14 @@ def assemble(rows, ports, cell):
         x = edge + sign * 1.5
         for net in [name for name in trunk_nets if side[name] == which]:
             width = track_width(net)
-            x += sign * width / 2
-            trunk_x[net] = snap(x)
+            near, far = sorted((x, x + sign * (width + 2 * METAL_SPACE)))
+            for low, high in sorted(stacks, key=lambda stack: sign * stack[0]):
+                if near < high and low < far:
+                    x = high if sign > 0 else low
+                    near, far = sorted((x, x + sign * (width + 2 * METAL_SPACE)))
             x += sign * (width / 2 + METAL_SPACE)
+            trunk_x[net] = snap(x)
+            x += sign * (width / 2 + METAL_SPACE) - sign * METAL_SPACE
 
     def box(layer, x0, y0, x1, y1):
         cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
