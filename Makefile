@@ -7,8 +7,9 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/gds/gm_cell.gds
+EXTRACTED := build/extracted/gm_cell_merged.spice
 
-.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png
+.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time
 
 all: venv tables logic
 
@@ -56,10 +57,20 @@ drc-magic: layout
 	  grep '^drc error:' build/drc-magic/magic.log || true; \
 	  echo "drc-magic: gm_cell: $$count errors"; test "$$count" -eq 0
 
+# Magic's extraction through signoff, then the parallel fingers merged
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) scripts/merge_fingers.py signoff/gm_cell.toml
+	signoff extract signoff/gm_cell.toml gm_cell
+	$(PY) scripts/merge_fingers.py build/extracted/gm_cell.spice $@
+
+extract-time: venv extracted
+	$(PY) scripts/extract_time.py --runs 5
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png
 
-check: test layout drc-magic
+check: test layout drc-magic extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
