@@ -61,7 +61,7 @@ drc-magic: layout
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) scripts/merge_fingers.py signoff/gm_cell.toml
-	signoff extract signoff/gm_cell.toml gm_cell
+	signoff extract signoff/gm_cell.toml gm_cell -D extracted=
 	$(PY) scripts/merge_fingers.py build/extracted/gm_cell.spice $@
 
 extract-time: venv extracted
