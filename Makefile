@@ -64,8 +64,12 @@ $(EXTRACTED): $(GDS) scripts/merge_fingers.py signoff/gm_cell.toml
 	signoff extract signoff/gm_cell.toml gm_cell -D extracted=
 	$(PY) scripts/merge_fingers.py build/extracted/gm_cell.spice $@
 
+# one cell's .op and 1 us transient on each netlist; the third keeps every coupling capacitor
 extract-time: venv extracted
-	$(PY) scripts/extract_time.py --runs 5
+	@mkdir -p build/extract_time
+	$(PY) scripts/merge_fingers.py build/extracted/gm_cell.spice build/extract_time/gm_cell_couplings.spice --ground-below 0
+	$(PY) scripts/extract_time.py --runs 5 cells/gm_cell.spice build/extracted/gm_cell.spice \
+	  build/extract_time/gm_cell_couplings.spice $(EXTRACTED)
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png

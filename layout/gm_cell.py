@@ -214,22 +214,29 @@ def dummy(net, width, length):
 
 
 def chains(fingers):
-    """Orients fingers so that neighbours share a diffusion wherever the nets allow."""
+    """Orients fingers so that neighbours share a diffusion wherever the nets allow.
+
+    Each active area starts in the orientation that lets it run longest.
+    """
     result = []
-    for index, finger in enumerate(fingers):
-        following = fingers[index + 1] if index + 1 < len(fingers) else None
-        if result and result[-1][-1].w == finger.w:
-            previous = result[-1][-1].right
-            if finger.left == previous:
-                result[-1].append(finger)
-                continue
-            if finger.right == previous:
-                result[-1].append(finger.flipped())
-                continue
-        if following is not None and finger.left in (following.left, following.right) \
-                and finger.right not in (following.left, following.right):
-            finger = finger.flipped()
-        result.append([finger])
+    index = 0
+    while index < len(fingers):
+        best = None
+        for start in (fingers[index], fingers[index].flipped()):
+            chain = [start]
+            for finger in fingers[index + 1:]:
+                if finger.w != start.w:
+                    break
+                if finger.left == chain[-1].right:
+                    chain.append(finger)
+                elif finger.right == chain[-1].right:
+                    chain.append(finger.flipped())
+                else:
+                    break
+            if best is None or len(chain) > len(best):
+                best = chain
+        result.append(best)
+        index += len(best)
     return result
 
 
