@@ -2,7 +2,7 @@
 """Device count and simulation CPU time of gm_cell's netlists: schematic, extracted and merged.
 
 One cell runs alone with its bias current, a 1 MHz input and its outputs loaded: an .op and a 1 us
-transient. The time is ngspice's own analysis time, the least of a few runs.
+transient. The time is ngspice's own analysis time, the least of a few runs taken in turn.
 """
 
 import argparse
@@ -87,24 +87,25 @@ def main():
 
     corner = kit.corner("tt")
     low_bits = "\n".join(f"vc{bit} c{bit} 0 0\nvc{bit}n c{bit}_n 0 {corner.vdd}" for bit in range(4))
-    rows = []
+    # runs taken in turn, so that a change of load on the machine falls on every netlist alike
+    decks = []
     for name in args.netlists:
         path = ROOT / name
         if not path.is_file():
             raise SystemExit(f"extract_time.py: no netlist at {name}")
         text = path.read_text()
-        instances, capacitors = count_devices(text)
         deck = DECK.format(header=kit.header(corner), netlist=path, options="method=gear reltol=1e-4",
                            vdd=corner.vdd, vcm=0.45, low_bits=low_bits)
-        times = []
-        for run in range(args.runs):
+        decks.append((name, path, text, deck, []))
+    for run in range(args.runs):
+        for name, path, text, deck, times in decks:
             log = kit.ngspice(deck, ROOT / args.folder / path.stem, name=f"run{run}")
             times.append(analysis_seconds(log))
-        rows.append((name, instances, elements(text), capacitors, min(times)))
+    rows = [(name, *count_devices(text), elements(text), min(times)) for name, path, text, deck, times in decks]
 
     base = rows[0][4]
     print(f"{'netlist':40s} {'instances':>9s} {'elements':>8s} {'capacitors':>10s} {'cpu_s':>7s} {'ratio':>6s}")
-    for name, instances, count, capacitors, seconds in rows:
+    for name, instances, capacitors, count, seconds in rows:
         print(f"{name:40s} {instances:9d} {count:8d} {capacitors:10d} {seconds:7.3f} {seconds / base:6.2f}")
 
 
