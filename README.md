@@ -21,7 +21,8 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet). The worst case of
+Every figure below comes from the schematic netlists (the drawn gm_cell is not used by these rows
+yet). The worst case of
 each row is the CI's `signoff run signoff/modilp.toml`, and the figures at each corner come from
 `signoff sim signoff/modilp.toml BENCH --corner C`, which gave the same values. The corners are
 tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.26 V, 105 C,
@@ -50,8 +51,9 @@ schematic, at -43.2 dBc. Stretch rows are printed and gate nothing.
 The comparator offset has a mean of +1.2% at tt, which the trim bench includes at every corner.
 The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V) are in
 doc/notes/crossings.md. A top run takes about 5 minutes on one thread.
-The Verilog-A model, the logic bench, the OpenROAD flow, the layout of gm_cell and the planted
-faults are not built yet. They and every other open item stand in `signoff/pending`.
+The Verilog-A model, the logic bench, the OpenROAD flow and the planted circuit and logic faults
+are not built yet. gm_cell is drawn, clean in KLayout and Magic DRC and matched by LVS
+(doc/notes/layout.md). They and every other open item stand in `signoff/pending`.
 
 ## Ports
 
@@ -77,14 +79,16 @@ faults are not built yet. They and every other open item stand in `signoff/pendi
 | rtl/ | the search logic sar (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice benches and their measurement scripts |
 | measure/ | measurement code shared by the benches |
-| scripts/ | gm/ID tables, headroom margins, comparator characterisation |
+| layout/ | the gdstk script that draws gm_cell, and the Magic DRC script |
+| scripts/ | gm/ID tables, headroom margins, comparator characterisation, finger merge of the extraction |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, datasheet and design notes |
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with venv,
-the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with a
+the IHP SG13G2 PDK under `PDK_ROOT`, KLayout and Magic, and `signoff`, the sign-off command. gdstk
+comes from the package index into the project's venv. `signoff run` ends with a
 verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item
 in `signoff/pending`.
 
@@ -92,7 +96,10 @@ in `signoff/pending`.
 
 `make sim` builds the logic library and runs the whole circuit at the typical corner, printing its
 figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests and then
-`signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses and calls
+`signoff run` on every configuration in `signoff/`, after `make layout` (build/gds/gm_cell.gds),
+`make drc-magic` and `make extracted` (the merged netlist that signoff simulates). `make extract-time`
+compares the simulation time of the extracted cell with the schematic, and `make layout-png` draws
+doc/gm_cell_layout.png. `.ci/run` installs what the project uses and calls
 `make check`. On a clean clone with an empty HOME and 8 cores, the whole CI took 8 minutes
 19 seconds of wall time (44 CPU minutes), of which `signoff run` took about 6.5 minutes and the
 project's tests 1.5 minutes. It ends with SIGNOFF OPEN.
