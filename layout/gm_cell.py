@@ -1,18 +1,12 @@
 #!/usr/bin/env python3
-"""Draws gm_cell into build/gds/gm_cell.gds from cells/gm_cell.spice.
+"""Draws gm_cell into build/gds/gm_cell.gds from cells/gm_cell.spice and the placement below.
 
-Every instance, its nets and its sizes come from the netlist. The placement table below gives only
-the rows, their order and the common-centroid patterns. Rows are stacked from the bottom up and
-centred on the cell's axis of symmetry (x = 0). Device terminals rise (drains, sources, taps and
-the top plates) or fall (gates and the bottom plates) on Metal1 into the channel beside the row,
-where each net has one Metal2 track. Nets that reach more than one channel, and the ports, have a
-Metal3 trunk at the left or right edge.
+Instances, nets and sizes come from the netlist alone, so a re-sized device needs no edit here.
 """
 
 import argparse
 import math
 import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -65,7 +59,7 @@ LAYERS = {
     "via4": (66, 0), "metal5": (67, 0), "extblock": (111, 0), "topvia1": (125, 0),
     "topmetal1": (126, 0), "polyres": (128, 0), "vmim": (129, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
-PIN_TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+PIN_TEXT = (30, 25)
 
 GRID = 0.005
 
@@ -167,7 +161,6 @@ class Terminal:
 class Row:
     kind: str
     shapes: list = field(default_factory=list)
-    texts: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
     bottom: float = 0.0
     top: float = 0.0
@@ -176,10 +169,6 @@ class Row:
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
-
-    def extend(self, x0, x1):
-        self.left = min(self.left, x0)
-        self.right = max(self.right, x1)
 
 
 def contacts_along(length, size=CONT, space=CONT_SPACE, margin=CONT_IN_ACTIV):
@@ -192,7 +181,6 @@ def contacts_along(length, size=CONT, space=CONT_SPACE, margin=CONT_IN_ACTIV):
 
 @dataclass
 class Finger:
-    device: str
     left: str
     gate: str
     right: str
@@ -200,17 +188,17 @@ class Finger:
     l: float
 
     def flipped(self):
-        return Finger(self.device, self.right, self.gate, self.left, self.w, self.l)
+        return Finger(self.right, self.gate, self.left, self.w, self.l)
 
 
 def fingers_of(device):
     drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
     width = snap(device.w / device.ng)
-    return [Finger(device.name, drain, gate, source, width, device.l) for _ in range(device.ng)]
+    return [Finger(drain, gate, source, width, device.l) for _ in range(device.ng)]
 
 
 def dummy(net, width, length):
-    return Finger("dummy", net, net, net, width, length)
+    return Finger(net, net, net, width, length)
 
 
 def chains(fingers):
@@ -496,27 +484,33 @@ def build_rows(placement, devices):
     used = []
     rows = []
 
-    def take(name):
+    models = {"caps": "cap_cmim", "nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+    def take(name, kind):
         if name not in devices:
             raise SystemExit(f"gm_cell.py: placement names {name}, which the netlist does not hold")
+        device = devices[name]
+        expected = ("rppd", "rhigh") if kind == "res" else (models[kind],)
+        if device.model not in expected:
+            raise SystemExit(f"gm_cell.py: {name} is {device.model}, placed in a {kind} row")
         used.append(name)
-        return devices[name]
+        return device
 
     def tie_net(kind):
         return "vdd" if kind == "pmos" else "vss"
 
     for kind, spec in placement:
         if kind == "caps":
-            rows.append(draw_cap_row([take(name) for name in spec]))
+            rows.append(draw_cap_row([take(name, kind) for name in spec]))
         elif kind == "res":
-            rows.append(draw_res_row([take(name) for name in spec]))
+            rows.append(draw_res_row([take(name, kind) for name in spec]))
         elif isinstance(spec, tuple) and spec[0] == "array":
-            members = [take(name) for name in spec[1]]
+            members = [take(name, kind) for name in spec[1]]
             for fingers in interleave(members, spec[2]):
                 end = dummy(tie_net(kind), fingers[0].w, fingers[0].l), dummy(tie_net(kind), fingers[-1].w, fingers[-1].l)
                 rows.append(draw_mos_row(kind, [(tie_net(kind), [end[0]] + fingers + [end[1]])]))
         elif isinstance(spec, tuple) and spec[0] == "abba":
-            a, b = take(spec[1]), take(spec[2])
+            a, b = take(spec[1], kind), take(spec[2], kind)
             fa, fb = fingers_of(a), fingers_of(b)
             half_a = len(fa) // 2
             well_a, well_b = a.nets[3], b.nets[3]
@@ -529,10 +523,7 @@ def build_rows(placement, devices):
         else:
             groups = []
             for name in spec:
-                device = take(name)
-                expected = "sg13_lv_pmos" if kind == "pmos" else "sg13_lv_nmos"
-                if device.model != expected:
-                    raise SystemExit(f"gm_cell.py: {name} is {device.model}, placed in a {kind} row")
+                device = take(name, kind)
                 bulk = device.nets[3]
                 if groups and groups[-1][0] == bulk:
                     groups[-1][1].extend(fingers_of(device))
@@ -641,9 +632,9 @@ def assemble(rows, ports, cell):
         span = xs + ([trunk_x[net]] if net in trunk_x else [])
         box("metal2", min(span) - 0.3, y_track - width / 2, max(span) + 0.3, y_track + width / 2)
         if upper:
-            row_index, edge = channel, rows[channel].bottom + offsets[channel]
+            edge = rows[channel].bottom + offsets[channel]
         else:
-            row_index, edge = channel - 1, rows[channel - 1].top + offsets[channel - 1]
+            edge = rows[channel - 1].top + offsets[channel - 1]
         for x in xs:
             box("metal1", x - M1_WIDTH / 2, edge, x + M1_WIDTH / 2, y_track)
             box("metal1", x - VIA_PAD / 2, y_track - VIA_PAD / 2, x + VIA_PAD / 2, y_track + VIA_PAD / 2)
@@ -658,8 +649,7 @@ def assemble(rows, ports, cell):
         ys = presence[net]
         box("metal3", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
         if net in ports:
-            layer, datatype = PIN_TEXT["metal3"]
-            cell.add(gdstk.Label(net, (x, snap((min(ys) + max(ys)) / 2)), layer=layer, texttype=datatype))
+            cell.add(gdstk.Label(net, (x, snap((min(ys) + max(ys)) / 2)), layer=PIN_TEXT[0], texttype=PIN_TEXT[1]))
 
 
 def main():

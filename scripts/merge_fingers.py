@@ -11,7 +11,6 @@ hold under 1% of the capacitance. Resistors and every other line are kept as the
 
 import argparse
 import re
-import sys
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
