@@ -213,7 +213,7 @@ def chains(fingers):
         for start in (fingers[index], fingers[index].flipped()):
             chain = [start]
             for finger in fingers[index + 1:]:
-                if finger.w != start.w:
+                if abs(finger.w - start.w) > 1e-6:
                     break
                 if finger.left == chain[-1].right:
                     chain.append(finger)
