@@ -14,9 +14,10 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# placement, bottom row first: (kind, instances or a pattern)
+# placement, bottom row first: (kind, instances or a pattern[, instance on the axis])
 # kinds: caps, nmos, pmos, res; the patterns array() and abba() expand to rows of fingers
 TRIM_BITS = range(4, -1, -1)
+TRIM_BITS_UP = range(5)
 
 
 def array(devices, rows=1):
@@ -32,18 +33,18 @@ PLACEMENT = [
     ("caps", ["xcca", "xcsp", "xcsn", "xccb"]),
     ("nmos", ["xla", "xlb"] + [f"xts{bit}a" for bit in TRIM_BITS] + [f"xds{bit}" for bit in TRIM_BITS]
      + ["xnq", "xnqc", "xnb", "xnbc", "xnpc", "xnp"]),
-    ("nmos", [f"x{side}{bit}a" for side in ("tp", "tn") for bit in TRIM_BITS]
-     + ["xllp", "xlcp", "xlcn", "xlln"]),
+    ("nmos", ["xllp", "xlcp"] + [f"xtp{bit}a" for bit in TRIM_BITS] + [f"xtn{bit}a" for bit in TRIM_BITS_UP]
+     + ["xlcn", "xlln"]),
     ("nmos", array([f"xs{side}{bit}" for bit in TRIM_BITS for side in "pn"], rows=2)),
     ("nmos", array(["xi1pc", "xi1nc", "xsfp", "xsfn", "xscp", "xscn"])),
     ("nmos", array(["xi1p", "xi1n", "xcnp", "xcnn"])),
-    ("res", ["xrsp", "xrz", "xrlp", "xdrp", "xr", "xdrn", "xrln", "xrb", "xrpq", "xrsn"]),
+    ("res", ["xrpq", "xrsp", "xrz", "xrlp", "xdrp", "xr", "xdrn", "xrln", "xrb", "xrsn"], "xr"),
     ("pmos", abba("xm1p", "xm1n")),
     ("pmos", array(["xm2p", "xm2n", "xm3p", "xm3n"] + [f"xb{side}{bit}" for bit in TRIM_BITS for side in "pn"],
                    rows=4)),
     ("pmos", ["xlrp", "xlsp", "xcpp", "xpq", "xpb", "xct", "xca", "xcb", "xcpn", "xlsn", "xlrn"]),
     ("pmos", [f"xtp{bit}b" for bit in TRIM_BITS] + [f"xup{bit}" for bit in TRIM_BITS] + [f"xts{bit}b" for bit in TRIM_BITS]
-     + [f"xun{bit}" for bit in TRIM_BITS] + [f"xtn{bit}b" for bit in TRIM_BITS]),
+     + [f"xun{bit}" for bit in TRIM_BITS_UP] + [f"xtn{bit}b" for bit in TRIM_BITS_UP]),
     ("caps", ["xdcp", "xcbp", "xcbn", "xdcn"]),
 ]
 
@@ -166,6 +167,8 @@ class Row:
     top: float = 0.0
     left: float = 0.0
     right: float = 0.0
+    places: dict = field(default_factory=dict)
+    axis: float = None
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
@@ -356,7 +359,10 @@ def draw_res_row(devices):
     row.bottom = -1.05
     x = 0.0
     for device in devices:
-        x = draw_resistor(row, device, x) + 1.2
+        start = x
+        x = draw_resistor(row, device, x)
+        row.places[device.name] = (start, x)
+        x += 1.2
     row.left, row.right = 0.0, x - 1.2
     return row
 
@@ -433,7 +439,10 @@ def draw_cap_row(devices):
     row.bottom = -2.0
     x = 0.0
     for device in devices:
-        x = draw_capacitor(row, device, x + 0.6) + 0.6 + 2.0
+        start = x + 0.6
+        x = draw_capacitor(row, device, start)
+        row.places[device.name] = (start, x)
+        x += 0.6 + 2.0
     row.left, row.right = 0.0, x - 2.0
     return row
 
@@ -499,7 +508,7 @@ def build_rows(placement, devices):
     def tie_net(kind):
         return "vdd" if kind == "pmos" else "vss"
 
-    for kind, spec in placement:
+    for kind, spec, *axis in placement:
         if kind == "caps":
             rows.append(draw_cap_row([take(name, kind) for name in spec]))
         elif kind == "res":
@@ -531,6 +540,11 @@ def build_rows(placement, devices):
                     groups.append((bulk, fingers_of(device)))
             rows.append(draw_mos_row(kind, groups))
 
+        if axis:
+            if axis[0] not in rows[-1].places:
+                raise SystemExit(f"gm_cell.py: the axis {axis[0]} is not in its row")
+            rows[-1].axis = sum(rows[-1].places[axis[0]]) / 2
+
     missing = sorted(set(devices) - set(used))
     twice = sorted({name for name in used if used.count(name) > 1})
     if missing or twice:
@@ -540,19 +554,51 @@ def build_rows(placement, devices):
 
 # wiring
 
+def mirrored_nets(devices):
+    """{net of the p side: its twin} from pairs of devices named alike but for a p in place of an n."""
+    twins, clashes = {}, set()
+    for name, device in devices.items():
+        for index, letter in enumerate(name):
+            other = devices.get(name[:index] + "n" + name[index + 1:]) if letter == "p" else None
+            if other is None or (other.model, other.w, other.l, other.ng) != (device.model, device.w, device.l, device.ng):
+                continue
+            for left, right in zip(device.nets, other.nets):
+                if left != right:
+                    if twins.get(left, right) != right:
+                        clashes.add(left)
+                    twins[left] = right
+    return {left: right for left, right in twins.items() if left not in clashes and right not in twins}
+
+
 def track_width(net):
     return POWER_WIDTH if net in SUPPLY else TRACK_WIDTH
 
 
-def assemble(rows, ports, cell):
-    """Stacks the rows, gives each channel its tracks and each shared net its trunk."""
+def assemble(rows, ports, twins, cell):
+    """Stacks the rows, gives each channel its tracks and each shared net its trunk.
+
+    Twin nets of the two halves get mirrored trunks and neighbouring tracks, and the supplies a
+    trunk on each side, so that the wiring of the two halves matches.
+    """
+    twin_of = {**twins, **{right: left for left, right in twins.items()}}
+
+    def order(net):
+        base = min(net, twin_of.get(net, net), key=lambda name: name not in twins)
+        return (base, net != base)
+
+    def nested(nets):
+        """Channel order: the left twins, the nets without a twin, then the right twins in reverse."""
+        lefts = sorted(net for net in nets if net in twins)
+        rights = sorted((net for net in nets if net in twin_of and net not in twins), key=order, reverse=True)
+        return lefts + sorted(net for net in nets if net not in twin_of) + rights
+
     # channels: below row 0, between rows, above the last
     plan = []  # per channel: (lower nets, upper nets)
     for index in range(len(rows) + 1):
         lower = rows[index - 1] if index > 0 else None
         upper = rows[index] if index < len(rows) else None
-        lower_nets = sorted({t.net for t in lower.terminals if t.side == "top"}) if lower else []
-        upper_nets = sorted({t.net for t in upper.terminals if t.side == "bottom"}) if upper else []
+        lower_nets = nested({t.net for t in lower.terminals if t.side == "top"}) if lower else []
+        upper_nets = nested({t.net for t in upper.terminals if t.side == "bottom"}) if upper else []
         plan.append((lower_nets, upper_nets))
 
     tracks = []  # (net, y, channel, upper sub-channel)
@@ -574,7 +620,7 @@ def assemble(rows, ports, cell):
             y = offsets[-1] + rows[index].top
 
     # rows centred on the axis
-    shifts = [snap(-(row.left + row.right) / 2) for row in rows]
+    shifts = [snap(-(row.left + row.right) / 2 if row.axis is None else -row.axis) for row in rows]
 
     # terminal positions
     channel_of = {}
@@ -598,14 +644,22 @@ def assemble(rows, ports, cell):
     right_edge = max(row.right + shift for row, shift in devices_only)
     stacks = [(terminal.x + shift - 0.5, terminal.x + shift + 0.5)
               for row, shift in zip(rows, shifts) if row.kind == "caps" for terminal in row.terminals]
-    side = {}
-    for net in trunk_nets:
-        xs = [x for (n, _, _), values in channel_of.items() if n == net for x in values]
-        side[net] = "right" if sum(xs) / len(xs) > 0.5 else "left"
+    sides = {"left": [], "right": []}
+    for net in sorted(trunk_nets, key=order):
+        if net in SUPPLY:
+            sides["left"].append(net)
+            sides["right"].append(net)
+        elif net in twins or (net in twin_of and twin_of[net] not in trunk_nets):
+            sides["left"].append(net)
+        elif net in twin_of:
+            sides["right"].append(net)
+    for net in sorted(trunk_nets, key=order):
+        if net not in SUPPLY and net not in twin_of:
+            sides[min(sides, key=lambda side: len(sides[side]))].append(net)
     trunk_x = {}
     for which, sign, edge in (("left", -1, left_edge), ("right", 1, right_edge)):
         x = edge + sign * 1.5
-        for net in [name for name in trunk_nets if side[name] == which]:
+        for net in sides[which]:
             width = track_width(net)
             near, far = sorted((x, x + sign * (width + 2 * METAL_SPACE)))
             for low, high in sorted(stacks, key=lambda stack: sign * stack[0]):
@@ -613,7 +667,7 @@ def assemble(rows, ports, cell):
                     x = high if sign > 0 else low
                     near, far = sorted((x, x + sign * (width + 2 * METAL_SPACE)))
             x += sign * (width / 2 + METAL_SPACE)
-            trunk_x[net] = snap(x)
+            trunk_x.setdefault(net, []).append(snap(x))
             x += sign * (width / 2 + METAL_SPACE) - sign * METAL_SPACE
 
     def box(layer, x0, y0, x1, y1):
@@ -629,7 +683,7 @@ def assemble(rows, ports, cell):
     for net, y_track, channel, upper in tracks:
         xs = channel_of.get((net, channel, upper), [])
         width = track_width(net)
-        span = xs + ([trunk_x[net]] if net in trunk_x else [])
+        span = xs + trunk_x.get(net, [])
         box("metal2", min(span) - 0.3, y_track - width / 2, max(span) + 0.3, y_track + width / 2)
         if upper:
             edge = rows[channel].bottom + offsets[channel]
@@ -639,15 +693,16 @@ def assemble(rows, ports, cell):
             box("metal1", x - M1_WIDTH / 2, edge, x + M1_WIDTH / 2, y_track)
             box("metal1", x - VIA_PAD / 2, y_track - VIA_PAD / 2, x + VIA_PAD / 2, y_track + VIA_PAD / 2)
             box("via1", x - VIA / 2, y_track - VIA / 2, x + VIA / 2, y_track + VIA / 2)
-        if net in trunk_x:
-            x = trunk_x[net]
+        for x in trunk_x.get(net, []):
             box("via2", x - VIA / 2, y_track - VIA / 2, x + VIA / 2, y_track + VIA / 2)
 
     # trunks and port labels
-    for net, x in trunk_x.items():
+    for net, xs in trunk_x.items():
         width = track_width(net)
         ys = presence[net]
-        box("metal3", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
+        for x in xs:
+            box("metal3", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
+        x = xs[0]
         if net in ports:
             cell.add(gdstk.Label(net, (x, snap((min(ys) + max(ys)) / 2)), layer=PIN_TEXT[0], texttype=PIN_TEXT[1]))
 
@@ -662,7 +717,7 @@ def main():
     rows = build_rows(PLACEMENT, devices)
     library = gdstk.Library("modilp", unit=1e-6, precision=1e-9)
     cell = library.new_cell("gm_cell")
-    assemble(rows, ports, cell)
+    assemble(rows, ports, mirrored_nets(devices), cell)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
     (x0, y0), (x1, y1) = cell.bounding_box()
