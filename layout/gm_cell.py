@@ -280,10 +280,21 @@ def draw_tap(row, x, net, height, well):
 
 def split_for_taps(fingers, pitch):
     """Cuts a finger list into pieces no longer than the tap pitch, at places mirrored about the middle."""
-    length = sum(finger.l + 0.5 for finger in fingers)
-    pieces = max(1, math.ceil(length / pitch))
+    widths = []
+    for chain in chains(fingers):
+        for index, finger in enumerate(chain):
+            width = finger.l + CONT + 2 * CONT_TO_GATE
+            if index == 0:
+                width += CONT + CONT_TO_GATE + CONT_IN_ACTIV
+            if index == len(chain) - 1:
+                width += CONT_IN_ACTIV + 0.3
+            widths.append(width)
+    total = sum(widths)
+    pieces = max(1, math.ceil(total / pitch))
     count = len(fingers)
-    cuts = [math.floor(index * count / pieces + 0.5) for index in range(1, pieces // 2 + 1)]
+    ends = [sum(widths[:index + 1]) for index in range(count)]
+    cuts = [min(range(count), key=lambda index: abs(ends[index] - step * total / pieces)) + 1
+            for step in range(1, pieces // 2 + 1)]
     cuts = sorted(set(cuts + [count - cut for cut in cuts]))
     cuts = [cut for cut in cuts if 0 < cut < count]
     bounds = [0] + cuts + [count]

@@ -34,8 +34,8 @@ terminals are tied to the row's supply. The follower row splits M1p into two gro
 two groups of M1n, each group in its own n-well tied to its source, with a dummy tied to the well
 at each end of the row.
 
-Every device row has a well or substrate tie at both ends of each group and at least every 14 um,
-so every N+ area outside a well lies within about 7 um of a substrate tie (LU.b asks for 20 um).
+Every device row has a well or substrate tie at both ends of each group and about every 14 um,
+so every N+ area outside a well lies within 8 um of a substrate tie (LU.b asks for 20 um).
 
 ## Drawing
 
