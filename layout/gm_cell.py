@@ -14,10 +14,15 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# placement, bottom row first: (kind, instances or a pattern[, instance on the axis])
+# placement, bottom row first
 # kinds: caps, nmos, pmos, res; the patterns array() and abba() expand to rows of fingers
 TRIM_BITS = range(4, -1, -1)
 TRIM_BITS_UP = range(5)
+
+
+def place(kind, spec, axis=None, flip=False):
+    """A row: its instances or pattern, the instance centred on the axis, and whether it is upside down."""
+    return (kind, spec, axis, flip)
 
 
 def array(devices, rows=1):
@@ -30,22 +35,25 @@ def abba(a, b):
 
 # the trim switches are typed out bit by bit as a regular structure
 PLACEMENT = [
-    ("caps", ["xcca", "xcsp", "xcsn", "xccb"]),
-    ("nmos", ["xla", "xlb"] + [f"xts{bit}a" for bit in TRIM_BITS] + [f"xds{bit}" for bit in TRIM_BITS]
-     + ["xnq", "xnqc", "xnb", "xnbc", "xnpc", "xnp"]),
-    ("nmos", ["xllp", "xlcp"] + [f"xtp{bit}a" for bit in TRIM_BITS] + [f"xtn{bit}a" for bit in TRIM_BITS_UP]
-     + ["xlcn", "xlln"]),
-    ("nmos", array([f"xs{side}{bit}" for bit in TRIM_BITS for side in "pn"], rows=2)),
-    ("nmos", array(["xi1pc", "xi1nc", "xsfp", "xsfn", "xscp", "xscn"])),
-    ("nmos", array(["xi1p", "xi1n", "xcnp", "xcnn"])),
-    ("res", ["xrpq", "xrsp", "xrz", "xrlp", "xdrp", "xr", "xdrn", "xrln", "xrb", "xrsn"], "xr"),
-    ("pmos", abba("xm1p", "xm1n")),
-    ("pmos", array(["xm2p", "xm2n", "xm3p", "xm3n"] + [f"xb{side}{bit}" for bit in TRIM_BITS for side in "pn"],
-                   rows=4)),
-    ("pmos", ["xlrp", "xlsp", "xcpp", "xpq", "xpb", "xct", "xca", "xcb", "xcpn", "xlsn", "xlrn"]),
-    ("pmos", [f"xtp{bit}b" for bit in TRIM_BITS] + [f"xup{bit}" for bit in TRIM_BITS] + [f"xts{bit}b" for bit in TRIM_BITS]
-     + [f"xun{bit}" for bit in TRIM_BITS_UP] + [f"xtn{bit}b" for bit in TRIM_BITS_UP]),
-    ("caps", ["xdcp", "xcbp", "xcbn", "xdcn"]),
+    place("caps", ["xcca", "xcsp", "xcsn", "xccb"], flip=True),
+    place("res", ["xrsp", "xrz", "xrsn"], axis="xrz"),
+    place("pmos", ["xct", "xca", "xcb"]),
+    place("nmos", ["xla", "xlb"] + [f"xts{bit}a" for bit in TRIM_BITS] + [f"xds{bit}" for bit in TRIM_BITS]
+          + ["xnq", "xnqc", "xnb", "xnbc", "xnpc", "xnp"]),
+    place("nmos", ["xllp", "xlcp"] + [f"xtp{bit}a" for bit in TRIM_BITS] + [f"xtn{bit}a" for bit in TRIM_BITS_UP]
+          + ["xlcn", "xlln"]),
+    place("nmos", array([f"xs{side}{bit}" for bit in TRIM_BITS for side in "pn"], rows=2)),
+    place("nmos", array(["xi1pc", "xi1nc", "xsfp", "xsfn", "xscp", "xscn"])),
+    place("nmos", array(["xi1p", "xi1n", "xcnp", "xcnn"])),
+    place("res", ["xrpq", "xrlp", "xdrp", "xr", "xdrn", "xrln", "xrb"], axis="xr"),
+    place("pmos", abba("xm1p", "xm1n")),
+    place("pmos", array(["xm2p", "xm2n", "xm3p", "xm3n"] + [f"xb{side}{bit}" for bit in TRIM_BITS for side in "pn"],
+                        rows=4)),
+    place("pmos", ["xlrp", "xlsp", "xcpp", "xpq", "xpb", "xcpn", "xlsn", "xlrn"]),
+    place("pmos", [f"xtp{bit}b" for bit in TRIM_BITS] + [f"xup{bit}" for bit in TRIM_BITS]
+          + [f"xts{bit}b" for bit in TRIM_BITS] + [f"xun{bit}" for bit in TRIM_BITS_UP]
+          + [f"xtn{bit}b" for bit in TRIM_BITS_UP]),
+    place("caps", ["xdcp", "xcbp", "xcbn", "xdcn"]),
 ]
 
 # ports of the subcircuit that are supplies
@@ -172,6 +180,13 @@ class Row:
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def flip(self):
+        """Upside down about the row's middle: terminals change sides."""
+        total = self.top + self.bottom
+        self.shapes = [(layer, x0, snap(total - y1), x1, snap(total - y0)) for layer, x0, y0, x1, y1 in self.shapes]
+        for terminal in self.terminals:
+            terminal.side = "bottom" if terminal.side == "top" else "top"
 
 
 def contacts_along(length, size=CONT, space=CONT_SPACE, margin=CONT_IN_ACTIV):
@@ -516,19 +531,21 @@ def build_rows(placement, devices):
         used.append(name)
         return device
 
-    def tie_net(kind):
-        return "vdd" if kind == "pmos" else "vss"
-
-    for kind, spec, *axis in placement:
+    for kind, spec, axis, flip in placement:
+        count = len(rows)
         if kind == "caps":
             rows.append(draw_cap_row([take(name, kind) for name in spec]))
         elif kind == "res":
             rows.append(draw_res_row([take(name, kind) for name in spec]))
         elif isinstance(spec, tuple) and spec[0] == "array":
             members = [take(name, kind) for name in spec[1]]
+            bulk = {device.nets[3] for device in members}
+            if len(bulk) != 1:
+                raise SystemExit(f"gm_cell.py: the array of {spec[1]} has more than one bulk net")
+            bulk = bulk.pop()
             for fingers in interleave(members, spec[2]):
-                end = dummy(tie_net(kind), fingers[0].w, fingers[0].l), dummy(tie_net(kind), fingers[-1].w, fingers[-1].l)
-                rows.append(draw_mos_row(kind, [(tie_net(kind), [end[0]] + fingers + [end[1]])]))
+                ends = dummy(bulk, fingers[0].w, fingers[0].l), dummy(bulk, fingers[-1].w, fingers[-1].l)
+                rows.append(draw_mos_row(kind, [(bulk, [ends[0]] + fingers + [ends[1]])]))
         elif isinstance(spec, tuple) and spec[0] == "abba":
             a, b = take(spec[1], kind), take(spec[2], kind)
             fa, fb = fingers_of(a), fingers_of(b)
@@ -552,9 +569,12 @@ def build_rows(placement, devices):
             rows.append(draw_mos_row(kind, groups))
 
         if axis:
-            if axis[0] not in rows[-1].places:
-                raise SystemExit(f"gm_cell.py: the axis {axis[0]} is not in its row")
-            rows[-1].axis = sum(rows[-1].places[axis[0]]) / 2
+            if axis not in rows[-1].places:
+                raise SystemExit(f"gm_cell.py: the axis {axis} is not in its row")
+            rows[-1].axis = sum(rows[-1].places[axis]) / 2
+        if flip:
+            for row in rows[count:]:
+                row.flip()
 
     missing = sorted(set(devices) - set(used))
     twice = sorted({name for name in used if used.count(name) > 1})
@@ -649,22 +669,23 @@ def assemble(rows, ports, twins, cell):
     if missing_ports:
         raise SystemExit(f"gm_cell.py: ports with no device terminal: {missing_ports}")
 
-    # trunks run beside the device rows and over the capacitors, clear of their via stacks
+    # ports and supplies: trunks beside the device rows, over the capacitors and clear of their via stacks
     devices_only = [(row, shift) for row, shift in zip(rows, shifts) if row.kind != "caps"]
     left_edge = min(row.left + shift for row, shift in devices_only)
     right_edge = max(row.right + shift for row, shift in devices_only)
-    stacks = [(terminal.x + shift - 0.5, terminal.x + shift + 0.5)
-              for row, shift in zip(rows, shifts) if row.kind == "caps" for terminal in row.terminals]
+    stacks = [(terminal.x + shift - 0.5, terminal.x + shift + 0.5, offset + row.bottom, offset + row.top)
+              for row, shift, offset in zip(rows, shifts, offsets) if row.kind == "caps" for terminal in row.terminals]
+    edge_nets = [net for net in sorted(trunk_nets, key=order) if net in ports or net in SUPPLY]
     sides = {"left": [], "right": []}
-    for net in sorted(trunk_nets, key=order):
+    for net in edge_nets:
         if net in SUPPLY:
             sides["left"].append(net)
             sides["right"].append(net)
-        elif net in twins or (net in twin_of and twin_of[net] not in trunk_nets):
+        elif net in twins or (net in twin_of and twin_of[net] not in edge_nets):
             sides["left"].append(net)
         elif net in twin_of:
             sides["right"].append(net)
-    for net in sorted(trunk_nets, key=order):
+    for net in edge_nets:
         if net not in SUPPLY and net not in twin_of:
             sides[min(sides, key=lambda side: len(sides[side]))].append(net)
     trunk_x = {}
@@ -673,13 +694,47 @@ def assemble(rows, ports, twins, cell):
         for net in sides[which]:
             width = track_width(net)
             near, far = sorted((x, x + sign * (width + 2 * METAL_SPACE)))
-            for low, high in sorted(stacks, key=lambda stack: sign * stack[0]):
+            for low, high, _, _ in sorted(stacks, key=lambda stack: sign * stack[0]):
                 if near < high and low < far:
                     x = high if sign > 0 else low
                     near, far = sorted((x, x + sign * (width + 2 * METAL_SPACE)))
             x += sign * (width / 2 + METAL_SPACE)
             trunk_x.setdefault(net, []).append(snap(x))
             x += sign * (width / 2 + METAL_SPACE) - sign * METAL_SPACE
+
+    # other shared nets: a trunk among their own terminals, where no other trunk or via stack is
+    taken = list(stacks)
+
+    def free(net, x):
+        width = track_width(net)
+        low, high = min(presence[net]) - 0.6, max(presence[net]) + 0.6
+        if any(abs(x - via) < 0.5 for (name, _, _), values in channel_of.items() if name == net for via in values):
+            return False
+        return not any(x - width / 2 - METAL_SPACE < x1 and x0 < x + width / 2 + METAL_SPACE and low < y1 and y0 < high
+                       for x0, x1, y0, y1 in taken)
+
+    def claim(net, x):
+        width = track_width(net)
+        trunk_x[net] = [snap(x)]
+        taken.append((x - width / 2, x + width / 2, min(presence[net]) - 0.3, max(presence[net]) + 0.3))
+
+    local = [net for net in sorted(trunk_nets, key=order) if net not in edge_nets and not (net in twin_of and net not in twins
+                                                                                          and twin_of[net] in trunk_nets)]
+    for net in local:
+        xs = sorted(x for (name, _, _), values in channel_of.items() if name == net for x in values)
+        wanted = xs[len(xs) // 2]
+        twin = twin_of.get(net) if net in twins and twin_of.get(net) in trunk_nets and twin_of[net] not in edge_nets else None
+        for step in range(1200):
+            x = snap(wanted + (step + 1) // 2 * 0.28 * (1 if step % 2 else -1))
+            if twin and abs(x) < 1.0:
+                continue
+            if free(net, x) and (twin is None or free(twin, -x)):
+                claim(net, x)
+                if twin:
+                    claim(twin, -x)
+                break
+        else:
+            raise SystemExit(f"gm_cell.py: no room for the trunk of {net}")
 
     def box(layer, x0, y0, x1, y1):
         cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
