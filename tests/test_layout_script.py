@@ -68,4 +68,4 @@ def test_placement_must_hold_every_instance_once():
     with pytest.raises(SystemExit, match="leaves out"):
         gm_cell.build_rows(short, devices)
     with pytest.raises(SystemExit, match="placed in a"):
-        gm_cell.build_rows([("nmos", ["xm1p"])] + gm_cell.PLACEMENT, devices)
+        gm_cell.build_rows([gm_cell.place("nmos", ["xm1p"])] + gm_cell.PLACEMENT, devices)
