@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/gds/gm_cell.gds
 EXTRACTED := build/extracted/gm_cell_merged.spice
 
-.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time
+.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules
 
 all: venv tables logic
 
@@ -74,8 +74,13 @@ extract-time: venv extracted
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png
 
+# LU.b and the wide-metal spacing rules on the drawn gm_cell
+layout-rules: venv build/gds/gm_cell.gds
+	$(PY) scripts/layout_rules.py build/gds/gm_cell.gds --top gm_cell
+
 check: test layout drc-magic extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -35,9 +35,9 @@ def abba(a, b):
 
 # the trim switches are typed out bit by bit as a regular structure
 PLACEMENT = [
-    place("caps", ["xcca", "xcsp", "xcsn", "xccb"], flip=True),
-    place("res", ["xrsp", "xrz", "xrsn"], axis="xrz"),
-    place("pmos", ["xct", "xca", "xcb"]),
+    place("caps", ["xcsp", "xcc", "xcsn"], axis="xcc", flip=True),
+    place("res", ["xrsp", "xrca", "xrz", "xrcb", "xrsn"], axis="xrz"),
+    place("pmos", ["xca", "xct", "xcb"]),
     place("nmos", ["xla", "xlb"] + [f"xts{bit}a" for bit in TRIM_BITS] + [f"xds{bit}" for bit in TRIM_BITS]
           + ["xnq", "xnqc", "xnb", "xnbc", "xnpc", "xnp"]),
     place("nmos", ["xllp", "xlcp"] + [f"xtp{bit}a" for bit in TRIM_BITS] + [f"xtn{bit}a" for bit in TRIM_BITS_UP]

@@ -31,6 +31,7 @@ best-case passives).
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | cut-off after calibration | 0.95 to 1.05 MHz | 1.000 | 1.009 | 0.990 | trim |
+| cut-off with the calibration sources at the datasheet's limit | 0.95 to 1.05 MHz | 1.000 | 1.009 | 1.011 | trim |
 | settled code | 1 to 30 | 13 | 24 | 3 | top |
 | attenuation at 4 MHz | at least 30 dB | 36.2 | 36.0 | 36.5 | trim |
 | HD3, 300 mVpp at 200 kHz | at most -40 dBc | -66.9 | -43.2 | -59.4 | top |
@@ -39,6 +40,7 @@ best-case passives).
 | start-up of every common mode | at most 5 us | 2.55 | 2.08 | 2.81 | top |
 | supply current | at most 2.5 mA (tt) | 1.80 | 1.89 | 1.79 | top |
 | least super-source-follower phase margin | at least 45 deg | 82.7 | 85.4 | 83.1 | ssf_loop |
+| the same, one gm_cell loaded by its next stage (signoff/gm_cell.toml) | at least 45 deg | 86.4 | 89.4 | 85.7 | cell_loop |
 | least CMFB phase margin | at least 45 deg | 53.4 | 50.4 | 47.5 | cmfb_loop |
 | input-referred noise, 10 kHz to 1 MHz, .noise estimate | at most 150 uVrms (slow, 105 C) | | 147.0 | | trim |
 | replica-to-filter gm mismatch, sigma of 30 samples | at most 1.667% | 0.85 | | | gm_match |
@@ -64,8 +66,8 @@ are not built yet. gm_cell is drawn, clean in KLayout and Magic DRC and matched 
 | outp, outn | output | filtered signal, at most 0.5 pF a side |
 | vcm | output | input common mode for the driving stage |
 | iref | input | 10 uA reference current |
-| refp, refn | input | 125 mV floating calibration reference, at most 20 pF a pin |
-| thp, thn | input | 396.6 mV floating calibration threshold, at most 20 pF a pin |
+| refp, refn | input | 125 mV floating calibration reference, at most 2 kOhm and 20 pF a pin, matched to thp and thn as the datasheet states |
+| thp, thn | input | 396.6 mV floating calibration threshold, at most 2 kOhm and 20 pF a pin |
 | clk | input | 32 MHz clock |
 | rst_n | input | low resets; a calibration starts when it rises |
 | code[4:0], done | output | trim code, calibration done |
@@ -80,7 +82,7 @@ are not built yet. gm_cell is drawn, clean in KLayout and Magic DRC and matched 
 | benches/ | ngspice benches and their measurement scripts |
 | measure/ | measurement code shared by the benches |
 | layout/ | the gdstk script that draws gm_cell, and the Magic DRC script |
-| scripts/ | gm/ID tables, headroom margins, comparator characterisation, finger merge of the extraction |
+| scripts/ | gm/ID tables, headroom margins, comparator characterisation, layout rules, finger merge of the extraction |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, datasheet and design notes |
 
@@ -88,18 +90,20 @@ are not built yet. gm_cell is drawn, clean in KLayout and Magic DRC and matched 
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with venv,
 the IHP SG13G2 PDK under `PDK_ROOT`, KLayout and Magic, and `signoff`, the sign-off command. gdstk
-comes from the package index into the project's venv. `signoff run` ends with a
-verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item
-in `signoff/pending`.
+and KLayout's Python module (klayout) come from the package index into the project's venv.
+`signoff run` ends with a verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is an open item in `signoff/pending`.
 
 ## Use
 
 `make sim` builds the logic library and runs the whole circuit at the typical corner, printing its
-figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests and then
-`signoff run` on every configuration in `signoff/`, after `make layout` (build/gds/gm_cell.gds),
-`make drc-magic` and `make extracted` (the merged netlist that signoff simulates). `make extract-time`
-compares the simulation time of the extracted cell with the schematic, and `make layout-png` draws
-doc/gm_cell_layout.png. `.ci/run` installs what the project uses and calls
-`make check`. On a clean clone with an empty HOME and 8 cores, the whole CI took 8 minutes
-19 seconds of wall time (44 CPU minutes), of which `signoff run` took about 6.5 minutes and the
-project's tests 1.5 minutes. It ends with SIGNOFF OPEN.
+figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests, builds
+build/gds/gm_cell.gds (`make layout`), runs Magic's DRC on it (`make drc-magic`) and writes the
+merged extraction that signoff simulates (`make extracted`), then runs `signoff run` on every
+configuration in `signoff/`, then `make layout-rules`, which measures LU.b and the wide-metal
+spacing rules on the GDS (doc/notes/layout_rules.md). `make extract-time` compares the simulation
+time of the extracted cell with the schematic, and `make layout-png` draws doc/gm_cell_layout.png.
+`.ci/run` installs what the project uses and calls `make check`. On a clean clone with an empty
+HOME and 8 cores, the whole CI took 8 minutes 19 seconds of wall time (44 CPU minutes), of which
+`signoff run` took about 6.5 minutes and the project's tests 1.5 minutes. It ended with SIGNOFF
+OPEN, in a run made before the layout targets and `make layout-rules` were part of `make check`.
