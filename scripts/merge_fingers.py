@@ -3,10 +3,16 @@
 
 Fingers merge when their gate, bulk, model and length agree and their drain and source nets are the
 same pair, in either order. The merged device takes the summed width, finger count and junction
-areas and perimeters. Every capacitor is kept. A coupling capacitor below the threshold (0.1 fF
-unless given) is referred to the ground net instead, at its full value on each of its two nets:
-hundreds of such couplings fill the circuit matrix and double the time of a transient while they
-hold under 1% of the capacitance. Resistors and every other line are kept as they are.
+areas and perimeters.
+
+Magic gives each resistor's body a net of its own that only capacitors reach, tied to ground through
+1e15 Ohm, and almost all of its capacitance goes to the substrate. Such a net is folded into the
+ground net: its capacitors to other nets become capacitors to ground, and those to ground vanish
+(the kit's resistor models carry their own body capacitance). A coupling capacitor below the
+threshold (0.1 fF unless given) is referred to the ground net as well, at its full value on each of
+its two nets. Both kinds fill the circuit matrix with off-diagonal terms that hold little of the
+capacitance and triple the time of a transient. Every other capacitor, and every other line, is
+kept as it is.
 """
 
 import argparse
@@ -71,8 +77,41 @@ def ground_small(line, threshold, ground):
     return [f"{words[0]}a {words[1]} {ground} {words[3]}", f"{words[0]}b {words[2]} {ground} {words[3]}"]
 
 
+def floating_nets(lines):
+    """Nets that no device reaches and that only a resistor of 1e12 Ohm or more ties to ground."""
+    on_devices, tied = set(), set()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0][0].lower()
+        if head == "x":
+            on_devices.update(word for word in words[1:-1] if "=" not in word)
+        elif head == "r" and len(words) >= 4 and "0" in (words[1], words[2]) and number(words[3]) >= 1e12:
+            tied.add(words[2] if words[1] == "0" else words[1])
+    return tied - on_devices
+
+
+def fold(lines, ground):
+    """Lines with the floating nets folded into the ground net."""
+    islands = floating_nets(lines)
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].lower() not in "rc" or not islands.intersection(words[1:3]):
+            out.append(line)
+            continue
+        if words[0][0].lower() == "r":
+            continue
+        nets = [ground if net in islands or net == "0" else net for net in words[1:3]]
+        if nets[0] != nets[1]:
+            out.append(" ".join([words[0], *nets, *words[3:]]))
+    return out
+
+
 def merge(text, threshold=1e-16, ground="vss"):
-    lines = [part for line in logical_lines(text) for part in ground_small(line, threshold, ground)]
+    folded = fold(logical_lines(text), ground)
+    lines = [part for line in folded for part in ground_small(line, threshold, ground)]
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ValueError("the netlist holds no .subckt")
 

@@ -100,7 +100,15 @@ def test_analysis_time_read_from_log():
 
 def test_device_counts():
     text = (CASES / "merge_fingers.spice").read_text()
-    assert count_devices(text) == (7, 3)
+    assert count_devices(text) == (7, 5)
     assert elements(text) == 8
     with pytest.raises(ValueError):
         count_devices("* nothing\nC0 a b 1f\n")
+
+
+def test_resistor_body_folded_into_ground(merged):
+    text = merged[0]
+    assert "Rfloat0" not in text and "body" not in text
+    folded = [line.split() for line in text.splitlines() if line.startswith("C4")]
+    assert [(set(words[1:3]), words[3]) for words in folded] == [({"a", "vss"}, "4e-16")]
+    assert "C3" not in text

@@ -11,4 +11,7 @@ X9 a b vss rppd l=10u w=0.5u
 C0 a b 5e-17
 C1 a b 2e-15
 C2 a vss 1e-17
+C3 body vss 3e-15
+C4 body a 4e-16
+Rfloat0 body 0 1e15
 .ends cell
