@@ -72,7 +72,7 @@ extract-time: venv extracted
 	  build/extract_time/gm_cell_couplings.spice $(EXTRACTED)
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png --width 700
 
 # LU.b and the wide-metal spacing rules on the drawn gm_cell
 layout-rules: venv build/gds/gm_cell.gds

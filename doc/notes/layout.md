@@ -3,9 +3,9 @@
 gm_cell is drawn by layout/gm_cell.py into build/gds/gm_cell.gds (`make layout`). The script takes
 every instance, its nets and its sizes from cells/gm_cell.spice, and only the placement from its
 own table, so a re-sized device needs no edit and an added device needs one entry in that table.
-The script stops when the table and the netlist disagree (an instance placed twice, left out or
-missing) and when a device has m= or a model it cannot draw. The picture doc/gm_cell_layout.png is
-made from the GDS by `make layout-png`.
+The script stops when the table and the netlist disagree (an instance placed twice, left out,
+missing or in a row of the wrong kind) and when a device has m= or a model it cannot draw. The
+picture doc/gm_cell_layout.png is made from the GDS by `make layout-png`.
 
 ## Floor plan
 
@@ -13,31 +13,37 @@ The rows are stacked from the bottom up and centred on the cell's axis of symmet
 
 | row | contents |
 |---|---|
-| capacitors | CMFB compensation (xcca, xccb) and the sense capacitors |
+| capacitors, upside down | sense capacitors on each side of the CMFB compensation (xcc) |
+| resistors | rhigh sense resistors at the ends, the CMFB source degeneration, its zero resistor (xrz) on the axis |
+| PMOS | CMFB pair, each device in its own n-well, with the tail between them |
 | NMOS edge | CMFB load, trim switches of the sinks, bias cascode and its references |
 | NMOS edge | trim switches of the mirror gates, clamps |
 | NMOS array, 2 rows | trim sinks (xsp0 to xsn4) |
 | NMOS array | X sinks (xi1pc, xi1nc), fixed and CMFB output sinks |
 | NMOS array | cascodes of the X sinks and of the outputs |
-| resistors | R (xr) on the axis, the level shifts, damping, bias and CMFB resistors, the rhigh sense resistors at the ends |
+| resistors | R (xr) on the axis, the level shifts, damping and bias resistors |
 | followers | M1 as A B B A in three n-wells, with a dummy at each end |
 | PMOS array, 4 rows | M2, the output mirrors and the trim branches, all of the 0.7/0.5 unit |
-| PMOS edge | output cascodes, level-shift sources, clamps, bias and the CMFB amplifier in its own n-well |
+| PMOS edge | output cascodes, level-shift sources, clamps and bias |
 | PMOS edge | trim switches and pull-ups |
 | capacitors | level-shift bypass and damping |
+
+The CMFB amplifier sits beside its sense network and its compensation at the bottom, so that its
+sense node, mirror node and output stay short. The bottom capacitor row is upside down, which puts
+the bottom plates (cms of the sense capacitors) next to the sense resistors.
 
 An array row holds each device's fingers in pairs that share their drain, spread in proportion to
 the finger counts over the left half and mirrored into the right half, so every device's centroid
 lies on the axis. A device's pairs are dealt over the array's rows. A finger left over from an odd
 count sits in the middle of its row. Each array row ends in a dummy finger on each side whose
-terminals are tied to the row's supply. The follower row splits M1p into two groups around the
-two groups of M1n, each group in its own n-well tied to its source, with a dummy tied to the well
-at each end of the row.
+terminals are tied to the array's bulk. The follower row splits M1p into two groups around the two
+groups of M1n, each group in its own n-well tied to its source, with a dummy tied to the well at
+each end of the row.
 
-Every device row has a well or substrate tie at both ends of each group and about every 14 um,
-so every N+ area outside a well lies within 8 um of a substrate tie (LU.b asks for 20 um).
+Every device row has a well or substrate tie at both ends of each group and about every 14 um.
+`make layout-rules` finds the farthest N+ area 7.1 um from a substrate tie (LU.b asks for 20 um).
 
-## Drawing
+## Drawing and wiring
 
 | function | draws |
 |---|---|
@@ -49,57 +55,85 @@ so every N+ area outside a well lies within 8 um of a substrate tie (LU.b asks f
 
 Drains, sources, ties and top plates rise on Metal1 into the channel above their row, and gates and
 bottom plates fall into the channel below. Each channel has one Metal2 track for each net that
-reaches it from each side. A net that reaches more than one channel, and every port, has a Metal3
-trunk beside the device rows, on the side where most of its terminals lie, and the port's label is
-on that trunk. Tracks and trunks are 0.26 um wide at 0.30 um spacing, and the supplies 0.8 um, so
-no line is wide enough for the kit's wide-metal spacing to bind. Trunks cross the capacitor rows
-clear of their via stacks.
+reaches it from each side. A net that reaches more than one channel has a Metal3 trunk among its
+own terminals, where no other trunk runs. Ports and supplies have their trunks beside the device
+rows, the supplies on both sides, and each port's label is on its trunk. Tracks and trunks are
+0.26 um wide and the supplies 0.8 um, all at 0.30 um spacing or more, which meets the kit's 0.24 um
+beside lines wider than 0.39 um, and no line reaches the 10 um of the 0.6 um rule.
+
+The two halves are wired as mirror images where the netlist allows. Twin nets (sp and sn, gp and
+gn, and so on) are found from pairs of devices named alike but for a p in place of an n. Their
+trunks are placed at mirrored positions, and in each channel the twins' tracks are nested around
+the nets without a twin. Resistor rows are centred on the resistor named as their axis.
 
 A long resistor is drawn as equal segments in series. LVS merges series resistors, and the
-extracted netlist keeps the segments, each with its own contacts. The series contacts add at most
-0.5% to a resistor (xrpq, 4 segments), and the rhigh sense resistors are 19 segments each.
+extracted netlist keeps the segments, each with its own contacts. The extra contacts add about 0.7% to
+xrpq (4 segments), 0.6% to xrz (5 segments) and 0.5% to the level-shift resistors (2 segments). Magic's resistors need
+EXTBlock, and rhigh also nSD, both of which the script draws.
 
 ## Checks
 
 | check | command | result |
 |---|---|---|
-| KLayout DRC, kit deck | `signoff run signoff/gm_cell.toml --only drc` | no violation |
-| LVS, Magic and netgen | `signoff run signoff/gm_cell.toml --only lvs` | 122 devices and 19 ports match |
-| extraction | `signoff run signoff/gm_cell.toml --only pex` | 4228 fF of wiring |
+| KLayout DRC, kit deck | `signoff run signoff/gm_cell.toml` | no violation |
+| LVS, Magic and netgen | same | 123 devices and 19 ports match |
+| extraction | same | 2,971 fF of wiring from Magic, 2,750 fF in the merged netlist |
+| least follower phase margin, cell_loop on the drawn cell | same | 86.5 deg at fast (at least 45) |
+| planted fault | same | caught by LVS |
 | Magic DRC, full rules | `make drc-magic` | 0 errors |
-| planted fault | `signoff run signoff/gm_cell.toml` | caught by LVS |
+| LU.b and wide-metal spacing | `make layout-rules` | 0 violations |
 
-The cell is 163.0 um by 358.3 um (58,408 um², gm_cell.area_um2), of which the CMFB compensation
-row takes 163 um by 74 um.
+The cell is 112.6 um by 379.9 um (42,779 um², gm_cell.area_um2).
 
 The planted fault (tests/faults/layout_open_bottom_plate.patch) stops the via stack under each
 capacitor's bottom plate at Metal4, which leaves every bottom plate open.
 
 ## Extraction size and simulation time
 
-Magic's extraction keeps every finger and every resistor segment a device of its own, and gives
-1,586 wiring capacitors, of which about 950 are couplings under 0.1 fF that together hold under 1%
-of the wiring capacitance. `make extracted` writes Magic's netlist through signoff and then
-scripts/merge_fingers.py merges the parallel fingers into one device each (summed width, finger
-count and junction areas). The couplings under 0.1 fF become two capacitors to vss of the same
-value, one on each net, because each coupling adds an off-diagonal pair to the circuit matrix and
-hundreds of them doubled the factorisation time. signoff simulates the merged netlist
-(build/extracted/gm_cell_merged.spice), which matches the schematic and holds all of Magic's
-capacitance.
+Magic's extraction keeps every finger and every resistor segment a device of its own. Of its 601
+instances, 535 are MOS fingers (17 of them dummies), 59 resistor segments and 7 capacitors. It
+gives 1,735 wiring capacitors holding 2,971 fF. Each resistor segment also has a body net of its
+own that only capacitors reach (401 of them, 256 fF, of which 224 fF go to the substrate), which
+ext2spice ties to ground through 1e15 Ohm. 936 couplings are under 0.1 fF and hold 31 fF together.
+
+`make extracted` writes Magic's netlist through signoff, and scripts/merge_fingers.py then merges
+the parallel fingers into one device each (summed width, finger count and junction areas). It
+folds the body nets into vss, so their capacitors to other nets become capacitors to vss and those
+to the substrate vanish, because the kit's resistor models carry their own body capacitance. Each
+coupling under 0.1 fF becomes two capacitors of its value, one from each of its nets to vss. Both
+steps remove off-diagonal terms from the circuit matrix, whose factorisation otherwise took most of
+the time. signoff simulates the merged netlist (build/extracted/gm_cell_merged.spice), which matches
+the schematic and holds 2,750 fF, 93% of Magic's capacitance.
 
 `make extract-time` runs one cell at tt with its 10 uA bias, a 1 MHz input and 0.5 pF loads, an
-.op and a 1 us transient, five times, and takes the least analysis time.
+.op and a 1 us transient, five times in turn, and takes the least analysis time of each netlist.
 
 | netlist | instances | capacitors | CPU time (s) | against schematic |
 |---|---:|---:|---:|---:|
-| schematic, cells/gm_cell.spice | 122 | 0 | 1.02 | 1.00 |
-| Magic's extraction | 607 | 1,586 | 11.64 | 11.4 |
-| fingers merged, every coupling kept | 166 | 1,586 | 2.46 | 2.42 |
-| fingers merged, couplings under 0.1 fF to vss | 166 | 2,490 | 1.55 | 1.52 |
+| schematic, cells/gm_cell.spice | 123 | 0 | 1.42 | 1.00 |
+| Magic's extraction | 601 | 1,735 | 12.33 | 8.69 |
+| fingers merged and bodies folded, every coupling kept | 173 | 1,613 | 1.95 | 1.38 |
+| as above, couplings under 0.1 fF to vss (the merged netlist) | 173 | 2,285 | 1.79 | 1.26 |
 
-Of the 607 instances of Magic's netlist, 548 are MOS fingers (17 of them dummies), 51 resistor
-segments and 8 capacitors. Each resistor segment also brings a body net that only capacitors
-reach, which ext2spice ties to ground through 1e15 Ohm.
+The merged netlist of the layout before the bodies were folded took 1.56 times the schematic's time
+in the same run, and 2.4 times in a 1.5 us run of the top bench's circuit, where the body nets of
+seven cells made the factorisation 14 times longer.
+
+The benches were run once at tt (cmfb_loop also at fast) with `signoff sim`, on signoff/modilp.toml
+as it is and on a copy that gives gm_cell its layout and the merged netlist. The two runs of each
+bench ran side by side, so the CPU times compare.
+
+| bench, tt | schematic | drawn cell |
+|---|---|---|
+| top, CPU time | 363 s | 554 s |
+| top, code, HD3, supply current | 13, -64.8 dBc, 1.744 mA | 13, -67.7 dBc, 1.745 mA |
+| top, tone gain, start-up | -0.18 dB, 2.40 us | -0.17 dB, 2.39 us |
+| ssf_loop, least phase margin, CPU time | 82.7 deg, 51 s | 83.9 deg, 78 s |
+| cmfb_loop, least phase margin | 59.8 deg | 66.0 deg |
+| cmfb_loop, least phase margin, fast | 56.2 deg | 52.6 deg |
+
+At slow the cmfb_loop bench stops in its settling run on the schematic and on the drawn cell alike
+(source stepping failed), so that corner has no figure here.
 
 ## Design failures met
 
@@ -108,6 +142,7 @@ reach, which ext2spice ties to ground through 1e15 Ohm.
 | Cnt.d at the 0.13 um switch gates | the poly pad ended at the contact's upper edge, where the gate is narrower than the contact | the pad reaches 0.07 um above the contact |
 | Metal2 to Metal4 area at the capacitor via stacks | a 0.29 um pad is under the 0.144 um² minimum | 0.4 um pads on the middle metals |
 | Magic MIM.e on every capacitor, the kit's PCell included | Magic counts as unrelated any TopMetal1 outside the area it reads as the Vmim contact, and that area lies 0.36 um inside the array's edge | the top plate covers only that area and leaves through TopVia2 and TopMetal2 |
-| Magic Slt.c on the 67.9 um CMFB capacitors | Magic counts the Vmim contact area as TopMetal1 wider than 30 um | two Vmim columns are left out every 22, which splits the top plate into plates of at most 28 um joined on TopMetal2 |
+| Magic Slt.c on the 67.9 um CMFB capacitors of the first cut | Magic counts the Vmim contact area as TopMetal1 wider than 30 um | two Vmim columns are left out every 22, which splits a wide top plate into plates of at most 28 um joined on TopMetal2 |
 | Magic DRC counting 0 on an unreadable GDS | `load` of a missing cell makes an empty one | the Magic script stops with no count unless the cell is there and not empty |
-| extracted cell 8.6 times slower than the schematic | one device a finger and a dense matrix from the couplings | merged netlist as above |
+| extracted cell 9 times slower than the schematic | one device a finger and a dense matrix from the couplings and the resistor-body nets | merged netlist as above |
+| CMFB phase margin of the first layout 42 deg at tt on the extracted cell (53 deg on the schematic, first-cut CMFB) | the CMFB amplifier's halves sat at the top and bottom of the cell, and every shared net ran to a trunk at the cell's edge, which put 83 fF on the mirror node la and 113 fF on cmo | the CMFB amplifier moved beside its sense network, and shared nets got trunks among their own terminals: la 11 fF, cmo 29 fF, 50 deg at tt, 45.8 deg at slow and 46.4 deg at fast |
