@@ -718,12 +718,13 @@ def assemble(rows, ports, twins, cell):
         trunk_x[net] = [snap(x)]
         taken.append((x - width / 2, x + width / 2, min(presence[net]) - 0.3, max(presence[net]) + 0.3))
 
-    local = [net for net in sorted(trunk_nets, key=order) if net not in edge_nets and not (net in twin_of and net not in twins
-                                                                                          and twin_of[net] in trunk_nets)]
+    local = [net for net in sorted(trunk_nets, key=order) if net not in edge_nets]
     for net in local:
+        if net in trunk_x:
+            continue
         xs = sorted(x for (name, _, _), values in channel_of.items() if name == net for x in values)
         wanted = xs[len(xs) // 2]
-        twin = twin_of.get(net) if net in twins and twin_of.get(net) in trunk_nets and twin_of[net] not in edge_nets else None
+        twin = twins.get(net) if twins.get(net) in local else None
         for step in range(1200):
             x = snap(wanted + (step + 1) // 2 * 0.28 * (1 if step % 2 else -1))
             if twin and abs(x) < 1.0:
