@@ -41,7 +41,7 @@ groups of M1n, each group in its own n-well tied to its source, with a dummy tie
 each end of the row.
 
 Every device row has a well or substrate tie at both ends of each group and about every 14 um.
-`make layout-rules` finds the farthest N+ area 7.1 um from a substrate tie (LU.b asks for 20 um).
+`make layout-rules` finds the farthest N+ area 7.7 um from a substrate tie (LU.b asks for 20 um).
 
 ## Drawing and wiring
 
@@ -77,8 +77,8 @@ EXTBlock, and rhigh also nSD, both of which the script draws.
 |---|---|---|
 | KLayout DRC, kit deck | `signoff run signoff/gm_cell.toml` | no violation |
 | LVS, Magic and netgen | same | 123 devices and 19 ports match |
-| extraction | same | 2,971 fF of wiring from Magic, 2,750 fF in the merged netlist |
-| least follower phase margin, cell_loop on the drawn cell | same | 86.5 deg at fast (at least 45) |
+| extraction | same | 2,980 fF of wiring from Magic, 2,765 fF in the merged netlist |
+| least follower phase margin, cell_loop on the drawn cell | same | 86.3 deg at fast (at least 45) |
 | planted fault | same | caught by LVS |
 | Magic DRC, full rules | `make drc-magic` | 0 errors |
 | LU.b and wide-metal spacing | `make layout-rules` | 0 violations |
@@ -90,11 +90,11 @@ capacitor's bottom plate at Metal4, which leaves every bottom plate open.
 
 ## Extraction size and simulation time
 
-Magic's extraction keeps every finger and every resistor segment a device of its own. Of its 601
-instances, 535 are MOS fingers (17 of them dummies), 59 resistor segments and 7 capacitors. It
-gives 1,735 wiring capacitors holding 2,971 fF. Each resistor segment also has a body net of its
-own that only capacitors reach (401 of them, 256 fF, of which 224 fF go to the substrate), which
-ext2spice ties to ground through 1e15 Ohm. 936 couplings are under 0.1 fF and hold 31 fF together.
+Magic's extraction keeps every finger and every resistor segment a device of its own. Of its 598
+instances, 535 are MOS fingers (18 of them dummies), 56 resistor segments and 7 capacitors. It
+gives 1,725 wiring capacitors holding 2,980 fF. Each resistor segment also has a body net of its
+own that only capacitors reach (386 capacitors, 249 fF, of which 219 fF go to the substrate), which
+ext2spice ties to ground through 1e15 Ohm. Another 683 couplings are under 0.1 fF and hold 27 fF.
 
 `make extracted` writes Magic's netlist through signoff, and scripts/merge_fingers.py then merges
 the parallel fingers into one device each (summed width, finger count and junction areas). It
@@ -103,37 +103,33 @@ to the substrate vanish, because the kit's resistor models carry their own body 
 coupling under 0.1 fF becomes two capacitors of its value, one from each of its nets to vss. Both
 steps remove off-diagonal terms from the circuit matrix, whose factorisation otherwise took most of
 the time. signoff simulates the merged netlist (build/extracted/gm_cell_merged.spice), which matches
-the schematic and holds 2,750 fF, 93% of Magic's capacitance.
+the schematic and holds 2,765 fF, 93% of Magic's capacitance.
 
 `make extract-time` runs one cell at tt with its 10 uA bias, a 1 MHz input and 0.5 pF loads, an
 .op and a 1 us transient, five times in turn, and takes the least analysis time of each netlist.
 
 | netlist | instances | capacitors | CPU time (s) | against schematic |
 |---|---:|---:|---:|---:|
-| schematic, cells/gm_cell.spice | 123 | 0 | 1.42 | 1.00 |
-| Magic's extraction | 601 | 1,735 | 12.33 | 8.69 |
-| fingers merged and bodies folded, every coupling kept | 173 | 1,613 | 1.95 | 1.38 |
-| as above, couplings under 0.1 fF to vss (the merged netlist) | 173 | 2,285 | 1.79 | 1.26 |
+| schematic, cells/gm_cell.spice | 123 | 0 | 1.13 | 1.00 |
+| Magic's extraction | 598 | 1,725 | 8.94 | 7.89 |
+| fingers merged and bodies folded, every coupling kept | 170 | 1,609 | 1.83 | 1.62 |
+| as above, couplings under 0.1 fF to vss (the merged netlist) | 170 | 2,292 | 1.72 | 1.51 |
 
-The merged netlist of the layout before the bodies were folded took 1.56 times the schematic's time
-in the same run, and 2.4 times in a 1.5 us run of the top bench's circuit, where the body nets of
-seven cells made the factorisation 14 times longer.
+The machine was shared, and earlier runs of the same target gave the merged netlist 1.26 to 1.56
+times the schematic's time. Before the body nets were folded, a 1.5 us run of the top bench's
+circuit took 2.4 times the schematic's time, and its factorisation 14 times.
 
-The benches were run once at tt (cmfb_loop also at fast) with `signoff sim`, on signoff/modilp.toml
-as it is and on a copy that gives gm_cell its layout and the merged netlist. The two runs of each
-bench ran side by side, so the CPU times compare.
+The benches were run once with `signoff sim` on signoff/modilp.toml as it is and on a copy that
+gives gm_cell its layout and the merged netlist. The two runs of each bench ran side by side, so
+their CPU times compare.
 
-| bench, tt | schematic | drawn cell |
+| bench | schematic | drawn cell |
 |---|---|---|
-| top, CPU time | 363 s | 554 s |
-| top, code, HD3, supply current | 13, -64.8 dBc, 1.744 mA | 13, -67.7 dBc, 1.745 mA |
-| top, tone gain, start-up | -0.18 dB, 2.40 us | -0.17 dB, 2.39 us |
-| ssf_loop, least phase margin, CPU time | 82.7 deg, 51 s | 83.9 deg, 78 s |
-| cmfb_loop, least phase margin | 59.8 deg | 66.0 deg |
-| cmfb_loop, least phase margin, fast | 56.2 deg | 52.6 deg |
-
-At slow the cmfb_loop bench stops in its settling run on the schematic and on the drawn cell alike
-(source stepping failed), so that corner has no figure here.
+| top at tt, CPU time | 354 s | 544 s |
+| top at tt: code, HD3, supply current | 13, -64.1 dBc, 1.745 mA | 13, -66.4 dBc, 1.745 mA |
+| top at tt: tone gain, start-up | -0.19 dB, 2.46 us | -0.18 dB, 2.45 us |
+| ssf_loop at tt: least phase margin, CPU time | 82.7 deg, 103 s | 83.7 deg, 166 s |
+| cmfb_loop, least phase margin at tt, slow, fast | 61.4, 58.3, 57.9 deg | 66.3, 62.9, 55.3 deg |
 
 ## Design failures met
 
