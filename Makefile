@@ -3,8 +3,13 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := build/gds/gm_cell.gds
+EXTRACTED := build/extracted/gm_cell_merged.spice
 
-.PHONY: all venv tables headroom sim test layout-rules check clean
+.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules
 
 all: venv tables logic
 
@@ -34,11 +39,46 @@ sim: venv logic
 test: venv tables logic
 	$(PY) -m pytest -q -n 4 tests
 
+layout: $(GDS)
+
+$(GDS): layout/gm_cell.py cells/gm_cell.spice $(VENV)/.done
+	$(PY) layout/gm_cell.py --out $@
+
+# Magic's full rules on the drawn cell; a missing count is a failure too
+drc-magic: layout
+	@command -v magic >/dev/null 2>&1 || { echo "drc-magic: magic not found on PATH" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "drc-magic: no Magic rc file at $(MAGICRC)" >&2; exit 1; }
+	@rm -rf build/drc-magic && mkdir -p build/drc-magic
+	@cp $(GDS) build/drc-magic/gm_cell.gds
+	@cd build/drc-magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/drc_magic.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log >&2; echo "drc-magic: magic failed, see build/drc-magic/magic.log" >&2; exit 1; }
+	@count=$$(sed -n 's/^drc total: \([0-9][0-9]*\)$$/\1/p' build/drc-magic/magic.log); \
+	  test -n "$$count" || { echo "drc-magic: no error count in build/drc-magic/magic.log" >&2; exit 1; }; \
+	  grep '^drc error:' build/drc-magic/magic.log || true; \
+	  echo "drc-magic: gm_cell: $$count errors"; test "$$count" -eq 0
+
+# Magic's extraction through signoff, then the parallel fingers merged
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) scripts/merge_fingers.py signoff/gm_cell.toml
+	signoff extract signoff/gm_cell.toml gm_cell -D extracted=
+	$(PY) scripts/merge_fingers.py build/extracted/gm_cell.spice $@
+
+# one cell's .op and 1 us transient on each netlist; the third keeps every coupling capacitor
+extract-time: venv extracted
+	@mkdir -p build/extract_time
+	$(PY) scripts/merge_fingers.py build/extracted/gm_cell.spice build/extract_time/gm_cell_couplings.spice --ground-below 0
+	$(PY) scripts/extract_time.py --runs 5 cells/gm_cell.spice build/extracted/gm_cell.spice \
+	  build/extract_time/gm_cell_couplings.spice $(EXTRACTED)
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png --width 700
+
 # LU.b and the wide-metal spacing rules on the drawn gm_cell
 layout-rules: venv build/gds/gm_cell.gds
 	$(PY) scripts/layout_rules.py build/gds/gm_cell.gds --top gm_cell
 
-check: test
+check: test layout drc-magic extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
