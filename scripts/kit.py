@@ -55,9 +55,10 @@ def spiceinit(folder):
     """ngspice's start-up file for a run folder: the kit's compiled models and one thread.
 
     xtrtol keeps the usual truncation tolerance, which XSPICE otherwise cuts to 1 in any deck with
-    A devices, costing three times the time points.
+    A devices, costing three times the time points. numdgt keeps wrdata's time column apart where
+    two time points lie closer than its default six digits tell.
     """
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7", "set numdgt=12"]
     lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi"))]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -218,8 +218,9 @@ def test_cell_bench_node_capacitance():
     text = cell_loop.node_capacitors(("v2p", "v2n"), "2")
     parts = [loops.element(line) for line in text.splitlines()]
     halves = [part for part in parts if part.model == "cap_cmim"]
-    # both halves of C1 with swapped plates, and a wire load a side
-    assert len(halves) >= 2 and {(part.node(0), part.node(1)) for part in halves} == {("v2p", "v2n"), ("v2n", "v2p")}
+    # both halves of C1 with swapped plates, a common-mode capacitor and a wire load a side
+    assert len(halves) >= 4 and {(part.node(0), part.node(1)) for part in halves} == {
+        ("v2p", "v2n"), ("v2n", "v2p"), ("v2p", "0"), ("v2n", "0")}
     assert sorted(part.node(0) for part in parts if part.kind == "c") == ["v2n", "v2p"]
     assert all(part.tokens[0].startswith(("x2", "c2")) for part in parts)
     no_node = ".subckt filter vdd vss v1p v1n\nxc2a v2p v2n cap_cmim w=10u l=10u\n.ends filter\n"
