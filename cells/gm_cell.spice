@@ -4,7 +4,7 @@
 
 * local bias, a wide-swing cascode from the one cell current
 xrb ibias vbn vss rppd w=0.5u l=35.6u
-* 20 kOhm at 10 uA puts every bottom sink at about 0.19 V
+* 18.5 kOhm at 10 uA puts every bottom sink at about 0.19 V
 xnbc vbn ibias nbc vss sg13_lv_nmos w=6.7u l=1u ng=2
 xnb nbc vbn vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 * 5 uA a finger of 3.35/1 (gm/ID 16), the unit of every nmos sink
@@ -13,36 +13,36 @@ xnp npc vbn vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 xpb pb pb vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 * pmos reference, gm/ID 14 at L 1
 
-* pmos cascode gate, 0.32 V below a diode, so the mirror drain sits where M2's does
+* pmos cascode gate, 0.30 V below a diode, so the mirror drain sits where M2's does
 xpq qp qp vdd vdd sg13_lv_pmos w=8u l=0.5u
 * same density as the output cascodes at gm/ID 14
 xrpq qp vbpc vss rppd w=0.5u l=115.3u
-* 5 uA through 246 squares gives 0.32 V
+* 5 uA through 231 squares gives 0.30 V
 xnqc vbpc ibias nqc vss sg13_lv_nmos w=3.35u l=1u
 xnq nqc vbn vss vss sg13_lv_nmos w=3.35u l=1u
 
 * positive side follower
 xm1p xp inp sp sp sg13_lv_pmos w=256u l=0.5u ng=32
-* M1: gm/ID 17 at L 0.5, own n-well tied to its source
+* M1: wide, so that VSG1 leaves the stack below it room, own n-well tied to its source
 xm2p sp gp vdd vdd sg13_lv_pmos w=39.9u l=0.5u ng=57
-* M2: 57 units of 1.4/1, gm/ID 14 at 45 uA, carries I1 plus the resistor current
+* M2: 57 units of 0.7/0.5 at 45 uA, carries I1 plus the resistor current
 xi1p xp ibias xp_c vss sg13_lv_nmos w=36.85u l=1u ng=11
 xi1pc xp_c vbn vss vss sg13_lv_nmos w=36.85u l=1u ng=11
 * sink at X: I1 of 45 uA and the 10 uA of the level shift, cascoded for loop gain
 xlsp gp pb vdd vdd sg13_lv_pmos w=24u l=2u ng=4
 xrlp gp xp vss rppd w=0.5u l=52.2u
-* level shift: 10 uA through 115 squares gives 0.3 V, which keeps M1 out of triode at the fast corner
+* level shift: 10 uA through 104 squares gives 0.27 V, which keeps M1 out of triode at the fast corner
 xcbp gp xp cap_cmim w=30u l=30u
 * bypass, 1.35 pF, so the level shift adds no pole to the follower loop
 xdrp xp xdp vss rppd w=0.5u l=4u
 xdcp xdp vdd cap_cmim w=12u l=12u
 * damping of the follower loop against the gate-bus load
 
-* positive side clamp, M2 limited to about 2.5 times its quiescent current
+* positive side clamp, M2 limited to about twice its quiescent current
 xlrp lp gp vdd vdd sg13_lv_pmos w=2u l=0.5u
 * 1/20 of M2
 xllp lp vbn vss vss sg13_lv_nmos w=3u l=1u
-* 5.6 uA limit current
+* 4.5 uA limit current, since a higher limit let the common mode oscillate at fast start-up
 xlcp vdd lp xp vss sg13_lv_nmos w=2u l=0.13u
 
 * negative side follower
@@ -63,25 +63,25 @@ xlcn vdd ln xn vss sg13_lv_nmos w=2u l=0.13u
 xr sp sn vss rppd w=2u l=38u
 * R: 5 kOhm, 19 squares of 2 um so that contact resistance stays under 1%
 
-* output mirrors, 43 units at code 0, cascoded
-xm3p dp gp vdd vdd sg13_lv_pmos w=30.1u l=0.5u ng=43
-xm3n dn_p gn vdd vdd sg13_lv_pmos w=30.1u l=0.5u ng=43
+* output mirrors, 41 units at code 0, cascoded
+xm3p dp gp vdd vdd sg13_lv_pmos w=28.7u l=0.5u ng=41
+xm3n dn_p gn vdd vdd sg13_lv_pmos w=28.7u l=0.5u ng=41
 xcpp outp vbpc dp vdd sg13_lv_pmos w=100u l=0.5u ng=20
 xcpn outn vbpc dn_p vdd sg13_lv_pmos w=100u l=0.5u ng=20
-* shared pmos cascodes: gm/ID 14 at 60 uA, gm/gds 45
+* shared pmos cascodes, wide for a low saturation voltage
 
 * output sinks, cascoded
 xcnp outp ibias sp_n vss sg13_lv_nmos w=79.92u l=1u ng=24
 xcnn outn ibias sn_n vss sg13_lv_nmos w=79.92u l=1u ng=24
-* shared nmos cascodes: gm/ID 16 at 60 uA
+* shared nmos cascodes, wide for a low saturation voltage at the slow corner's low common mode
 xsfp sp_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
 xsfn sn_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
-* fixed share: 18.9 uA, so that with 15 uA from the CMFB the sinks take the 43 units
+* fixed share: 20 uA, the CMFB sinks take the rest of the 41 units
 xscp sp_n cmo vss vss sg13_lv_nmos w=2u l=0.5u
 xscn sn_n cmo vss vss sg13_lv_nmos w=2u l=0.5u
-* CMFB share: three times the amplifier's load device
+* CMFB share, steered by cmo
 
-* trim branches: a unit is 1/57 of M2 (1.4/1) and 0.79 uA of sink
+* trim branches: a unit is 1/57 of M2 (0.7/0.5) and 0.79 uA of sink
 * the sink fingers are 0.61 um wide, 16% over scale, because at that width they carry 14% less than the reference
 xbp4 dp g4p vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=16
 xbn4 dn_p g4n vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=16
@@ -162,12 +162,17 @@ xcsn outn cms cap_cmim w=8.2u l=8.2u
 
 * CMFB amplifier
 xct ct pb vdd vdd sg13_lv_pmos w=3u l=2u
+* about 1.25 uA of tail, so that the loop crosses near 8 MHz on the nodes' 1 pF common-mode capacitors
 xrca ct cta vss rhigh w=0.5u l=36.7u
 xrcb ct ctb vss rhigh w=0.5u l=36.7u
+* 100 kOhm of degeneration a side cuts the pair's gm fourfold
 xca la cms cta cta sg13_lv_pmos w=2u l=1u
 xcb cmo vcm ctb ctb sg13_lv_pmos w=2u l=1u
+* bulk on its own source, so the threshold does not follow the degeneration drop
 xla la la vss vss sg13_lv_nmos w=0.3u l=1u
 xlb cmo la vss vss sg13_lv_nmos w=0.3u l=1u
+* small mirror, because its gate pole (near 28 MHz with wider devices) set the loop's excess phase
 xrz cmo cz vss rppd w=0.5u l=157.7u
 xcc cz vss cap_cmim w=36.5u l=36.5u
+* dominant pole at cmo, zero near 1 MHz from 2 pF behind 82 kOhm
 .ends gm_cell

@@ -51,10 +51,10 @@ xcoxnp gop chop_n intn vdd sg13_lv_pmos w=48u l=0.13u ng=12
 * and settling, and the comparator's inputs add about 0.5% to Cr. The filter's -3 dB point also lies
 * 3.0% (tt) to 4.4% (slow) above the integrator's gm/C, as found by the trim testbench with equal
 * units, so Cr is set under the filter's units to centre the three corners on 1 MHz.
-xcra intp intn cap_cmim w=69.72u l=69.72u
-xcrb intp intn cap_cmim w=69.72u l=69.72u
-xcrc intn intp cap_cmim w=69.72u l=69.72u
-xcrd intn intp cap_cmim w=69.72u l=69.72u
+xcra intp intn cap_cmim w=68.66u l=68.66u
+xcrb intp intn cap_cmim w=68.66u l=68.66u
+xcrc intn intp cap_cmim w=68.66u l=68.66u
+xcrd intn intp cap_cmim w=68.66u l=68.66u
 
 * reset of Cr
 * 10 ns with Cr, and it carries Gr's offset current during int_rst, so its resistance sets the
