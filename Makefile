@@ -9,7 +9,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/gds/gm_cell.gds
 EXTRACTED := build/extracted/gm_cell_merged.spice
 
-.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules
+.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
+  excess-phase
 
 all: venv tables logic
 
@@ -70,6 +71,11 @@ extract-time: venv extracted
 	$(PY) scripts/merge_fingers.py build/extracted/gm_cell.spice build/extract_time/gm_cell_couplings.spice --ground-below 0
 	$(PY) scripts/extract_time.py --runs 5 cells/gm_cell.spice build/extracted/gm_cell.spice \
 	  build/extract_time/gm_cell_couplings.spice $(EXTRACTED)
+
+# the filter's cut-off against gm/(2 pi C), split into the cells' excess phase and the rest, on the extracted
+# cell at one corner; without CODE the trim testbench's calibration finds the code first
+excess-phase: venv logic extracted
+	$(PY) scripts/excess_phase.py --corner $(CORNER) $(if $(CODE),--code $(CODE))
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png --width 700

@@ -82,7 +82,7 @@ are not built yet. gm_cell is drawn, clean in KLayout and Magic DRC and matched 
 | benches/ | ngspice benches and their measurement scripts |
 | measure/ | measurement code shared by the benches |
 | layout/ | the gdstk script that draws gm_cell, and the Magic DRC script |
-| scripts/ | gm/ID tables, headroom margins, comparator characterisation, layout rules, finger merge of the extraction |
+| scripts/ | gm/ID tables, headroom margins, comparator characterisation, layout rules, finger merge of the extraction, excess-phase split of the cut-off |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, datasheet and design notes |
 
@@ -103,6 +103,8 @@ merged extraction that signoff simulates (`make extracted`), then runs `signoff 
 configuration in `signoff/`, then `make layout-rules`, which measures LU.b and the wide-metal
 spacing rules on the GDS (doc/notes/layout_rules.md). `make extract-time` compares the simulation
 time of the extracted cell with the schematic, and `make layout-png` draws doc/gm_cell_layout.png.
+`make excess-phase CORNER=C CODE=N` splits the filter's cut-off above gm/(2 pi C) into the cells'
+excess phase and the rest (doc/notes/excess_phase.md).
 `.ci/run` installs what the project uses and calls `make check`. On a clean clone with an empty
 HOME and 8 cores, the whole CI took 8 minutes 19 seconds of wall time (44 CPU minutes), of which
 `signoff run` took about 6.5 minutes and the project's tests 1.5 minutes. It ended with SIGNOFF
