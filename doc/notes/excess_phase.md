@@ -1,0 +1,107 @@
+# Excess phase and the cut-off
+
+The filter's -3 dB point would lie at gm/(2 pi C) with ideal cells and the integrating capacitors
+alone. Each node also carries the inputs and outputs of its cells, the grounded common-mode
+capacitors, its wire and, at the output, the next stage, which lower the cut-off, and the cells'
+output conductance damps the biquad. The cells' gm lags its input by about one degree at 1 MHz,
+which raises the biquad's Q and lifts the cut-off. The replica integrates a DC reference, so it sees
+neither the lag nor the filter's node capacitance. This note separates these shares at the code the
+calibration settles at.
+
+## Method
+
+`make excess-phase CORNER=C` runs scripts/excess_phase.py at one corner. Without `CODE=N` it first
+runs the trim testbench's calibration to find the settled code. The script makes four kinds of run.
+
+1. The trim testbench's filter deck at the code gives the filter's .ac cut-off and the level at
+   which its nodes sit.
+2. One gm_cell, fed by the bias block and driven with the code through the kit drivers, has its
+   inputs held at that level and its outputs open at DC, so that its own CMFB sets them as in the
+   filter. Two .ac runs from 10 kHz to 10 MHz, one with 1 V differential at the input and one with
+   1 A injected differentially into the output, give the differential Y11, Y12, Y21 and Y22.
+3. The passive elements of circuit/filter.spice, with the testbench's source and output load from
+   benches/stimulus.spice, are simulated in .ac with every node held. This gives each node's
+   admittance, the source's injection and, from a copy in the same run, the integrating capacitors
+   alone. No capacitor value is retyped, so the kit's corner applies to every MIM device.
+4. The ladder is built in numpy from the gm_cell instances of circuit/filter.spice, with each cell's
+   Y parameters stamped with the signs of its crossed pins, and solved at every frequency.
+
+The model is solved for the cases below. Each share is the ratio of the cut-offs of two neighbouring
+cases, less one.
+
+| case | cell admittances | figure |
+|---|---|---|
+| measured | Y11, Y12, Y21 and Y22 as simulated | fc_model_mhz |
+| fixed gm | Y21 held at its real value at 10 kHz | fc_fixed_gm_mhz |
+| conductance only | also Y11, Y12 and Y22 held at their real values at 10 kHz | fc_conductance_only_mhz |
+| ideal cells | Y21 at 10 kHz, no Y11, Y12 or Y22, every capacitor of the filter kept | fc_ideal_cells_mhz |
+| gm/C | gm(0)/(2 pi C), C being the integrating capacitors of one node | fc_gm_over_c_mhz |
+
+| share | ratio |
+|---|---|
+| excess phase | measured / fixed gm |
+| cell capacitance | fixed gm / conductance only |
+| output conductance | conductance only / ideal cells |
+| common-mode capacitors, wires and load | ideal cells / gm/C |
+| model residual | filter testbench / measured |
+
+The five ratios multiply to the filter testbench's cut-off over gm(0)/(2 pi C), so the distance of
+the cut-off from gm/C is fully accounted.
+
+## Results
+
+The table comes from `make excess-phase CORNER=tt`, `CORNER=slow` and `CORNER=fast` on the extracted
+cell (build/extracted/gm_cell_merged.spice). The calibration settled at the codes that
+`signoff sim signoff/modilp.toml trim --corner C` gives, and the filter testbench's cut-offs are
+that bench's.
+
+| figure | tt | slow | fast |
+|---|---:|---:|---:|
+| code | 13 | 25 | 4 |
+| gm(0) (uS) | 196.2 | 220.0 | 178.9 |
+| lag of gm at 1 MHz (degrees) | 1.08 | 1.58 | 1.13 |
+| cell input capacitance, differential (pF) | 0.071 | 0.066 | 0.078 |
+| cell output capacitance, differential (pF) | 0.178 | 0.186 | 0.171 |
+| cell output conductance (uS) | 0.85 | 0.99 | 0.84 |
+| integrating capacitors of a node (pF) | 30.72 | 33.78 | 27.66 |
+| cut-off, filter testbench (MHz) | 1.0138 | 1.0504 | 1.0271 |
+| cut-off, model (MHz) | 1.0138 | 1.0504 | 1.0271 |
+| gm(0)/(2 pi C) (MHz) | 1.0164 | 1.0366 | 1.0294 |
+| excess phase (%) | +3.19 | +4.73 | +3.39 |
+| cell capacitance (%) | -1.40 | -1.30 | -1.53 |
+| output conductance (%) | -0.30 | -0.30 | -0.31 |
+| common-mode capacitors, wires and load (%) | -1.67 | -1.68 | -1.70 |
+| model residual (%) | 0.00 | +0.01 | 0.00 |
+| filter testbench against gm(0)/(2 pi C) (%) | -0.26 | +1.33 | -0.22 |
+
+The model's magnitude lies within 0.02 dB of the filter testbench's up to 4 MHz at every corner.
+|gm| at 1 MHz is within 0.04% of gm(0), so the excess-phase share is phase, not roll-off. The lag
+grows in proportion to frequency, as from a single pole at 53 MHz (tt), 36 MHz (slow) and 51 MHz
+(fast). When all six cells lag alike by a small angle, the ladder's cut-off rises by 5/3 of that
+angle in radians. With the lag at the cut-off this gives +3.18%, +4.83% and +3.38%, in line with
+the shares above.
+
+On the schematic cell at tt and code 13 (`scripts/excess_phase.py --corner tt --code 13 --netlist
+cells/gm_cell.spice`), gm lags by 0.84 degrees at 1 MHz and the excess phase gives +2.48%, the cell
+capacitance -1.15%, the output conductance -0.30% and the other capacitors -1.67%. The cut-off is
+1.0090 MHz, 0.68% under gm(0)/(2 pi C). The layout adds 0.24 degrees of lag and 0.05 pF of output
+capacitance.
+
+A run took 52 to 58 s of wall time on one thread, about 40 s of it for the calibration. With the
+code given it takes 8 s (schematic) to 18 s (extracted).
+
+## Consequence for Cr
+
+At tt and fast the excess phase nearly cancels the extra node capacitance and the output
+conductance, and the filter's cut-off lies within 0.3% of gm(0)/(2 pi C). The 3.0% (tt) to 4.4%
+(slow) by which the filter lay above the replica's integration (doc/notes/cutoff_after_trim.md) is
+therefore mostly on the replica's side: the chopper's charge loss at each swap (about 1.7%,
+doc/notes/replica_offset.md), Gr's output capacitance and the comparator's inputs on Cr.
+
+The spread between corners is the excess phase's. The capacitive and conductance shares move by
+less than 0.25 points between corners, while the excess phase moves by 1.5 points, from 3.2% at tt
+to 4.7% at slow. Cr sets a capacitance ratio, which cannot follow a phase, so it can shift the three
+corners together but cannot narrow them. On the extracted cell the trim testbench gives 1.0138 MHz
+(tt), 1.0504 MHz (slow) and 1.0271 MHz (fast), and slow misses the 1.05 MHz limit. Re-centring Cr
+on these runs leaves the 1.5-point spread, plus the code's quantization, which floors gm in steps of
+about 2.3%. Narrowing the spread takes less lag at slow.
