@@ -47,8 +47,8 @@ of the charge at each swap, and the filter's -3 dB point lies about 3.7% above w
 integration gives at the same code (3.0% at tt, 4.4% at slow and 4.0% at fast, from the runs
 above with the new comparator). The halves of Cr are now 98.6 um square against 102 um in the
 filter, which takes 4.7% and centres the three corners on 1 MHz. A share of the gap is the cells'
-excess phase in the biquad, which lifts its -3 dB point above gm/(2 pi C); that share was not
-separated from the rest by a run of its own.
+excess phase in the biquad, which lifts its -3 dB point above gm/(2 pi C). doc/notes/excess_phase.md
+separates that share from the rest.
 
 With both fixes, `signoff sim signoff/modilp.toml trim --corner C` on the schematic gives:
 
