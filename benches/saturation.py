@@ -39,7 +39,7 @@ def signal_devices(text):
     """[(instance, model, group)] of the MOS devices of the signal path in subckt gm_cell of `text`.
 
     Devices are found by their nets, so renumbered and drain-source swapped devices of an extraction
-    are found alike. Trim gate switches and the clamp of X are left out.
+    are found alike. Trim gate switches, the clamp of X and the layout's dummies are left out.
     """
     lines = loops.logical_lines(text)
     first, last = loops.subckt_span(lines, "gm_cell")
@@ -50,6 +50,9 @@ def signal_devices(text):
             continue
         drain, gate, source = (part.node(index) for index in range(3))
         if not {drain, source} & SIGNAL_NETS or SWITCH_GATE.fullmatch(gate) or gate in CLAMP_GATES:
+            continue
+        # layout dummies, whose drain and source are one net
+        if drain == source:
             continue
         group = next((name for name, test in GROUPS if test(drain, gate, source)), None)
         if group is None:
@@ -62,7 +65,7 @@ def signal_devices(text):
 
 
 def probe(instance, model):
-    return f"@n.xdut.{instance}.n{model}"
+    return f"@n.xdut.{instance}.n{model}".lower()
 
 
 def margins(values, devices):
