@@ -74,9 +74,10 @@ xcpn outn vbpc dn_p vdd sg13_lv_pmos w=100u l=0.5u ng=20
 xcnp outp ibias sp_n vss sg13_lv_nmos w=79.92u l=1u ng=24
 xcnn outn ibias sn_n vss sg13_lv_nmos w=79.92u l=1u ng=24
 * shared nmos cascodes, wide for a low saturation voltage at the slow corner's low common mode
-xsfp sp_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
-xsfn sn_n vbn vss vss sg13_lv_nmos w=13.4u l=1u ng=4
-* fixed share: 20 uA, the CMFB sinks take the rest of the 41 units
+xsfp sp_n vbn vss vss sg13_lv_nmos w=8.72u l=1u ng=4
+xsfn sn_n vbn vss vss sg13_lv_nmos w=8.72u l=1u ng=4
+* fixed share: 13 uA, so that the CMFB sinks carry 60% of the 41 units, which keeps the common mode
+* of v2 and out out of a limit cycle after the supply ramp at fast
 xscp sp_n cmo vss vss sg13_lv_nmos w=2u l=0.5u
 xscn sn_n cmo vss vss sg13_lv_nmos w=2u l=0.5u
 * CMFB share, steered by cmo
