@@ -8,19 +8,19 @@ import gmid
 import kit
 
 # cell operating point (gm_cell and bias)
-VDD_DROP_M2 = 0.32        # bias: M2's source-drain voltage at the centre of the window
-SHIFT = 0.30              # level shift between X and the gate bus
+VDD_DROP_M2 = 0.31        # bias: M2's source-drain voltage at the centre of the window
+SHIFT = 0.27              # level shift between X and the gate bus
 TONE = 0.075              # 300 mVpp differential, per side
 I1 = 45e-6
 I_PEAK = I1 + 0.150 / 5e3  # M2 at the tone's crest
 I_TROUGH = I1 - 0.150 / 5e3
-M1 = ("pmos", 0.5, 64.0)   # device, L, W of M1
+M1 = ("pmos", 0.5, 256.0)  # device, L, W of M1
 M2 = ("pmos", 0.5, 39.9)   # M2, the output mirror has its density at every code
-CASCODE_P = ("pmos", 0.5, 50.0)
-CASCODE_N = ("nmos", 1.0, 40.0)
+CASCODE_P = ("pmos", 0.5, 100.0)
+CASCODE_N = ("nmos", 1.0, 79.92)
 SINK_N = ("nmos", 1.0, 36.85)
 SINK_DRAIN = 0.19          # bottom sinks' drain voltage set by the wide-swing bias
-MIRROR_TOP = 1.31          # output mirror ratio at code 31
+MIRROR_TOP = 72 / 57       # output mirror ratio at code 31
 LIMIT = 0.050
 
 

@@ -11,11 +11,9 @@ import kit  # noqa: E402
 
 # corners whose table margins fall under 50 mV, as listed in signoff/pending
 MISSES = {
-    "tt": "sink cascode 25 mV",
-    "slow": "sink cascode -81 mV, X sink cascode -35 mV",
-    "fast": "window low 38 mV, window high 44 mV, sink bottom 18 mV",
-    "slow_hot": "window high 41 mV, sink bottom 18 mV, sink cascode -73 mV, X sink cascode -43 mV",
-    "fast_cold": "sink cascode 13 mV",
+    "slow": "sink cascode 6 mV, X sink cascode 7 mV",
+    "fast": "window low 40 mV, window high 34 mV, sink bottom 18 mV, mirror cascode 7 mV",
+    "slow_hot": "window high 31 mV, sink bottom 18 mV, sink cascode 48 mV, X sink cascode 4 mV",
 }
 
 
