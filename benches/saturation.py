@@ -116,15 +116,14 @@ xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
 xdut vdd 0 inp inn outp outn ib1 vcm cms c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell
 {codes}
 
-* inputs through 1 kOhm a side, outputs held where the filter node would be
+* inputs through 1 kOhm a side; the outputs' difference is held as the filter node's swing would be,
+* while their common mode is left to the cell's own CMFB, which sets the sink currents as in the filter
 vid vid 0 0
-vod vod 0 0
 einp inp_s 0 vol='v(vcm) + v(vid) / 2'
 einn inn_s 0 vol='v(vcm) - v(vid) / 2'
 rinp inp_s inp 1k
 rinn inn_s inn 1k
-eoutp outp 0 vol='v(vcm) + v(vod) / 2'
-eoutn outn 0 vol='v(vcm) - v(vod) / 2'
+vod outp outn 0
 
 .control
 {controls}
