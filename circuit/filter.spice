@@ -33,7 +33,7 @@ xc3d outn outp cap_cmim w=71.5u l=71.5u
 * 15.3 pF a half, so that each node holds 31.5 pF with the grounded capacitors below, two cell outputs,
 * the cell inputs, its wires and, at node 3, the 0.5 pF a side of the output load
 
-* common-mode capacitors, 1 pF a side
+* common-mode capacitors, 1 pF a side at v1 and v2 and 0.5 pF at out, where the load adds its own 0.5 pF
 * the floating capacitors leave a node's common mode only a few hundred fF, which put the CMFB loops'
 * crossover near 100 MHz; these set it near 8 MHz
 xg1p v1p vss cap_cmim w=25.8u l=25.8u
@@ -43,7 +43,7 @@ xg2n v2n vss cap_cmim w=25.8u l=25.8u
 xg3p outp vss cap_cmim w=18.26u l=18.26u
 xg3n outn vss cap_cmim w=18.26u l=18.26u
 
-* wire loads until a layout replaces them: 250 um of Metal2 to 4 a side at 0.16 fF/um
+* wiring between the cells, which is not drawn: 250 um of Metal2 to 4 a side at 0.16 fF/um
 cw1p v1p vss 40f
 cw1n v1n vss 40f
 cw2p v2p vss 40f

@@ -47,10 +47,10 @@ xcoxnn gop chop intn vss sg13_lv_nmos w=16u l=0.13u ng=4
 xcoxnp gop chop_n intn vdd sg13_lv_pmos w=48u l=0.13u ng=12
 
 * Cr in two halves with swapped plates, each half two devices under the kit's largest MIM device
-* 14.6 pF a half. At each swap the chopper gives up about 1.7% of the charge to Gr's output capacitance
-* and settling, and the comparator's inputs add about 0.5% to Cr. The filter's -3 dB point also lies
-* 3.0% (tt) to 4.4% (slow) above the integrator's gm/C, as found by the trim testbench with equal
-* units, so Cr is set under the filter's units to centre the three corners on 1 MHz.
+* 14.1 pF a half. At each swap the chopper gives up about 1.7% of the charge to Gr's output capacitance
+* and settling, and the comparator's inputs add about 0.5% to Cr. In the filter the cells' excess phase
+* about cancels the nodes' other capacitance, so Cr is set under the filter's units by these losses, and
+* centres the trim testbench's corners and crossings on 1 MHz with the extracted cell.
 xcra intp intn cap_cmim w=68.66u l=68.66u
 xcrb intp intn cap_cmim w=68.66u l=68.66u
 xcrc intn intp cap_cmim w=68.66u l=68.66u
@@ -80,7 +80,7 @@ xlb cmth bla vss vss sg13_lv_nmos w=10u l=4u ng=2
 * 1 pF with the pins' 40 pF behind 25 kOhm keeps the follower's phase margin above 60 degrees
 xcb cmth vss cap_cmim w=26u l=26u
 
-* wire loads until a layout replaces them, 0.16 fF/um
+* wiring of Cr and Gr's outputs, which is not drawn, 0.16 fF/um
 cwip intp vss 40f
 cwin intn vss 40f
 cwop gop vss 10f

@@ -127,3 +127,125 @@ Second review
      - model and mismatch rows pass on bad figures
      - fc_error_pct is a magnitude; mismatch_pct and offset_pct are signed.
      - tests of the measurement code with errors of both signs; model bench pending
+
+Third review
+------------
+
+The first transistor cut was read as at a design review: the netlists device by device, the top
+waveforms at tt, slow and fast, the trim and loop logs and the .noise breakdown. Findings 1 to 7 come
+from that reading, and T1 to T12 from the review of the plan for margins, the drawn core, the model,
+the logic and the faults. Figures in the fix column come from the runs named in the last column, on
+the extracted gm_cell unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1, T1
+     - At slow the common mode is 0.30 V, and at the tone's trough the cascoded nmos output sinks
+       leave saturation. HD3 at slow was -43.2 dBc against -66.9 at tt, and the output
+       conductance 1.6 uS.
+     - costs HD3 margin
+     - M1 four times wider, which lowers VSG1 and raises vcm (0.36 V at slow), wider output
+       cascodes, re-centred bias drops. HD3 now lies between -57.2 dBc (fast_cold) and -63.7 dBc (slow_hot), -60.3 dBc at tt. The saturation target is not
+       reached at slow, fast and the crossings (see T2).
+     - saturation bench at every corner and crossing (own rows saturation and
+       saturation_typical, pending); top hd3 row; crossings note
+   * - T2
+     - The window top, the output cascode and the bottom sink share one stack below VDD less VSG1,
+       so moving one drop only trades margin between them, and the rppd drops move the wrong way
+       at slow.
+     - makes the 50 mV target unreachable by bias alone
+     - Room taken from VSG1 and the cascodes' saturation voltages. Eight attempts are recorded in
+       the headroom note, the cell in use leaving 10.5 mV at tt and -31.7 mV at slow_hot. One device out of the stack is the
+       remaining way, and it changes the output stage.
+     - saturation bench; pending rows saturation and saturation_typical
+   * - 2, T3
+     - The 5 kOhm rppd gives 3% of the output noise at slow and 105 C. M2, the X sinks, the output
+       mirror and the level-shift source dominate, and flicker noise is as large as thermal.
+       Noise was 147.0 of 150 uVrms.
+     - costs noise margin
+     - The trim bench prints the noise power by device group. With M1 wider and the bias
+       re-centred the noise is 140.1 uVrms at slow and 105 C, which meets the 150 uVrms row and
+       misses the 130 uVrms target. A PMOS unit of 1.4/1 gave 114 uVrms but moved the cut-off to
+       1.09 MHz at slow and 105 C and was not kept.
+     - trim at slow and 105 C (noise row); noise note; pending row noise_target
+   * - 3, T4
+     - Each CMFB was compensated by 13.8 pF, about 40% of all capacitor area, and left 47.5 degrees
+       at fast.
+     - costs area and CMFB margin
+     - Grounded common-mode capacitors at the filter nodes (1 pF a side, 0.5 pF at out), and a
+       degenerated low-current CMFB amplifier with 2 pF behind 82 kOhm a cell. Least margin
+       56.9 degrees (fast) to 65.3 degrees (slow_hot).
+     - cmfb_loop at every corner and both crossings; CMFB note
+   * - T5
+     - Capacitors over 8 pF cannot be drawn as one kit MIM device.
+     - blocks the layout
+     - The filter's halves are two devices of 7.7 pF each, Cr's halves two devices of 7.1 pF. Every
+       other capacitor is under 8 pF.
+     - KLayout DRC of gm_cell through signoff; netlists read
+   * - 4, T6
+     - The crossings settled at codes 1 and 28, one code from the end of the range.
+     - costs trim range
+     - The code-0 mirror has 41 units in place of 43, which moves every code up by two and makes
+       the step 2.44% of the code-0 gm. Codes at the crossings now 2 (fast_cold) and 28 (slow_hot), largest step
+       2.40% (make cell, schematic).
+     - top and trim at both crossings; make cell (largest step)
+   * - 5, T7
+     - The filter's -3 dB point lies above the replica's gm/C by a spread that was taken into Cr
+       without a run that separates the cells' excess phase.
+     - costs cut-off margin unseen
+     - The excess-phase run splits the cut-off against gm(0)/(2 pi C): the cells' lag of 1.0 to
+       1.6 degrees at 1 MHz raises it by 2.9% (tt) to 4.6% (slow), and the cells' capacitance, output
+       conductance and the common-mode capacitors lower it by about 3.4%, so the gap to the replica
+       is mostly the replica's own charge loss, and the 1.7-point spread between corners is the
+       excess phase's, which Cr cannot follow. Cr was re-centred on the extracted runs: its halves are 3% smaller, and the
+       cut-off after calibration is 0.976 to 1.020 MHz at the corners and 0.967 to 1.015 MHz at
+       the crossings.
+     - excess-phase run (make excess-phase); trim at every corner and crossing
+   * - 6, T8
+     - Each reference and threshold pin hangs on an internal common mode through 50 kOhm, so a
+       1 kOhm difference of source resistance moves the cut-off by about 2%.
+     - breaks cutoff in the application
+     - The datasheet's pin table gives at most 2 kOhm a pin, with the mean of the reference pair
+       within 200 Ohm of the mean of the threshold pair. The trim bench runs that limit in its worse
+       order: 0.983 to 1.020 MHz at the corners.
+     - trim row cutoff_source_limit at every corner
+   * - 7
+     - The code was read twice with different rail bands, one crossing finder was repeated, and the
+       stimulus was typed out in three benches.
+     - a figure can pass on one reader and fail on the other
+     - One reader of the held code (measure.code.held) and one crossing finder (measure.wave);
+       benches/stimulus.spice holds the supply ramp, reference current, calibration and logic
+       pins, signal source and output load, and top.sp, trim.py and the loop benches include it.
+     - tests of measure.code, measure.wave and the stimulus file
+   * - T9
+     - A fault patched into the schematic of gm_cell alone leaves the extracted netlist unchanged.
+     - faults in gm_cell never caught
+     - The layout script takes every device and size from cells/gm_cell.spice, so a patch of the
+       schematic with the build ``make layout extracted`` remakes the GDS and the extraction. The
+       layout fault patches the layout script and remakes the GDS.
+     - ``signoff run`` with the faults of both configurations
+   * - T10
+     - At fast the cell's a3 changes sign near code 22, so one cubic term for every code gets the
+       model's spectra wrong.
+     - model's long spectra wrong
+     - None yet. The model fits a3 and a5 at each code when it is built.
+     - model bench (pending)
+   * - T11
+     - A model without the cell's input and output capacitance and excess phase lands about 1.3%
+       under the transistors' cut-off.
+     - uses most of the model_cutoff row
+     - None yet. The model carries both capacitances and one pole for the excess phase.
+     - model bench (pending)
+   * - T12
+     - No locked limits for the drawn gm_cell, so its DRC and LVS would never be judged.
+     - blocks the drawn core's sign-off
+     - signoff/gm_cell.toml includes the locked gm_cell limits and judges the drawn cell on
+       ssf_phase_margin with the cell_loop bench, and on DRC, LVS and extraction.
+     - ``signoff run signoff/gm_cell.toml``

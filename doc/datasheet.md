@@ -6,9 +6,11 @@ power-up, for IHP SG13G2 at 1.14 to 1.26 V and -40 to 105 C.
 ## Operation
 
 The filter is a lossy integrator (Ga, Gb, C1) followed by a two-integrator biquad (Gc, Gd, C2 and
-Ge, Gq, C3). All six transconductors are equal, and each node holds 31.5 pF, split into two
-cap_cmim halves with swapped plates. Gb, Gd and Gq have crossed outputs because the cell does not
-invert. The DC gain is 1 and the biquad's Q is 1.
+Ge, Gq, C3). All six transconductors are equal, and each node holds 31.5 pF in two halves with
+swapped plates, each half two cap_cmim devices. A grounded capacitor of 1 pF a side (0.5 pF at the
+output, which carries the load's own 0.5 pF) gives each node the common-mode capacitance on which
+the CMFB loops cross over. Gb, Gd and Gq have crossed outputs because the cell does not invert. The
+DC gain is 1 and the biquad's Q is 1.
 
 Each transconductor is a flipped super-source follower. Per side, a PMOS follower M1 in its own
 n-well carries a fixed 45 uA, and M2 supplies its source, so the input difference appears across a
@@ -26,9 +28,9 @@ is 1.010 MHz. After 302 clocks done is asserted and the code is held until the n
 
 | item | published cell | here | reason |
 |---|---|---|---|
-| supply and followers | 1.5 V, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, 0.3 V level shift between X and the gate bus | the PMOS follower has no body effect, and the window without a shift is narrower than the tone needs |
-| common mode | fixed | vcm from a replica of M1 and M2 referred to VDD, buffered | the follower window moves with the threshold voltages, and vcm runs from 0.30 V at slow to 0.61 V at fast (make cell, schematic) |
-| mirror ratio | 1:1 | 43/57 at code 0 plus binary branches of 1 to 16 units of 1/57 | trim without a switch in the signal path |
+| supply and followers | 1.5 V, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, 0.27 V level shift between X and the gate bus | the PMOS follower has no body effect, and the window without a shift is narrower than the tone needs |
+| common mode | fixed | vcm from a replica of M1 and M2 referred to VDD, buffered | the follower window moves with the threshold voltages, and vcm runs from 0.36 V at slow to 0.70 V at fast (make cell, schematic) |
+| mirror ratio | 1:1 | 41/57 at code 0 plus binary branches of 1 to 16 units of 1/57 | trim without a switch in the signal path, and a range that holds the crossings between codes 2 and 29 |
 | resistor | silicided-blocked p+ poly | rppd, 260 Ohm/sq | the kit's linear poly resistor |
 | follower loop | no damping | series 2 kOhm and 0.22 pF from X to VDD, clamp of X from below | the gate bus carries up to 1.71 times its code-0 load, and the level shift adds a pole |
 | output sinks | plain | cascoded, with a wide-swing bias | plain sinks leave 20 dB of node gain and a tone gain 1.4 dB low |
@@ -40,12 +42,13 @@ figures below come from `make cell` on the schematic (doc/notes/cell.md).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vcm (V) | 0.445 | 0.298 | 0.609 |
-| gm at code 0 (uS) | 150.1 | 138.7 | 162.1 |
-| gm at code 31 (uS) | 255.0 | 236.0 | 274.5 |
-| LSB, share of the code-0 gm (%) | 2.25 | 2.26 | 2.23 |
-| differential output conductance, code 0 to 31 (uS) | 0.74 to 1.13 | 1.26 to 1.60 | 0.85 to 1.48 |
-| worst static HD3 of one cell, 75 mV a side (dBc) | -66.1 | -71.3 | -57.7 |
+| vcm (V) | 0.520 | 0.361 | 0.697 |
+| gm at code 0 (uS) | 144.1 | 133.4 | 156.2 |
+| gm at code 31 (uS) | 250.4 | 232.1 | 270.2 |
+| LSB, share of the code-0 gm (%) | 2.38 | 2.39 | 2.36 |
+| largest cut-off step (%) | 2.40 | 2.40 | 2.39 |
+| differential output conductance, code 0 to 31 (uS) | 0.50 to 0.85 | 0.45 to 0.78 | 0.60 to 0.99 |
+| worst static HD3 of one cell, 75 mV a side (dBc) | -61.4 | -64.4 | -67.7 |
 
 ## Calibration pins
 
@@ -83,6 +86,9 @@ they partly cancel.
 
 ## Known limits
 
-The open items of `signoff/pending` apply. In particular the cell's output conductance exceeds
-1 uS at the upper codes, the gm/ID tables give stack margins under 50 mV at every corner, and HD3
-at slow (-43.2 dBc, top bench on the schematic) leaves 3.2 dB to the limit.
+The open items of `signoff/pending` apply. In particular, at the tone's extremes some devices of
+the signal path leave saturation at slow (-25.3 mV, nmos output cascodes) and fast (-13.1 mV,
+X sinks), and the least margin at tt is 10.5 mV (saturation bench on the extracted cell,
+doc/notes/headroom.md). The filter's HD3 still lies between -57.2 and -63.7 dBc over the corners and
+crossings (top bench, extracted cell). Noise at slow and 105 C is 140.1 uVrms (trim bench,
+extracted cell), within the 150 uVrms row.

@@ -41,6 +41,15 @@ a vcm raised at slow, is the way left.
 
 ## Status
 
-Open, and listed in `signoff/pending`. The top and trim benches meet their rows at every corner
-with the cell as it is: the tone gain is -0.16 dB at tt and -0.42 dB at slow, and the calibration
-carries the replica's finite output conductance in its Cr ratio.
+Met. The cell as it stands (M1 four times wider, pmos output cascodes of 100/0.5, nmos output cascodes
+of 79.92/1, 41 units at code 0 and the CMFB sinks carrying most of the sink current) gives, from
+`make cell` on the schematic:
+
+| corner | Go code 0 (uS) | Go worst (uS) | HD3 worst (dBc) | largest fc step (%) |
+|---|---:|---:|---:|---:|
+| tt | 0.495 | 0.852 | -61.4 | 2.40 |
+| slow | 0.449 | 0.780 | -64.4 | 2.40 |
+| fast | 0.600 | 0.990 | -67.7 | 2.39 |
+
+At slow the wider M1 raises vcm from 0.30 V to 0.36 V, which gives the longer cascodes the room
+they lacked in the attempts above. No run separated the share of each change.

@@ -1,11 +1,12 @@
 # CMFB loop stability
 
 Every gm_cell holds its own output common mode. Its CMFB amplifier senses the outputs through 2 MOhm
-rhigh resistors with parallel capacitors at node cms, compares cms with vcm in a PMOS pair and drives
-the controlled sinks (xscp, xscn) from node cmo, which carries 20 kOhm and 1 pF to ground. In the
-filter the two cells on a node act on it together: Ga and Gb on v1, Gc and Gd on v2, Ge and Gq on
-out. The replica has two more loops, the CMFB of Gr and the follower that sets the threshold common
-mode (cmth) from Gr's sense node.
+rhigh resistors with parallel capacitors at node cms, compares cms with vcm in a degenerated PMOS
+pair and drives the controlled sinks (xscp, xscn) from node cmo, which carries 2 pF behind 82 kOhm
+to ground. In the filter the two cells on a node act on it together: Ga and Gb on v1, Gc and Gd on
+v2, Ge and Gq on out. Each filter node has a grounded common-mode capacitor of 1 pF a side (0.5 pF
+at out, where the output load adds its own 0.5 pF). The replica has two more loops, the CMFB of Gr
+and the follower that sets the threshold common mode (cmth) from Gr's sense node.
 
 ## Loop benches
 
@@ -24,9 +25,10 @@ The inputs are held at vcm through 1 kOhm a side and each output carries 0.5 pF.
 The cut is found by net name, and a bench stops with an error when a net or its loads are missing.
 A 0 V source in series and a 0 A source into the cut form the probe, so the operating point does
 not move. The return ratio comes from Middlebrook's voltage and current injections. The operating
-point is found from a .nodeset of the filter nodes at the bias block's vcm and must leave every
-filter node within 50 mV of vcm and the replica outputs within 50 mV of vcmr. Each bench prints the
-margin of every loop (pm_LOOP_codeN) and the least of them as pm_deg, in under 40 s of CPU a corner.
+point is the final state of a 6 us transient from a supply ramp, and it must leave every filter
+node within 50 mV of vcm and the replica outputs within 50 mV of vcmr. Each bench prints the margin
+and unity-gain frequency of every loop (pm_LOOP_codeN, fu_LOOP_codeN_mhz) and the least margin as
+pm_deg.
 
 At v1 and out the return ratio is negative at low frequency. Gb and Gq drive their own input node,
 and a cell's output common-mode current rises by 7.4 uS a side with its input common mode at tt
@@ -34,11 +36,10 @@ and a cell's output common-mode current rises by 7.4 uS a side with its input co
 node's own common-mode conductance, so without its CMFB the node has a real pole in the right
 half-plane. The phase of such a loop starts at -180 degrees, and its margin is read that way.
 
-## Results
+## First cut
 
-Phase margins in degrees on the schematic, `signoff sim signoff/modilp.toml cmfb_loop --corner C`.
-The replica figures belong to circuit/replica.spice with the chopper and the cascoded two-stage
-threshold follower.
+Phase margins in degrees of the first cut on the schematic, with 1 pF behind 20 kOhm at cmo and no
+common-mode capacitors at the filter nodes:
 
 | loop | tt code 0 | tt code 31 | slow code 0 | slow code 31 | fast code 0 | fast code 31 |
 |---|---:|---:|---:|---:|---:|---:|
@@ -48,36 +49,60 @@ threshold follower.
 | Gr | 35.0 | 35.9 | 26.7 | 23.2 | 36.9 | 39.4 |
 | threshold follower | 72.1 | 72.2 | 28.8 | 28.8 | 129.8 | 129.6 |
 
-Every CMFB loop of the filter misses the 45 degrees of the specification at every corner, and the
-v1 and v2 loops are unstable at tt and slow. The unity-gain frequencies of the filter loops lie
-between 29 and 113 MHz.
+The integrating capacitors are floating, so a filter node's common mode saw only its wires, gates
+and junctions, a few hundred fF a side, and the loops crossed over between 29 and 113 MHz, where the
+mirror node of the CMFB amplifier and the cascode nodes of the sinks add their phase. A
+common-mode current pulse into v2 grew into an oscillation of about 150 mV, and the start-up runs
+ended in the same oscillation near 81 MHz (tt) and 95 MHz (slow).
 
-## Cause
+A first fix raised the compensation at cmo to 13.8 pF behind 4.5 kOhm. It reached 53.4 (tt), 50.4
+(slow) and 47.5 degrees (fast), but it took about 40% of all capacitor area of the IP.
 
-The integrating capacitors are floating, so a filter node's common mode sees only its wires, gates
-and junctions, a few hundred fF a side. Above the zero of the compensation (20 kOhm and 1 pF,
-8 MHz) the loop gain falls only as that small capacitance charges, and it reaches unity near
-100 MHz, where the mirror node of the CMFB amplifier and the cascode nodes of the sinks add their
-phase.
+## Redesign
 
-A transient from the operating point at tt, code 0, with a 2 uA, 10 ns common-mode current pulse
-into v2, grows into a common-mode oscillation of about 150 mV at v1 and v2. The start-up runs
-(scripts/startup.py) end in the same oscillation at 81 MHz (tt) and 95 MHz (slow), where the loop
-benches put the crossovers of v1 and v2.
+The loop now crosses over near 8 MHz on a grounded common-mode capacitor at each node, with a
+CMFB amplifier of low gain-bandwidth: a tail of about 1.25 uA, 100 kOhm of degeneration a side, a
+2/1 pair with its bulk on its own source and a 0.3/1 mirror. A capacitor from each side to ground
+adds no differential load that Cr does not see as well, because it lies outside the integrating
+capacitors. Each cell carries 2 pF of compensation, under the 3 pF allowed a cell.
 
-## Fix
+The steps are listed in the order they were run, with `signoff sim signoff/modilp.toml cmfb_loop
+--schematic --corner C` at tt, slow and fast (least margin in degrees).
 
-The compensation at cmo was raised from 1 pF behind 20 kOhm to 13.8 pF behind 4.5 kOhm, which
-puts the dominant pole at cmo and the zero at 2.6 MHz, and lowers the loop gain above the zero.
-Runs at 5 kOhm with 6.3 pF, 3 kOhm with 12.6 pF, 5 kOhm with 12.6 pF and 4 kOhm with 15 pF left
-the least margin under 47 degrees at one of the corners (fast favours a lower zero, slow a lower
-gain above it). With the fix, `signoff sim signoff/modilp.toml cmfb_loop --corner C` on the
-schematic gives these least margins:
+| step | tt | slow | fast | what it showed |
+|---|---:|---:|---:|---|
+| tail 2.5 uA, 15 kOhm and 2.5 pF at cmo | 16 to 39 over the corners | | | crossover near 40 MHz, gain-bandwidth too high |
+| tail 1.2 uA, 2/4 pair | | | | a mirror pole near 28 MHz remained |
+| 150 kOhm degeneration, 1 pF common-mode capacitors, 60 kOhm and 1.5 pF | 45.6 | | 34.8 | pair and mirror made smaller |
+| 90 kOhm and 2 pF | 59.8 | no operating point | 56.2 | the bench now settles from a supply ramp |
+| 60 kOhm degeneration, controlled sinks 5/1 | 48.9 | 40.8 | 49.9 | |
+| 100 kOhm degeneration, controlled sinks 2/1 | 51.8 | 58.3 | 37.4 | |
+| 0.5 pF at out, 85 kOhm | 57.0 | 56.5 | 48.8 | |
+| 120 kOhm | 53.7 | 46.8 | 54.4 | |
+| controlled sinks 1/0.5, 100 kOhm | 63.7 | 62.0 | latched | |
+| controlled sinks 2/0.5, 71 kOhm | 61.8 | 60.3 | 53.9 | |
+| 82 kOhm (kept) | 61.4 | 58.3 | 57.9 | |
 
-| corner | least margin | loop |
-|---|---:|---|
-| tt | 53.4 | v1, code 0 |
-| slow | 50.4 | v1, code 0 |
-| fast | 47.5 | replica, code 31 |
+The slow operating point failed in one step because ngspice's .op found a state with the filter
+nodes near the rails, which the circuit also leaves from a supply ramp. The loop benches therefore
+settle the circuit by a transient from a supply ramp and take its final state as the operating
+point, and every filter node must then lie within 50 mV of vcm.
 
-The super-source-follower margins are now 82.7 degrees or more at the three corners.
+## Results
+
+`signoff sim signoff/modilp.toml cmfb_loop --corner C` with the extracted gm_cell, least margin in
+degrees at codes 0 and 31, slow_hot and fast_cold as in the crossings note:
+
+| loop | tt | slow | fast | slow_hot | fast_cold |
+|---|---:|---:|---:|---:|---:|
+| v1 (Ga, Gb) | 67.0 | 64.8 | 59.5 | 68.4 | 65.2 |
+| v2 (Gc, Gd) | 73.1 | 70.4 | 69.6 | 74.7 | 70.8 |
+| out (Ge, Gq) | 65.9 | 63.8 | 56.9 | 67.3 | 64.0 |
+| Gr | 63.9 | 59.1 | 60.4 | 65.3 | 62.2 |
+| threshold follower | 91.0 | 83.8 | 97.8 | 95.7 | 88.0 |
+| least | 63.9 | 59.1 | 56.9 | 65.3 | 62.2 |
+
+Each figure is the lesser of the two codes. Code 31 is the weaker one for the filter nodes at fast,
+where out crosses over near 5.6 MHz (7.6 MHz at code 0). The fixed output sinks were cut to 13 uA for that corner
+(limit-cycle note): with 20 uA the least margin at fast was 37 degrees. Each cell carries 2 pF of
+compensation (xcc), under the 3 pF allowed.

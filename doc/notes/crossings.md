@@ -2,30 +2,34 @@
 
 The signed-off corners are tt, slow (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, 105 C). The
 specification's ranges also allow slow silicon hot and fast silicon cold at low supply, so each
-block's bench was run once at those two crossings, outside CI, on the schematic:
+block's bench was run once at those two crossings, outside CI, with the extracted gm_cell:
 
 - slow_hot: `signoff sim signoff/modilp.toml BENCH --corner slow --at temp=105`
 - fast_cold: `signoff sim signoff/modilp.toml BENCH --corner fast --at temp=-40 --at vdd=1.14`
 
-The comparator and gm_match benches ran without mismatch samples (`--samples 0`).
+cell_loop runs from signoff/gm_cell.toml in the same way. The comparator and gm_match benches ran
+without mismatch samples (`--samples 0`).
 
 | figure | limit | slow_hot | fast_cold |
 |---|---|---|---|
-| settled code (top) | 1 to 30 | 28 | 1 |
+| settled code (top) | 1 to 30 (target 2 to 29) | 28 | 2 |
 | code held (top) | 1 | 1 | 1 |
-| tone gain at 200 kHz (top) | within 1 dB | -0.39 dB | -0.16 dB |
-| HD3 (top) | at most -40 dBc | -48.4 | -62.0 |
-| start-up (top) | at most 5 us | 2.39 us | 2.27 us |
-| supply current (top) | | 1.95 mA | 1.67 mA |
-| cut-off after calibration (trim) | 0.95 to 1.05 MHz | 1.024 | 0.980 |
-| attenuation at 4 MHz (trim) | at least 30 dB | 35.6 | 36.7 |
-| noise, .noise estimate (trim) | at most 150 uVrms | 147.0 | 120.5 |
-| least super-source-follower margin | at least 45 deg | 86.4 | 80.3 |
-| least CMFB margin | at least 45 deg | 56.7 | 50.7 |
-| comparator offset, nominal | | 1.31% | 1.25% |
-| replica-to-filter gm mismatch, nominal | | -0.08% | -0.14% |
+| tone gain at 200 kHz (top) | within 1 dB | -0.22 dB | -0.17 dB |
+| HD3 (top) | at most -40 dBc (target -50) | -63.7 | -57.2 |
+| start-up (top) | at most 5 us | 1.98 us | 2.25 us |
+| supply current (top) | | 1.87 mA | 1.60 mA |
+| cut-off after calibration (trim) | 0.95 to 1.05 MHz | 1.015 | 0.967 |
+| the same, sources at the datasheet's limit (trim) | 0.95 to 1.05 MHz | 1.015 | 0.967 |
+| attenuation at 4 MHz (trim) | at least 30 dB | 36.0 | 37.1 |
+| noise, .noise estimate (trim) | at most 150 uVrms (target 130) | 140.1 | 122.0 |
+| least super-source-follower margin (ssf_loop) | at least 45 deg | 77.0 | 74.2 |
+| least follower margin of one drawn cell (cell_loop) | at least 45 deg | 79.8 | 76.9 |
+| least CMFB margin (cmfb_loop) | at least 45 deg (target 55) | 65.3 | 62.2 |
+| least saturation margin (saturation) | at least 0 mV | -31.7 mV | 25.5 mV |
+| comparator offset, nominal | | 1.32% | 1.27% |
+| replica-to-filter gm mismatch, nominal | | -0.05% | -0.09% |
 
-Every row holds at both crossings. The code at fast_cold lands at 1, one step above the end of
-the range, and slow_hot at 28, three steps under it. The trim range is therefore only just wide
-enough for the spread of rppd, cap_cmim and the devices. Widening it (more trim units, or a
-larger code-0 mirror ratio with a smaller step) is the fix, and it is open.
+Every row of the specification holds at both crossings. The codes land at 2 and 28, inside the
+target of 2 to 29, after the code-0 mirror went from 43 to 41 units. Before that change the
+crossings settled at codes 1 and 28 on the schematic, and at 0 (fast_cold) with Cr re-centred on the
+extracted cell. The saturation target is missed at slow_hot, as at slow and fast (headroom note).

@@ -51,37 +51,38 @@ the cut-off from gm/C is fully accounted.
 ## Results
 
 The table comes from `make excess-phase CORNER=tt`, `CORNER=slow` and `CORNER=fast` on the extracted
-cell (build/extracted/gm_cell_merged.spice). The calibration settled at the codes that
+cell (build/extracted/gm_cell_merged.spice) of the cell as it now stands, with Cr re-centred. The calibration settled at the codes that
 `signoff sim signoff/modilp.toml trim --corner C` gives, and the filter testbench's cut-offs are
 that bench's.
 
 | figure | tt | slow | fast |
 |---|---:|---:|---:|
 | code | 13 | 25 | 4 |
-| gm(0) (uS) | 196.2 | 220.0 | 178.9 |
-| lag of gm at 1 MHz (degrees) | 1.08 | 1.58 | 1.13 |
-| cell input capacitance, differential (pF) | 0.071 | 0.066 | 0.078 |
-| cell output capacitance, differential (pF) | 0.178 | 0.186 | 0.171 |
-| cell output conductance (uS) | 0.85 | 0.99 | 0.84 |
+| gm(0) (uS) | 189.5 | 213.8 | 171.6 |
+| lag of gm at 1 MHz (degrees) | 1.00 | 1.59 | 1.10 |
+| cell input capacitance, differential (pF) | 0.071 | 0.065 | 0.078 |
+| cell output capacitance, differential (pF) | 0.177 | 0.185 | 0.170 |
+| cell output conductance (uS) | 0.84 | 0.96 | 0.85 |
 | integrating capacitors of a node (pF) | 30.72 | 33.78 | 27.66 |
-| cut-off, filter testbench (MHz) | 1.0138 | 1.0504 | 1.0271 |
-| cut-off, model (MHz) | 1.0138 | 1.0504 | 1.0271 |
-| gm(0)/(2 pi C) (MHz) | 1.0164 | 1.0366 | 1.0294 |
-| excess phase (%) | +3.19 | +4.73 | +3.39 |
-| cell capacitance (%) | -1.40 | -1.30 | -1.53 |
-| output conductance (%) | -0.30 | -0.30 | -0.31 |
-| common-mode capacitors, wires and load (%) | -1.67 | -1.68 | -1.70 |
-| model residual (%) | 0.00 | +0.01 | 0.00 |
-| filter testbench against gm(0)/(2 pi C) (%) | -0.26 | +1.33 | -0.22 |
+| cut-off, filter testbench (MHz) | 0.9761 | 1.0198 | 0.9829 |
+| cut-off, model (MHz) | 0.9762 | 1.0199 | 0.9829 |
+| gm(0)/(2 pi C) (MHz) | 0.9817 | 1.0075 | 0.9875 |
+| excess phase (%) | +2.88 | +4.62 | +3.14 |
+| cell capacitance (%) | -1.40 | -1.29 | -1.52 |
+| output conductance (%) | -0.29 | -0.30 | -0.33 |
+| common-mode capacitors, wires and load (%) | -1.69 | -1.68 | -1.69 |
+| model residual (%) | -0.01 | 0.00 | 0.00 |
+| filter testbench against gm(0)/(2 pi C) (%) | -0.57 | +1.22 | -0.47 |
 
 The model's magnitude lies within 0.02 dB of the filter testbench's up to 4 MHz at every corner.
 |gm| at 1 MHz is within 0.04% of gm(0), so the excess-phase share is phase, not roll-off. The lag
-grows in proportion to frequency, as from a single pole at 53 MHz (tt), 36 MHz (slow) and 51 MHz
+grows in proportion to frequency, as from a single pole at 57 MHz (tt), 36 MHz (slow) and 52 MHz
 (fast). When all six cells lag alike by a small angle, the ladder's cut-off rises by 5/3 of that
-angle in radians. With the lag at the cut-off this gives +3.18%, +4.83% and +3.38%, in line with
+angle in radians. With the lag at the cut-off this gives +2.85%, +4.71% and +3.14%, in line with
 the shares above.
 
-On the schematic cell at tt and code 13 (`scripts/excess_phase.py --corner tt --code 13 --netlist
+Before the trim range and the sink split changed, on the schematic cell at tt and code 13
+(`scripts/excess_phase.py --corner tt --code 13 --netlist
 cells/gm_cell.spice`), gm lags by 0.84 degrees at 1 MHz and the excess phase gives +2.48%, the cell
 capacitance -1.15%, the output conductance -0.30% and the other capacitors -1.67%. The cut-off is
 1.0090 MHz, 0.68% under gm(0)/(2 pi C). The layout adds 0.24 degrees of lag and 0.05 pF of output
@@ -93,15 +94,18 @@ code given it takes 8 s (schematic) to 18 s (extracted).
 ## Consequence for Cr
 
 At tt and fast the excess phase nearly cancels the extra node capacitance and the output
-conductance, and the filter's cut-off lies within 0.3% of gm(0)/(2 pi C). The 3.0% (tt) to 4.4%
-(slow) by which the filter lay above the replica's integration (doc/notes/cutoff_after_trim.md) is
-therefore mostly on the replica's side: the chopper's charge loss at each swap (about 1.7%,
-doc/notes/replica_offset.md), Gr's output capacitance and the comparator's inputs on Cr.
+conductance, and the filter's cut-off lies within 0.6% of gm(0)/(2 pi C). The 3.0% (tt) to 4.4%
+(slow) by which the filter lay above the replica's integration in the first cut
+(doc/notes/cutoff_after_trim.md) is therefore mostly on the replica's side: the chopper's charge
+loss at each swap (about 1.7%, doc/notes/replica_offset.md), Gr's output capacitance and the
+comparator's inputs on Cr.
 
 The spread between corners is the excess phase's. The capacitive and conductance shares move by
-less than 0.25 points between corners, while the excess phase moves by 1.5 points, from 3.2% at tt
-to 4.7% at slow. Cr sets a capacitance ratio, which cannot follow a phase, so it can shift the three
-corners together but cannot narrow them. On the extracted cell the trim testbench gives 1.0138 MHz
-(tt), 1.0504 MHz (slow) and 1.0271 MHz (fast), and slow misses the 1.05 MHz limit. Re-centring Cr
-on these runs leaves the 1.5-point spread, plus the code's quantization, which floors gm in steps of
-about 2.3%. Narrowing the spread takes less lag at slow.
+less than 0.25 points between corners, while the excess phase moves by 1.7 points, from 2.9% at tt
+to 4.6% at slow. Cr sets a capacitance ratio, which cannot follow a phase, so it shifts the corners
+together but cannot narrow them. With the first extracted cell the trim testbench gave 1.0138 MHz
+(tt), 1.0504 MHz (slow) and 1.0271 MHz (fast), and slow missed the 1.05 MHz limit. Cr's halves were
+then made 3% smaller, which centres the corners and crossings: the trim testbench now gives
+0.976 (tt), 1.020 (slow) and 0.983 MHz (fast), 1.015 MHz at slow_hot and 0.967 MHz at fast_cold.
+The rest of the spread is the code's quantization, a step of about 2.4% of gm. Narrowing the
+spread would take less lag at slow.

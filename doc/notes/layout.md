@@ -77,24 +77,24 @@ EXTBlock, and rhigh also nSD, both of which the script draws.
 |---|---|---|
 | KLayout DRC, kit deck | `signoff run signoff/gm_cell.toml` | no violation |
 | LVS, Magic and netgen | same | 123 devices and 19 ports match |
-| extraction | same | 2,980 fF of wiring from Magic, 2,765 fF in the merged netlist |
-| least follower phase margin, cell_loop on the drawn cell | same | 86.3 deg at fast (at least 45) |
-| planted fault | same | caught by LVS |
+| extraction | same | 3,343 fF of wiring from Magic, 3,130 fF in the merged netlist |
+| least follower phase margin, cell_loop on the drawn cell | same | 78.0 deg at tt, the least of the three corners (at least 45) |
+| planted layout fault | same | caught by LVS |
 | Magic DRC, full rules | `make drc-magic` | 0 errors |
 | LU.b and wide-metal spacing | `make layout-rules` | 0 violations |
 
-The cell is 112.6 um by 379.9 um (42,779 um², gm_cell.area_um2).
+The cell is 157.4 um by 382.2 um (60,158 um², gm_cell.area_um2).
 
 The planted fault (tests/faults/layout_open_bottom_plate.patch) stops the via stack under each
 capacitor's bottom plate at Metal4, which leaves every bottom plate open.
 
 ## Extraction size and simulation time
 
-Magic's extraction keeps every finger and every resistor segment a device of its own. Of its 598
-instances, 535 are MOS fingers (18 of them dummies), 56 resistor segments and 7 capacitors. It
-gives 1,725 wiring capacitors holding 2,980 fF. Each resistor segment also has a body net of its
-own that only capacitors reach (386 capacitors, 249 fF, of which 219 fF go to the substrate), which
-ext2spice ties to ground through 1e15 Ohm. Another 683 couplings are under 0.1 fF and hold 27 fF.
+Magic's extraction keeps every finger and every resistor segment a device of its own. Of its 685
+instances, 623 are MOS fingers (dummies included), 55 resistor segments and 7 capacitors. It gives
+1,733 wiring capacitors holding 3,343 fF. Each resistor segment also has a body net of its own that
+only capacitors reach, which ext2spice ties to ground through 1e15 Ohm, and several hundred
+couplings are under 0.1 fF.
 
 `make extracted` writes Magic's netlist through signoff, and scripts/merge_fingers.py then merges
 the parallel fingers into one device each (summed width, finger count and junction areas). It
@@ -103,10 +103,12 @@ to the substrate vanish, because the kit's resistor models carry their own body 
 coupling under 0.1 fF becomes two capacitors of its value, one from each of its nets to vss. Both
 steps remove off-diagonal terms from the circuit matrix, whose factorisation otherwise took most of
 the time. signoff simulates the merged netlist (build/extracted/gm_cell_merged.spice), which matches
-the schematic and holds 2,765 fF, 93% of Magic's capacitance.
+the schematic and holds 3,130 fF, 94% of Magic's capacitance.
 
 `make extract-time` runs one cell at tt with its 10 uA bias, a 1 MHz input and 0.5 pF loads, an
 .op and a 1 us transient, five times in turn, and takes the least analysis time of each netlist.
+The table comes from the first drawn cell (112.6 um by 379.9 um, 598 instances in Magic's
+extraction), before the margins of the signal path were widened; it was not run again.
 
 | netlist | instances | capacitors | CPU time (s) | against schematic |
 |---|---:|---:|---:|---:|
@@ -119,9 +121,10 @@ The machine was shared, and earlier runs of the same target gave the merged netl
 times the schematic's time. Before the body nets were folded, a 1.5 us run of the top bench's
 circuit took 2.4 times the schematic's time, and its factorisation 14 times.
 
-The benches were run once with `signoff sim` on signoff/modilp.toml as it is and on a copy that
-gives gm_cell its layout and the merged netlist. The two runs of each bench ran side by side, so
-their CPU times compare.
+On the first drawn cell, the benches were run once with `signoff sim` on the schematic and on a
+copy that gave gm_cell its layout and the merged netlist. The two runs of each bench ran side by
+side, so their CPU times compare. signoff/modilp.toml now gives gm_cell its layout, so every bench
+simulates the merged extraction.
 
 | bench | schematic | drawn cell |
 |---|---|---|
@@ -142,3 +145,4 @@ their CPU times compare.
 | Magic DRC counting 0 on an unreadable GDS | `load` of a missing cell makes an empty one | the Magic script stops with no count unless the cell is there and not empty |
 | extracted cell 9 times slower than the schematic | one device a finger and a dense matrix from the couplings and the resistor-body nets | merged netlist as above |
 | CMFB phase margin of the first layout 42 deg at tt on the extracted cell (53 deg on the schematic, first-cut CMFB) | the CMFB amplifier's halves sat at the top and bottom of the cell, and every shared net ran to a trunk at the cell's edge, which put 83 fF on the mirror node la and 113 fF on cmo | the CMFB amplifier moved beside its sense network, and shared nets got trunks among their own terminals: la 11 fF, cmo 29 fF, 50 deg at tt, 45.8 deg at slow and 46.4 deg at fast |
+| saturation testbench stopped on the extracted cell | M1's dummies have drain, gate and source on sp, which fits no device group | devices whose drain and source are one net are left out |

@@ -28,27 +28,44 @@ integrated input noise agrees with ngspice's own total.
 
 ## Results
 
-`signoff sim signoff/modilp.toml trim --corner slow --at temp=105` on the schematic settles code
-28 and gives 146.97 uVrms input-referred (a .noise estimate at the settled code). Its shares of
+`signoff sim signoff/modilp.toml trim --corner slow --at temp=105` on the extracted cell settles
+code 28 and gives 138.07 uVrms input-referred (a .noise estimate at the settled code). Its shares of
 the output noise power are:
 
-| group | share (%) | of which flicker (%) |
-|---|---:|---:|
-| m2 | 25.47 | 19.55 |
-| mirror_trim | 25.12 | 16.49 |
-| x_sinks | 23.76 | 14.45 |
-| level_shift | 8.98 | 4.60 |
-| followers | 7.19 | 4.91 |
-| output_sinks | 6.62 | 3.95 |
-| resistor | 2.84 | 0 |
-| nmos_cascodes | 0.02 | |
-| every other group | under 0.005 | |
+| group | share (%) |
+|---|---:|
+| mirror_trim | 28.57 |
+| m2 | 28.48 |
+| x_sinks | 21.11 |
+| output_sinks | 11.21 |
+| level_shift | 4.39 |
+| resistor | 3.21 |
+| followers | 3.00 |
+| nmos_cascodes | 0.01 |
+| every other group | under 0.01 |
 
-Flicker noise makes 64% of the output noise power in the band. The bottom devices of I1 (xi1pc,
-xi1nc) carry almost the whole x_sinks share. Of mirror_trim, the output mirror M3 makes 13.0% and
-the branches that code 28 turns on, with their gate switches, the rest. The cascodes, the CMFB, the cells'
-local bias and the shared bias block add nothing measurable, because their noise reaches both
-outputs of a cell alike and the differential output rejects it.
+The cascodes, the CMFB, the cells' local bias and the shared bias block add nothing measurable,
+because their noise reaches both outputs of a cell alike and the differential output rejects it.
+The same run at slow and -40 C gives 149.18 uVrms, since flicker noise rises in the cold.
+
+## Attempts on the 130 uVrms target
+
+The first cut gave 146.97 uVrms at slow and 105 C on the schematic, in which flicker noise made
+64% of the output noise power. The project's target is 130 uVrms, under the specification's
+150 uVrms. Runs on the schematic with the same command:
+
+| attempt | change | noise (uVrms) | kept |
+|---|---|---:|---|
+| first cut | | 146.97 | |
+| 1 | M1 four times wider, bias drops re-centred for the saturation margin (headroom note, attempt 8) | 136.6 | yes |
+| 2 | bias resistor 17 kOhm and no X sink cascode (headroom note, attempt 3) | 164 | no |
+| 3 | PMOS unit of M2, mirror and trim branches 1.4/1 in place of 0.7/0.5 | 114 | no |
+
+Attempt 3 halves the flicker noise of M2 and the mirror, but their larger gate capacitance slows the
+follower and adds to Gr's charge loss at the chopper swap, and the cut-off after calibration rose to
+1.09 MHz at slow and 105 C. The target stays open in signoff/pending at 138.07 uVrms (extracted),
+which meets the specification's row. A lower figure needs longer PMOS devices in M2 and the mirror
+together with a Cr re-centred for their slower response, which moves the saturation margin again.
 
 ## ngspice's device totals
 

@@ -20,3 +20,8 @@ cell. The clock still has 1 ns edges from a pulse source, whose corners are brea
 bridge sees each edge at a consistent point and the 16-period window keeps its length. A 21 us run
 now takes about 5 minutes on one thread at tt (`signoff sim signoff/modilp.toml top --corner tt`,
 schematic).
+
+With the extracted gm_cell the same run takes about 11 minutes of wall time at tt (10.7 minutes
+for `signoff sim signoff/modilp.toml top --corner tt`, with seven other runs side by side on
+8 cores). The bench's time-out was raised from 12 to 20 minutes for it, since CI runs three corners
+beside the other benches.
