@@ -88,9 +88,9 @@ while k < steps + 2
   end
   alter vref dc = $&ref
   alter vth dc = $&level
-  * steps of at most 10 ns: with 40 ns a near-metastable bisection step stopped the latch on a
-  * time step too small
-  tran 10n 560n 0 10n
+  * steps of at most 2 ns: with 40 ns a near-metastable bisection step, and with 10 ns one mismatch
+  * sample at tt with the extracted Gr, stopped the latch on a time step too small
+  tran 10n 560n 0 2n
   let vd = v(intp) - v(intn)
   let td = v(thp) - v(thn)
   let rd = v(refp) - v(refn)

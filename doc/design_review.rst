@@ -152,8 +152,9 @@ the extracted gm_cell unless the row says otherwise.
        conductance 1.6 uS.
      - costs HD3 margin
      - M1 four times wider, which lowers VSG1 and raises vcm (0.36 V at slow), wider output
-       cascodes, re-centred bias drops. HD3 now lies between -57.2 dBc (fast_cold) and -63.7 dBc (slow_hot), -60.3 dBc at tt. The saturation target is not
-       reached at slow, fast and the crossings (see T2).
+       cascodes, re-centred bias drops. HD3 now lies between -57.2 dBc (fast_cold) and
+       -63.7 dBc (slow_hot), -60.3 dBc at tt. The saturation target is not reached at slow, fast
+       and slow_hot (see T2).
      - saturation bench at every corner and crossing (own rows saturation and
        saturation_typical, pending); top hd3 row; crossings note
    * - T2
@@ -162,8 +163,8 @@ the extracted gm_cell unless the row says otherwise.
        at slow.
      - makes the 50 mV target unreachable by bias alone
      - Room taken from VSG1 and the cascodes' saturation voltages. Eight attempts are recorded in
-       the headroom note, the cell in use leaving 10.5 mV at tt and -31.7 mV at slow_hot. One device out of the stack is the
-       remaining way, and it changes the output stage.
+       the headroom note, the cell in use leaving 10.5 mV at tt and -31.7 mV at slow_hot. One
+       device out of the stack is the remaining way, and it changes the output stage.
      - saturation bench; pending rows saturation and saturation_typical
    * - 2, T3
      - The 5 kOhm rppd gives 3% of the output noise at slow and 105 C. M2, the X sinks, the output

@@ -21,41 +21,42 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 
 ## Results
 
-Every figure below comes from the schematic netlists (the drawn gm_cell is not used by these rows
-yet). The worst case of
-each row is the CI's `signoff run signoff/modilp.toml`, and the figures at each corner come from
-`signoff sim signoff/modilp.toml BENCH --corner C`, which gave the same values. The corners are
-tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.26 V, 105 C,
-best-case passives).
+Every figure below comes from the drawn and extracted gm_cell (build/extracted/gm_cell_merged.spice)
+in the six filter cells and Gr, with the bias block, the comparator and the logic drivers on their
+schematics, since only gm_cell is drawn. The figures at each corner come from
+`signoff sim signoff/modilp.toml BENCH --corner C` (cell_loop from signoff/gm_cell.toml), and the
+worst case of each row is judged again by the CI's `signoff run`. The corners are tt (1.2 V, 27 C),
+slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.26 V, 105 C, best-case passives).
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| cut-off after calibration | 0.95 to 1.05 MHz | 1.000 | 1.009 | 0.990 | trim |
-| cut-off with the calibration sources at the datasheet's limit | 0.95 to 1.05 MHz | 1.000 | 1.009 | 1.011 | trim |
-| settled code | 1 to 30 | 13 | 24 | 3 | top |
-| attenuation at 4 MHz | at least 30 dB | 36.2 | 36.0 | 36.5 | trim |
-| HD3, 300 mVpp at 200 kHz | at most -40 dBc | -66.9 | -43.2 | -59.4 | top |
-| tone gain at 200 kHz | within 0.5 dB (tt), 1 dB | -0.16 | -0.42 | -0.18 | top |
+| cut-off after calibration | 0.95 to 1.05 MHz | 0.976 | 1.020 | 0.983 | trim |
+| cut-off with the calibration sources at the datasheet's limit | 0.95 to 1.05 MHz | 0.994 | 1.020 | 0.983 | trim |
+| settled code | 1 to 30 | 13 | 25 | 4 | top |
+| attenuation at 4 MHz | at least 30 dB | 36.9 | 36.3 | 36.8 | trim |
+| HD3, 300 mVpp at 200 kHz | at most -40 dBc (stretch -50 dBc) | -60.3 | -63.2 | -61.7 | top |
+| tone gain at 200 kHz | within 0.5 dB (tt), 1 dB | -0.17 | -0.17 | -0.20 | top |
 | code held after done | 1 | 1 | 1 | 1 | top |
-| start-up of every common mode | at most 5 us | 2.55 | 2.08 | 2.81 | top |
-| supply current | at most 2.5 mA (tt) | 1.80 | 1.89 | 1.79 | top |
-| least super-source-follower phase margin | at least 45 deg | 82.7 | 85.4 | 83.1 | ssf_loop |
-| the same, one gm_cell loaded by its next stage (signoff/gm_cell.toml) | at least 45 deg | 86.4 | 89.4 | 85.7 | cell_loop |
-| least CMFB phase margin | at least 45 deg | 53.4 | 50.4 | 47.5 | cmfb_loop |
-| input-referred noise, 10 kHz to 1 MHz, .noise estimate | at most 150 uVrms (slow, 105 C) | | 147.0 | | trim |
-| replica-to-filter gm mismatch, sigma of 30 samples | at most 1.667% | 0.85 | | | gm_match |
-| comparator offset of the threshold, sigma of 30 samples | at most 1.667% | 0.39 | | | comparator |
-| cut-off error with 3 sigma of mismatch | at most 5% | 3.8 (worst corner) | | | goal |
+| start-up of every common mode | at most 5 us | 2.44 | 2.59 | 2.81 | top |
+| supply current | at most 2.5 mA (tt) | 1.72 | 1.81 | 1.71 | top |
+| least super-source-follower phase margin | at least 45 deg | 75.1 | 75.4 | 76.6 | ssf_loop |
+| the same, one drawn gm_cell loaded by its next stage (signoff/gm_cell.toml) | at least 45 deg | 78.0 | 78.9 | 78.2 | cell_loop |
+| least CMFB phase margin | at least 45 deg | 63.9 | 59.1 | 56.9 | cmfb_loop |
+| input-referred noise, 10 kHz to 1 MHz, .noise estimate | at most 150 uVrms (slow, 105 C) | | 140.1 | | trim |
+| replica-to-filter gm mismatch, sigma of 30 samples | at most 1.667% | 0.54 | | | gm_match |
+| comparator offset of the threshold, sigma of 30 samples | at most 1.667% | 0.40 | | | comparator |
+| cut-off error with 3 sigma of mismatch (goal) | at most 5% | 4.4 (worst corner) | | | goal |
+| least saturation margin in the signal path (the project's own row) | at least 0 mV, 50 mV at tt | 10.5 | -25.3 | -13.1 | saturation |
 
-The stretch row for HD3 with extracted transconductors (at most -50 dBc) is missed at slow on the
-schematic, at -43.2 dBc. Stretch rows are printed and gate nothing.
+The saturation rows are open (doc/notes/headroom.md), as is the project's noise target of
+130 uVrms. The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V) are
+in doc/notes/crossings.md, and every row of the specification holds there too. A top run takes
+about 11 minutes on one thread with the extracted cell. The Verilog-A model, the logic bench, the
+OpenROAD flow and the planted model and logic faults are not built yet. They and every other open
+item stand in `signoff/pending`.
 
-The comparator offset has a mean of +1.2% at tt, which the trim bench includes at every corner.
-The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V) are in
-doc/notes/crossings.md. A top run takes about 5 minutes on one thread.
-The Verilog-A model, the logic bench, the OpenROAD flow and the planted circuit and logic faults
-are not built yet. gm_cell is drawn, clean in KLayout and Magic DRC and matched by LVS
-(doc/notes/layout.md). They and every other open item stand in `signoff/pending`.
+gm_cell is 157.4 um by 382.2 um, clean in the kit's KLayout deck, in Magic's full rules and in the
+project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md).
 
 ## Ports
 
@@ -89,7 +90,7 @@ are not built yet. gm_cell is drawn, clean in KLayout and Magic DRC and matched 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with venv,
-the IHP SG13G2 PDK under `PDK_ROOT`, KLayout and Magic, and `signoff`, the sign-off command. gdstk
+the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, Magic and netgen, and `signoff`, the sign-off command. gdstk
 and KLayout's Python module (klayout) come from the package index into the project's venv.
 `signoff run` ends with a verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is an open item in `signoff/pending`.
@@ -105,7 +106,7 @@ spacing rules on the GDS (doc/notes/layout_rules.md). `make extract-time` compar
 time of the extracted cell with the schematic, and `make layout-png` draws doc/gm_cell_layout.png.
 `make excess-phase CORNER=C CODE=N` splits the filter's cut-off above gm/(2 pi C) into the cells'
 excess phase and the rest (doc/notes/excess_phase.md).
+`make cell` characterises one gm_cell at every code (doc/notes/cell.md), and `make headroom` gives
+the stack margins from the gm/ID tables.
 `.ci/run` installs what the project uses and calls `make check`. On a clean clone with an empty
-HOME and 8 cores, the whole CI took 8 minutes 19 seconds of wall time (44 CPU minutes), of which
-`signoff run` took about 6.5 minutes and the project's tests 1.5 minutes. It ended with SIGNOFF
-OPEN, in a run made before the layout targets and `make layout-rules` were part of `make check`.
+HOME and 8 cores, the whole CI took CI_TIME of wall time, and ended with CI_VERDICT.
