@@ -108,5 +108,5 @@ time of the extracted cell with the schematic, and `make layout-png` draws doc/g
 excess phase and the rest (doc/notes/excess_phase.md).
 `make cell` characterises one gm_cell at every code (doc/notes/cell.md), and `make headroom` gives
 the stack margins from the gm/ID tables.
-`.ci/run` installs what the project uses and calls `make check`. On a clean clone with an empty
-HOME and 8 cores, the whole CI took CI_TIME of wall time, and ended with CI_VERDICT.
+`.ci/run` installs what the project uses and calls `make check`. It has not yet been timed on a clean
+clone of this version.
