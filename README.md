@@ -108,5 +108,9 @@ time of the extracted cell with the schematic, and `make layout-png` draws doc/g
 excess phase and the rest (doc/notes/excess_phase.md).
 `make cell` characterises one gm_cell at every code (doc/notes/cell.md), and `make headroom` gives
 the stack margins from the gm/ID tables.
-`.ci/run` installs what the project uses and calls `make check`. It has not yet been timed on a clean
-clone of this version.
+`.ci/run` installs what the project uses and calls `make check`. On a clean clone of commit 2a303b3
+with an empty HOME and 8 cores, the whole CI took 934 s (15 minutes 34 seconds) of wall time: the
+project's tests 1.5 minutes (302 passed, 3 listed misses), and `signoff run` on signoff/modilp.toml
+about 12 minutes, of which the spec rows took 592 s and the planted circuit fault 145 s. It ended
+with SIGNOFF PASS for gm_cell and SIGNOFF OPEN for modilp, whose every failure is an open item in
+`signoff/pending`.
