@@ -38,9 +38,9 @@ xo8 o8 bp vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 
 * follower common mode: vdd less the M2 drop less a replica M1
 xrx vdd sx vss rppd w=0.5u l=59.6u
-* 10 uA through 123 squares gives 0.32 V, the source-drain voltage of M2 at the window's centre
+* 10 uA through 119 squares gives 0.31 V, the source-drain voltage of M2 at the window's centre
 xm1r vcmx vcmx sx sx sg13_lv_pmos w=56.8u l=0.5u ng=8
-* density of M1 (45 uA in 64/0.5), well tied to its source as in the cell
+* density of M1 (45 uA in 256/0.5), well tied to its source as in the cell
 xsxc vcmx iref sxc vss sg13_lv_nmos w=6.7u l=1u ng=2
 xsx sxc nb vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 xcx vcmx vss cap_cmim w=26u l=26u
