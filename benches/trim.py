@@ -284,7 +284,8 @@ def grouping(devices):
 
 
 def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
-    """Figures of the filter at one code: fc and attenuation, and with noise the noise figures."""
+    """Figures of the filter at one code: fc, attenuation and the nodes' operating point, and with noise
+    the noise figures."""
     log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm, name, noise), folder, name, minutes=3)
     values = kit.printed(log)
 
@@ -300,7 +301,7 @@ def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
     f, response = read_wrdata(folder / f"{name}_ac.txt", "h", complex=True)
     response = response["h"]
     found = {"fc": cutoff(f, response), "attenuation": attenuation_db(f, response, STOPBAND),
-             "gain": 20 * np.log10(abs(response[0]))}
+             "gain": 20 * np.log10(abs(response[0])), "operating": operating}
     if not noise:
         return found
 

@@ -344,8 +344,7 @@ def run(corner, netlist, code, folder):
 
     # the filter testbench's response, and the level its nodes sit at
     found = trim.respond(folder, header, netlist, code, vcm, "filter", noise=False)
-    printed = kit.printed((folder / "filter.log").read_text())
-    level = float(np.mean([printed[f"op_{net}"] for name, sides in NODES.items() if name != "in" for net in sides]))
+    level = float(np.mean([found["operating"][net] for name, sides in NODES.items() if name != "in" for net in sides]))
 
     log = kit.ngspice(cell_deck(c, header, netlist, code, level), folder, "cell", minutes=3)
     operating = kit.printed(log)
