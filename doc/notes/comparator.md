@@ -54,3 +54,14 @@ window, so the comparator decides about 4.6 mV early. The comparator bench shows
 offset_pct of +1.2% at tt (+1.05% at slow, +1.32% at fast, no mismatch), which would put the cut-off
 high by that much. A faster mirror (4u/1u) cut it to +0.73% at 2.1 mV of sigma. Cr is not adjusted
 for it. Each preamplifier input adds 0.31 to 0.48 pF to int, which Cr absorbs.
+
+## Time step too small in one mismatch sample
+
+With the extracted gm_cell in Gr, sample 25 of the 30 mismatch samples at tt
+(`signoff sim signoff/modilp.toml comparator --corner tt`) stopped at the strobe of its sixth
+window on a time step too small, with ngspice naming xbias.nc, and the row went unmeasured. The
+bisection had brought the threshold within 1.5 mV of the integrated value, so the latch regenerated
+from a small input across a 10 ns step. Rerun on its own, the same sample finished with steps of at
+most 5 ns and of at most 2 ns, and both gave the windows of the 10 ns run within 3 uV. The bench now
+steps at most 2 ns, which took about the same time as 5 ns, and all 30 samples give a sigma of
+0.40% (extracted gm_cell, comparator on its schematic).
