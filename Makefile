@@ -8,11 +8,20 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/gds/gm_cell.gds
 EXTRACTED := build/extracted/gm_cell_merged.spice
+MODEL_OSDI := build/veriloga/gm_cell.osdi
 
 .PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
-  excess-phase
+  excess-phase model
 
-all: venv tables logic
+all: venv tables logic model
+
+# the transconductor's Verilog-A model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): veriloga/gm_cell.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "model: openvaf not found on PATH" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 venv: $(VENV)/.done
 
@@ -37,7 +46,7 @@ headroom: tables
 sim: venv logic
 	signoff sim signoff/modilp.toml top --corner $(CORNER)
 
-test: venv tables logic
+test: venv tables logic model
 	$(PY) -m pytest -q -n 4 tests
 
 layout: $(GDS)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+MODELS_BUILT = ROOT / "build" / "veriloga"
 
 
 @dataclass(frozen=True)
@@ -52,14 +53,14 @@ def header(c, mismatch=False):
 
 
 def spiceinit(folder):
-    """ngspice's start-up file for a run folder: the kit's compiled models and one thread.
+    """ngspice's start-up file for a run folder: the kit's and the project's compiled models, one thread.
 
     xtrtol keeps the usual truncation tolerance, which XSPICE otherwise cuts to 1 in any deck with
     A devices, costing three times the time points. numdgt keeps wrdata's time column apart where
     two time points lie closer than its default six digits tell.
     """
     lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7", "set numdgt=12"]
-    lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi"))]
+    lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi")) + sorted(MODELS_BUILT.glob("*.osdi"))]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
