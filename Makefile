@@ -10,7 +10,7 @@ GDS := build/gds/gm_cell.gds
 EXTRACTED := build/extracted/gm_cell_merged.spice
 
 .PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
-  excess-phase
+  excess-phase flow
 
 all: venv tables logic
 
@@ -89,6 +89,10 @@ check: test layout drc-magic extracted
 	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# sar through the stock OpenROAD flow, with its figures from the routed design
+flow: venv
+	sh flow/run.sh
 
 include rtl/rtl.mk
 

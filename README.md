@@ -80,6 +80,7 @@ project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md).
 | cells/ | leaf cells gm_cell, bias, strongarm (hand-written SPICE) |
 | circuit/ | filter, replica, calibration, logic drivers and the top level modilp |
 | rtl/ | the search logic sar (SystemVerilog) and its d_cosim wrapper |
+| flow/ | the OpenROAD flow of sar: configuration, constraints, per-corner timing and the bench's figures |
 | benches/ | ngspice benches and their measurement scripts |
 | measure/ | measurement code shared by the benches |
 | layout/ | the gdstk script that draws gm_cell, and the Magic DRC script |
@@ -90,7 +91,8 @@ project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md).
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with venv,
-the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, Magic and netgen, and `signoff`, the sign-off command. gdstk
+the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, Magic and netgen, OpenROAD, Yosys with slang and the stock
+OpenROAD flow under `FLOW_HOME`, and `signoff`, the sign-off command. gdstk
 and KLayout's Python module (klayout) come from the package index into the project's venv.
 `signoff run` ends with a verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is an open item in `signoff/pending`.
@@ -106,6 +108,8 @@ spacing rules on the GDS (doc/notes/layout_rules.md). `make extract-time` compar
 time of the extracted cell with the schematic, and `make layout-png` draws doc/gm_cell_layout.png.
 `make excess-phase CORNER=C CODE=N` splits the filter's cut-off above gm/(2 pi C) into the cells'
 excess phase and the rest (doc/notes/excess_phase.md).
+`make flow` places and routes sar with the stock OpenROAD flow in build/flow/ and prints the bench flow's
+figures (doc/flow.md).
 `make cell` characterises one gm_cell at every code (doc/notes/cell.md), and `make headroom` gives
 the stack margins from the gm/ID tables.
 `.ci/run` installs what the project uses and calls `make check`. On a clean clone of commit 2a303b3
