@@ -11,7 +11,7 @@ EXTRACTED := build/extracted/gm_cell_merged.spice
 MODEL_OSDI := build/veriloga/gm_cell.osdi
 
 .PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
-  excess-phase model
+  excess-phase model flow
 
 all: venv tables logic model
 
@@ -98,6 +98,10 @@ check: test layout drc-magic extracted
 	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# sar through the stock OpenROAD flow, with its figures from the routed design
+flow: venv
+	sh flow/run.sh
 
 include rtl/rtl.mk
 
