@@ -53,7 +53,7 @@ First review
      - A 64-clock wait lets the MSB window run with the bias still settling, so a wrong MSB is kept.
      - breaks code and cutoff at power-up
      - The search waits 192 clocks (6 us) after reset.
-     - ``tests/sar_tb.sv``; top bench from a supply ramp
+     - logic bench (``benches/logic_tb.sv``); top bench from a supply ramp
    * - R6
      - The CI time was counted with one run per bench and corner, without the noise run, the
        mismatch samples and the faults.

@@ -22,4 +22,4 @@ $(SAR_LIB): $(SAR_RTL) rtl/rtl.mk
 	@! grep -q -e '-march=native' $(SAR_BUILD)/vlnggen.log || { rm -f $@; echo "rtl.mk: error: $@ was compiled with -march=native (check CXXFLAGS)" >&2; exit 1; }
 
 logic-test: venv logic
-	$(PY) -m pytest -q tests/test_sar.py
+	$(PY) -m pytest -q tests/test_sar.py tests/test_logic.py

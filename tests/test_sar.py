@@ -1,10 +1,9 @@
-"""Calibration logic sar: the RTL testbench, the d_cosim library in ngspice, and the drivers' edges.
+"""Calibration logic sar: lint, the d_cosim library in ngspice, and the drivers' edges.
 
 Run from the top folder: build/venv/bin/python -m pytest -q tests/test_sar.py
 (`make logic-test` does the same after building the library).
 """
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -43,24 +42,7 @@ class CosimError(RuntimeError):
     """The cosimulation could not run as meant (library missing or not loaded)."""
 
 
-# ---------------------------------------------------------------- RTL testbench
-
-def test_rtl_testbench():
-    folder = BUILD / "tb"
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / "sar_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(vvp),
-                            str(ROOT / "rtl" / "sar.sv"), str(ROOT / "tests" / "sar_tb.sv")],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
-    assert "warning" not in (build.stdout + build.stderr).lower(), build.stdout + build.stderr
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
-    (folder / "sar_tb.log").write_text(run.stdout + run.stderr)
-    found = re.search(r"sar_tb: (\d+) checks, (\d+) failures", run.stdout)
-    assert found, run.stdout[-2000:] + run.stderr
-    assert int(found[2]) == 0, run.stdout[-4000:]
-    assert int(found[1]) > 15000, "the testbench ran fewer checks than it should"
-
+# ---------------------------------------------------------------- RTL
 
 def test_rtl_lint():
     lint = subprocess.run(["verilator", "--lint-only", "-Wall", str(ROOT / "rtl" / "sar_cosim.v"),
