@@ -38,8 +38,8 @@ REPLICA_NODES = ("intp", "intn")
 FILTER_LEVELS = {**dict.fromkeys(FILTER_NODES, "vcm"), **dict.fromkeys(REPLICA_NODES, "vcmr")}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CODE_NET = re.compile(r"c[0-4](_n)?$")
-# nets that follow the trim code: code lines and driver inputs, trim gates (g4p) and sink switch nodes (s4)
-CODE_NODE = re.compile(r"(d_)?code[0-4](_n)?|g[0-4][pn]|s[0-4]")
+# nets that follow the trim code: code lines and driver inputs, trim branch drains (d4p) and sink switch nodes (s4)
+CODE_NODE = re.compile(r"(d_)?code[0-4](_n)?|d[0-4][pn]|s[0-4]")
 
 
 class NetlistError(RuntimeError):

@@ -17,8 +17,10 @@ CODES = (0, 31)
 SWING = 0.075
 CASES = [(inputs, outputs) for inputs in (1, -1) for outputs in (1, -1)]
 
-# nets of the signal path: X, S, the mirror drains, the outputs and the output sinks' drains, each side
-SIGNAL_NETS = {"xp", "xn", "xp_c", "xn_c", "sp", "sn", "dp", "dn_p", "outp", "outn", "sp_n", "sn_n"}
+# nets of the signal path: X, S, the mirror drains, the trim branches' drains, the outputs and the output
+# sinks' drains, each side
+TRIM_DRAINS = {f"d{bit}{side}" for bit in range(5) for side in "pn"}
+SIGNAL_NETS = {"xp", "xn", "xp_c", "xn_c", "sp", "sn", "dp", "dn_p", "outp", "outn", "sp_n", "sn_n"} | TRIM_DRAINS
 SWITCH_GATE = re.compile(r"c[0-4](_n)?")
 CLAMP_GATES = {"lp", "ln"}
 # a device carrying less than this is an off trim branch, whose saturation voltage means nothing
@@ -27,7 +29,7 @@ OFF_CURRENT = 50e-9
 GROUPS = [
     ("followers", lambda d, g, s: g in ("inp", "inn")),
     ("m2", lambda d, g, s: {d, s} & {"sp", "sn"} and "vdd" in (d, s)),
-    ("mirror", lambda d, g, s: {d, s} & {"dp", "dn_p"} and "vdd" in (d, s)),
+    ("mirror", lambda d, g, s: {d, s} & ({"dp", "dn_p"} | TRIM_DRAINS) and "vdd" in (d, s)),
     ("pmos_cascodes", lambda d, g, s: {d, s} & {"dp", "dn_p"} and {d, s} & {"outp", "outn"}),
     ("nmos_cascodes", lambda d, g, s: {d, s} & {"sp_n", "sn_n"} and {d, s} & {"outp", "outn"}),
     ("output_sinks", lambda d, g, s: {d, s} & {"sp_n", "sn_n"} and "vss" in (d, s)),
@@ -39,7 +41,7 @@ def signal_devices(text):
     """[(instance, model, group)] of the MOS devices of the signal path in subckt gm_cell of `text`.
 
     Devices are found by their nets, so renumbered and drain-source swapped devices of an extraction
-    are found alike. Trim gate switches, the clamp of X and the layout's dummies are left out.
+    are found alike. Trim switches and pull-ups, the clamp of X and the layout's dummies are left out.
     """
     lines = loops.logical_lines(text)
     first, last = loops.subckt_span(lines, "gm_cell")

@@ -253,7 +253,7 @@ def noise_group(model, nets):
         return "x_sinks"
     if (ends | {gate}) & {"lp", "ln", "xdp", "xdn"}:
         return "clamp_damping"
-    if (pmos and "vdd" in ends and ends & {"dp", "dn_p"}) or any(re.fullmatch(r"g[0-4][pn]", net) for net in ends):
+    if (pmos and "vdd" in ends and ends & {"dp", "dn_p"}) or any(re.fullmatch(r"d[0-4][pn]", net) for net in ends):
         return "mirror_trim"
     if pmos and ends & {"outp", "outn"}:
         return "pmos_cascodes"

@@ -1,4 +1,4 @@
-* flipped super-source-follower transconductor with 5-bit gate-switched trim and CMFB
+* flipped super-source-follower transconductor with 5-bit drain-switched trim and CMFB
 
 .subckt gm_cell vdd vss inp inn outp outn ibias vcm cms c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n
 
@@ -83,71 +83,64 @@ xscn sn_n cmo vss vss sg13_lv_nmos w=2u l=0.5u
 * CMFB share, steered by cmo
 
 * trim branches: a unit is 1/57 of M2 (0.7/0.5) and 0.79 uA of sink
+* the branch gates sit on gp and gn at every code and a drain switch joins the branch to the mirror
+* output, so the gate node's capacitance and the signal's delay do not follow the code. The switches
+* are 0.5/0.13 a unit, about 8 mV at slow, and a pull-up holds an open branch's drain at vdd.
 * the sink fingers are 0.61 um wide, 16% over scale, because at that width they carry 14% less than the reference
-xbp4 dp g4p vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=16
-xbn4 dn_p g4n vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=16
-xtp4a gp c4 g4p vss sg13_lv_nmos w=0.5u l=0.13u
-xtp4b gp c4_n g4p vdd sg13_lv_pmos w=1u l=0.13u
-xup4 g4p c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xtn4a gn c4 g4n vss sg13_lv_nmos w=0.5u l=0.13u
-xtn4b gn c4_n g4n vdd sg13_lv_pmos w=1u l=0.13u
-xun4 g4n c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbp4 d4p gp vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=16
+xwp4 d4p c4_n dp vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xyp4 d4p c4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn4 d4n gn vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=16
+xwn4 d4n c4_n dn_p vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xyn4 d4n c4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsp4 sp_n s4 vss vss sg13_lv_nmos w=9.76u l=1u ng=16
 xsn4 sn_n s4 vss vss sg13_lv_nmos w=9.76u l=1u ng=16
 xts4a vbn c4 s4 vss sg13_lv_nmos w=0.5u l=0.13u
 xts4b vbn c4_n s4 vdd sg13_lv_pmos w=1u l=0.13u
 xds4 s4 c4_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp3 dp g3p vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=8
-xbn3 dn_p g3n vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=8
-xtp3a gp c3 g3p vss sg13_lv_nmos w=0.5u l=0.13u
-xtp3b gp c3_n g3p vdd sg13_lv_pmos w=1u l=0.13u
-xup3 g3p c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xtn3a gn c3 g3n vss sg13_lv_nmos w=0.5u l=0.13u
-xtn3b gn c3_n g3n vdd sg13_lv_pmos w=1u l=0.13u
-xun3 g3n c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbp3 d3p gp vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=8
+xwp3 d3p c3_n dp vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xyp3 d3p c3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn3 d3n gn vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=8
+xwn3 d3n c3_n dn_p vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xyn3 d3n c3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsp3 sp_n s3 vss vss sg13_lv_nmos w=4.88u l=1u ng=8
 xsn3 sn_n s3 vss vss sg13_lv_nmos w=4.88u l=1u ng=8
 xts3a vbn c3 s3 vss sg13_lv_nmos w=0.5u l=0.13u
 xts3b vbn c3_n s3 vdd sg13_lv_pmos w=1u l=0.13u
 xds3 s3 c3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp2 dp g2p vdd vdd sg13_lv_pmos w=2.8u l=0.5u ng=4
-xbn2 dn_p g2n vdd vdd sg13_lv_pmos w=2.8u l=0.5u ng=4
-xtp2a gp c2 g2p vss sg13_lv_nmos w=0.5u l=0.13u
-xtp2b gp c2_n g2p vdd sg13_lv_pmos w=1u l=0.13u
-xup2 g2p c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xtn2a gn c2 g2n vss sg13_lv_nmos w=0.5u l=0.13u
-xtn2b gn c2_n g2n vdd sg13_lv_pmos w=1u l=0.13u
-xun2 g2n c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbp2 d2p gp vdd vdd sg13_lv_pmos w=2.8u l=0.5u ng=4
+xwp2 d2p c2_n dp vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xyp2 d2p c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn2 d2n gn vdd vdd sg13_lv_pmos w=2.8u l=0.5u ng=4
+xwn2 d2n c2_n dn_p vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xyn2 d2n c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsp2 sp_n s2 vss vss sg13_lv_nmos w=2.44u l=1u ng=4
 xsn2 sn_n s2 vss vss sg13_lv_nmos w=2.44u l=1u ng=4
 xts2a vbn c2 s2 vss sg13_lv_nmos w=0.5u l=0.13u
 xts2b vbn c2_n s2 vdd sg13_lv_pmos w=1u l=0.13u
 xds2 s2 c2_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp1 dp g1p vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=2
-xbn1 dn_p g1n vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=2
-xtp1a gp c1 g1p vss sg13_lv_nmos w=0.5u l=0.13u
-xtp1b gp c1_n g1p vdd sg13_lv_pmos w=1u l=0.13u
-xup1 g1p c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xtn1a gn c1 g1n vss sg13_lv_nmos w=0.5u l=0.13u
-xtn1b gn c1_n g1n vdd sg13_lv_pmos w=1u l=0.13u
-xun1 g1n c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbp1 d1p gp vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=2
+xwp1 d1p c1_n dp vdd sg13_lv_pmos w=1u l=0.13u
+xyp1 d1p c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn1 d1n gn vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=2
+xwn1 d1n c1_n dn_p vdd sg13_lv_pmos w=1u l=0.13u
+xyn1 d1n c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsp1 sp_n s1 vss vss sg13_lv_nmos w=1.22u l=1u ng=2
 xsn1 sn_n s1 vss vss sg13_lv_nmos w=1.22u l=1u ng=2
 xts1a vbn c1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xts1b vbn c1_n s1 vdd sg13_lv_pmos w=1u l=0.13u
 xds1 s1 c1_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp0 dp g0p vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xbn0 dn_p g0n vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xtp0a gp c0 g0p vss sg13_lv_nmos w=0.5u l=0.13u
-xtp0b gp c0_n g0p vdd sg13_lv_pmos w=1u l=0.13u
-xup0 g0p c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xtn0a gn c0 g0n vss sg13_lv_nmos w=0.5u l=0.13u
-xtn0b gn c0_n g0n vdd sg13_lv_pmos w=1u l=0.13u
-xun0 g0n c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbp0 d0p gp vdd vdd sg13_lv_pmos w=0.7u l=0.5u
+xwp0 d0p c0_n dp vdd sg13_lv_pmos w=0.5u l=0.13u
+xyp0 d0p c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn0 d0n gn vdd vdd sg13_lv_pmos w=0.7u l=0.5u
+xwn0 d0n c0_n dn_p vdd sg13_lv_pmos w=0.5u l=0.13u
+xyn0 d0n c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsp0 sp_n s0 vss vss sg13_lv_nmos w=0.61u l=1u
 xsn0 sn_n s0 vss vss sg13_lv_nmos w=0.61u l=1u
 xts0a vbn c0 s0 vss sg13_lv_nmos w=0.5u l=0.13u

@@ -40,8 +40,7 @@ PLACEMENT = [
     place("pmos", ["xca", "xct", "xcb"]),
     place("nmos", ["xla", "xlb"] + [f"xts{bit}a" for bit in TRIM_BITS] + [f"xds{bit}" for bit in TRIM_BITS]
           + ["xnq", "xnqc", "xnb", "xnbc", "xnpc", "xnp"]),
-    place("nmos", ["xllp", "xlcp"] + [f"xtp{bit}a" for bit in TRIM_BITS] + [f"xtn{bit}a" for bit in TRIM_BITS_UP]
-          + ["xlcn", "xlln"]),
+    place("nmos", ["xllp", "xlcp", "xlcn", "xlln"]),
     place("nmos", array([f"xs{side}{bit}" for bit in TRIM_BITS for side in "pn"], rows=2)),
     place("nmos", array(["xi1pc", "xi1nc", "xsfp", "xsfn", "xscp", "xscn"])),
     place("nmos", array(["xi1p", "xi1n", "xcnp", "xcnn"])),
@@ -50,9 +49,9 @@ PLACEMENT = [
     place("pmos", array(["xm2p", "xm2n", "xm3p", "xm3n"] + [f"xb{side}{bit}" for bit in TRIM_BITS for side in "pn"],
                         rows=4)),
     place("pmos", ["xlrp", "xlsp", "xcpp", "xpq", "xpb", "xcpn", "xlsn", "xlrn"]),
-    place("pmos", [f"xtp{bit}b" for bit in TRIM_BITS] + [f"xup{bit}" for bit in TRIM_BITS]
-          + [f"xts{bit}b" for bit in TRIM_BITS] + [f"xun{bit}" for bit in TRIM_BITS_UP]
-          + [f"xtn{bit}b" for bit in TRIM_BITS_UP]),
+    place("pmos", [f"xwp{bit}" for bit in TRIM_BITS] + [f"xyp{bit}" for bit in TRIM_BITS]
+          + [f"xts{bit}b" for bit in TRIM_BITS] + [f"xyn{bit}" for bit in TRIM_BITS_UP]
+          + [f"xwn{bit}" for bit in TRIM_BITS_UP]),
     place("caps", ["xdcp", "xcbp", "xcbn", "xdcn"]),
 ]
 

@@ -104,8 +104,8 @@ def cell_body(path=ROOT / "cells" / "gm_cell.spice", name="gm_cell"):
 
 def test_cut_gate_bus():
     body, moved = loops.break_net(cell_body(), "gp", loops.gate_or_switch_load)
-    switches = [f"xtp{bit}{half}" for bit in range(5) for half in "ab"]
-    assert moved == sorted(["xm2p", "xm3p", "xlrp", *switches])
+    branches = [f"xbp{bit}" for bit in range(5)]
+    assert moved == sorted(["xm2p", "xm3p", "xlrp", *branches])
     assert len(body) == len(cell_body()) + 2
     drivers = [line.split()[0] for line in body if " gp " in f" {line} "]
     assert sorted(drivers) == ["iloop_gp", "vloop_gp", "xcbp", "xlsp", "xrlp"]

@@ -45,7 +45,8 @@ def test_groups_of_the_schematic():
     assert group["xsfp"] == group["xscp"] == "output_sinks"
     assert group["xi1p"] == group["xi1pc"] == "x_sinks"
     # switches, clamps and the CMFB are not in the signal path
-    assert not {"xtp4a", "xtp4b", "xlcp", "xlrp", "xca", "xla"} & set(group)
+    assert group["xbn0"] == "mirror"
+    assert not {"xwp4", "xyp4", "xwn0", "xlcp", "xlrp", "xca", "xla"} & set(group)
 
 
 def test_extraction_names_and_dummy():

@@ -276,7 +276,7 @@ def test_filter_deck_code(tmp_path):
 EXPECTED_GROUPS = {
     "followers": ["xm1p", "xm1n"], "m2": ["xm2p", "xm2n"], "x_sinks": ["xi1p", "xi1pc", "xi1nc"],
     "level_shift": ["xlsp", "xrlp", "xlsn", "xrln"],
-    "mirror_trim": ["xm3p", "xm3n", "xbp4", "xbn0", "xtp4a", "xtn2b", "xup0", "xun3"],
+    "mirror_trim": ["xm3p", "xm3n", "xbp4", "xbn0", "xwp4", "xwn2", "xyp0", "xyn3"],
     "pmos_cascodes": ["xcpp", "xcpn"], "nmos_cascodes": ["xcnp", "xcnn"],
     "output_sinks": ["xsfp", "xsfn", "xscp", "xscn", "xsp4", "xsn0", "xts2a", "xts1b", "xds0"],
     "cmfb": ["xct", "xca", "xcb", "xla", "xlb", "xrz", "xrsp", "xrsn"], "resistor": ["xr"],
