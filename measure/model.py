@@ -72,9 +72,10 @@ def white_and_flicker(f, density, low, high):
     power = density[inside] ** 2
     basis = np.stack([np.ones(power.size), 1 / f[inside]], axis=1) / power[:, None]
     white, flicker = np.linalg.lstsq(basis, np.ones(power.size), rcond=None)[0]
-    if white <= 0 or flicker < 0:
+    # a flicker term below the fit's rounding is zero
+    if white <= 0 or flicker < -1e-9 * white * high:
         raise MeasureError(f"noise density is no white plus flicker noise (white {white:.3g}, flicker {flicker:.3g})")
-    return float(white), float(flicker)
+    return float(white), max(float(flicker), 0.0)
 
 
 def steps(fc):
