@@ -9,9 +9,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/gds/gm_cell.gds
 EXTRACTED := build/extracted/gm_cell_merged.spice
 MODEL_OSDI := build/veriloga/gm_cell.osdi
+RUN ?= build/signoff/modilp
+COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
-  excess-phase model flow
+  excess-phase model flow plots
 
 all: venv tables logic model
 
@@ -98,6 +100,11 @@ check: test layout drc-magic extracted
 	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the datasheet's plots from a whole sign-off run; the run folder names no commit, so COMMIT does, and the
+# script checks it against the input hashes in the run's report.json
+plots: venv
+	$(PY) scripts/plots.py $(RUN) doc/plots --commit $(COMMIT)
 
 # sar through the stock OpenROAD flow, with its figures from the routed design
 flow: venv
