@@ -65,7 +65,7 @@ First review
        to 1 step nears the 2.5% limit.
      - costs cutoff margin
      - The LSB is 2.3% of the code-0 gm and the decision point is 1.010 MHz.
-     - trim bench at every corner; model trim sweep (pending)
+     - trim bench at every corner; model bench (trim_step, trim_monotonic) and ``make model-sweep``
    * - R8
      - Plain NMOS sinks give 9 to 23 uS each, so the node gain is about 20 dB, the tone gain is
        1.4 dB low and the replica integrates 6% short.
@@ -126,7 +126,8 @@ Second review
        fc_error_pct passes a cut-off 10% low, and a magnitude understates a sigma.
      - model and mismatch rows pass on bad figures
      - fc_error_pct is a magnitude; mismatch_pct and offset_pct are signed.
-     - tests of the measurement code with errors of both signs; model bench pending
+     - tests of the measurement code with errors of both signs; model bench (fc_error_pct is the
+       magnitude of the worst of codes 0, 16 and 31)
 
 Third review
 ------------
@@ -236,17 +237,44 @@ the extracted gm_cell unless the row says otherwise.
      - At fast the cell's a3 changes sign near code 22, so one cubic term for every code gets the
        model's spectra wrong.
      - model's long spectra wrong
-     - None yet. The model fits a3 and a5 at each code when it is built.
-     - model bench (pending)
+     - The model fits a3 and a5 at each code, from the extracted cell at the bench's corner.
+     - model bench (static HD3 of cell and model at codes 0, 22 and 31); ``make model-spectra``
    * - T11
      - A model without the cell's input and output capacitance and excess phase lands about 1.3%
        under the transistors' cut-off.
      - uses most of the model_cutoff row
-     - None yet. The model carries both capacitances and one pole for the excess phase.
-     - model bench (pending)
+     - The model carries both capacitances and one pole for the excess phase, each fitted at each
+       code.
+     - model bench (model_cutoff) at every corner
    * - T12
      - No locked limits for the drawn gm_cell, so its DRC and LVS would never be judged.
      - blocks the drawn core's sign-off
      - signoff/gm_cell.toml includes the locked gm_cell limits and judges the drawn cell on
        ssf_phase_margin with the cell_loop bench, and on DRC, LVS and extraction.
      - ``signoff run signoff/gm_cell.toml``
+
+Changes after the third review
+------------------------------
+
+The trim branches changed from gate switching to drain switching after the model bench's trim-code
+sweep on the extracted cell found cut-off steps of 2.53 to 2.94% (doc/notes/trim_switch.md). The
+change was not put to a separate reader. The cases it bears on are covered by runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 28 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Gate-switched trim: a branch that is switched on hangs its gate wiring (39 to 93 fF) on the
+       gate bus, and at slow the transmission gates near mid-supply add a few ns of RC, so the
+       cell's excess phase follows the code and the cut-off steps reach 2.94% at slow.
+     - breaks trim_step
+     - Each branch keeps its gate on the bus and reaches the mirror output through a pmos drain
+       switch of 0.5/0.13 a unit, with a pull-up that holds an open branch's drain at vdd.
+     - model bench (trim_step, trim_monotonic) at every corner; ssf_loop, saturation, trim and top
+       in CI

@@ -1,61 +1,151 @@
 # MODILP datasheet
 
-MODILP is a third-order Butterworth gm-C low-pass filter with a 1 MHz cut-off, calibrated at
-power-up, for IHP SG13G2 at 1.14 to 1.26 V and -40 to 105 C.
+MODILP is a fully differential third-order Butterworth gm-C low-pass filter with a 1 MHz cut-off,
+calibrated at power-up to within 5%, for the baseband of an industrial wireless-sensor receiver on
+IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 105 C. Its transconductor is the
+super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanometer CMOS, Sections
+4.2 and 5.6.3), ported to the kit's 1.2 V sg13_lv devices, rppd resistors and cap_cmim capacitors.
+
+## Block diagram
+
+```
+                 Ga            Gc            Ge
+ inp, inn ──R──>─┬── v1 ──>────┬── v2 ──>────┬── outp, outn ──> next stage (0.5 pF)
+                 │  C1, Gb     │  C2, Gd<-v3 │  C3, Gq
+                 │  (v1 to v1) │             │  (v3 to v3)
+
+ refp, refn ──>── Gr ──>── Cr (int_rst) ──> StrongARM ──<── thp, thn
+                  chop                      strobe │ cmp
+ clk, rst_n ──────────────────> sar <──────────────┘
+                                 │ code[4:0], int_rst, strobe, chop, done
+                                 └──> kit inverter pairs ──> Ga to Gq, Gr, pins
+ iref ──> bias ──> one cascoded current a cell, vcm, vcmr
+```
 
 ## Operation
 
+### Filter
+
 The filter is a lossy integrator (Ga, Gb, C1) followed by a two-integrator biquad (Gc, Gd, C2 and
-Ge, Gq, C3). All six transconductors are equal, and each node holds 31.5 pF in two halves with
-swapped plates, each half two cap_cmim devices. A grounded capacitor of 1 pF a side (0.5 pF at the
-output, which carries the load's own 0.5 pF) gives each node the common-mode capacitance on which
-the CMFB loops cross over. Gb, Gd and Gq have crossed outputs because the cell does not invert. The
-DC gain is 1 and the biquad's Q is 1.
+Ge, Gq, C3), which together give the third-order Butterworth response with unity DC gain and a
+biquad Q of 1 (Analog Filters in Nanometer CMOS, Section 2.3.1). All six transconductors are
+equal. Each node holds about 31.5 pF: two halves of 15.3 pF with swapped plates, each half two
+cap_cmim devices, and a grounded capacitor of 1 pF a side (0.5 pF at the output, which carries the
+load's own 0.5 pF) on which the common-mode loops cross over. Gb, Gd and Gq have crossed outputs
+because the cell does not invert.
 
-Each transconductor is a flipped super-source follower. Per side, a PMOS follower M1 in its own
-n-well carries a fixed 45 uA, and M2 supplies its source, so the input difference appears across a
-5 kOhm rppd resistor between the two sources. The current of M2 is copied to the output by a
-cascoded PMOS mirror. The output carries cascoded NMOS sinks, part of which the cell's own CMFB
-amplifier sets from two 2 MOhm sense resistors.
+### Transconductor
 
-After rst_n rises, the search waits 192 clocks for the bias and the common-mode loops to settle.
-For each bit from the MSB it resets the replica integrator for 5 clocks, integrates the 125 mV
-reference on the replica for 16 clocks (500 ns at 32 MHz), strobes the comparator against the
-396.6 mV threshold and keeps the bit unless the replica crossed the threshold. The decision point
-is 1.010 MHz. After 302 clocks done is asserted and the code is held until the next reset.
+Per side, a PMOS follower M1 (256/0.5) in its own n-well carries a fixed 45 uA, and M2 supplies its
+source, so the input difference appears across a 5 kOhm rppd resistor R between the two sources
+(Analog Filters in Nanometer CMOS, Section 4.2). The X node drives M2's gate (gp, gn) through a
+0.27 V level shift. The current of M2 is copied to the output by a cascoded PMOS mirror of 41 units
+of 1/57 of M2, and the trim adds binary branches of 1 to 16 units, so gm runs from 1 to 1.74 times
+its code-0 value in steps of 2.4% of it. Each branch keeps its gate on gp and reaches the mirror
+output through its own drain switch (Section 4.3 of the same book describes both gate and series
+switching), so the load on gp and the cell's excess phase do not follow the code. The output carries
+cascoded NMOS sinks, of which one share is fixed, one follows the code and one is set by the cell's
+own CMFB amplifier from two 2 MOhm rhigh sense resistors (Section 4.4).
+
+### Calibration
+
+The replica cell Gr integrates the 125 mV reference onto Cr, which matches the filter's node
+capacitance less the share that the cells' excess phase offsets. While int_rst is high, Gr's gates
+are held at vcm and Cr is shorted. A StrongARM comparator with two input pairs decides whether the
+replica output has passed the 396.6 mV threshold at the end of a window of 16 clock periods
+(500 ns at 32 MHz), which places the decision point at gm/C = 396.6 / (125 x 500 ns), a cut-off of
+1.010 MHz. Gr is chopped in the middle of each window, so its own offset integrates with both signs
+and cancels.
+
+After rst_n rises, sar waits 192 clock periods for the bias and the common-mode loops to settle.
+For each bit from the MSB it sets the bit, resets the replica for 5 periods, integrates for 16,
+strobes the comparator for one period and clears the bit at the next edge when the comparator
+reads 1. After 302 periods (9.4 us) done is asserted and the code is held, with int_rst high and the
+strobe low, until the next reset. The search keeps the largest code whose cut-off lies below the
+decision point, so it lands between 1.2% low and 1.0% high of it.
+
+| output | reset value | function |
+|---|---|---|
+| code[4:0] | 16 | trim code of the seven cells |
+| int_rst | 1 | replica reset |
+| strobe | 0 | comparator clock, one period |
+| chop | 0 | replica chopper, second half of each window |
+| done | 0 | search finished, code final |
+
+## Pins
+
+| pin | direction | requirement or load |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V; 1.72 mA at tt; the benches ramp the supply in 1 us through 0.2 Ohm |
+| iref | input | 10 uA into the pin from vdd; the pin sits at 0.42 V (fast) to 0.62 V (slow), so the source must comply down to 0.52 V below vdd; at most 2 pF |
+| inp, inn | input | common mode at vcm, 300 mVpp differential (75 mV a side); source at most 1 kOhm and 1 pF a side |
+| outp, outn | output | at most 0.5 pF a side and no resistive load; the common mode sits at vcm |
+| vcm | output | input common mode for the driving stage, 0.36 V (slow) to 0.70 V (fast); gate loads of at most 1 pF |
+| refp, refn | input | 125 mV floating reference, at most 2 kOhm and 20 pF a pin, means matched to thp and thn within 200 Ohm (Calibration pins) |
+| thp, thn | input | 396.6 mV floating threshold, common mode set inside; as refp and refn |
+| clk | input | 32 MHz, rail to rail, from 50 Ohm with 1 ns edges |
+| rst_n | input | low resets; a calibration starts when it rises. It must rise within 0 to 6.25 ns after a rising clock edge (sar has no reset synchroniser); through at most 1 kOhm and 1 pF |
+| code[4:0], done | output | kit inverter outputs; done may drive 0.5 pF, each code line carries the trim switches of the seven cells |
+
+## Specification
+
+The figures below come from the whole sign-off run `signoff run signoff/modilp.toml` (rows judged
+at tt, slow and fast) on the commit named under Runs, with the drawn and extracted gm_cell in every
+filter cell and Gr, and the bias block, the comparator, the logic drivers and the passives on their
+schematics. Model figures come from the Verilog-A model whose parameters the model bench extracts
+from the extracted cell at the same corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V,
+-40 C, worst-case passives) and fast (ff, 1.26 V, 105 C, best-case passives).
+
+SPECIFICATION_TABLE
+
+## Verilog-A model
+
+veriloga/gm_cell.va is compiled by OpenVAF (`make model`) and loaded from [spice] osdi. It models
+one cell at one trim code, with the equations below, and one model card a code.
+
+| parameter | meaning | block simulation of the extracted cell |
+|---|---|---|
+| gm | slope of the output current at zero input | DC sweep of the input with the outputs held, odd cubic over +/- 20 mV |
+| a3, a5 | third- and fifth-order terms, i = gm v + a3 v^3 + a5 v^5 | odd part of the same sweep less gm v, fitted over +/- 150 mV |
+| go | differential output conductance | DC sweep of the held output difference |
+| cin, cout | input and output capacitance a side | .ac at 1 MHz, input driven, then output driven |
+| fp | one pole for the cell's excess phase | lag of the output current at 1 MHz |
+| sw, sf | input-referred white (V^2/Hz) and flicker (V^2) noise | .noise from 1 kHz to 1 MHz, S = sw + sf / f |
+| gcm | common-mode conductance to vcm | fixed at 100 uS, a DC stand-in for the CMFB |
+
+The outputs are held differentially while their common mode is left to the cell's own CMFB, and
+the code reaches the cell through the kit's inverter pairs. The model bench builds the filter from
+model cells and the kit's capacitors and compares it with the transistor filter at codes 0, 16 and 31.
+tests/test_model_va.py checks the compiled model against its own equations in ngspice.
+
+MODEL_TABLE
+
+At fast, a3 changes sign near code 22, where the cell's static HD3 falls to about -119 dBc. The model
+reads -113 dBc there, 6 dB apart at a level far below the tone's, and within 0.2 dB at codes 0 and 31.
+
+## Logic
+
+sar is synthesisable SystemVerilog (rtl/sar.sv). The logic bench runs a self-checking testbench
+around a real-valued model of the replica and comparator for every answer from 0 to 31 and both
+ends, and a reset test that asserts rst_n in every state and before the first clock edge and counts
+unknown outputs (doc/logic.md). The stock OpenROAD flow places and routes sar on sg13g2_stdcell at
+32 MHz with the slow and fast Liberty corners and a 5% derate (doc/flow.md).
 
 ## Changes from the published cell
 
-| item | published cell | here | reason |
+| item | published cell (0.12 um, Section 4.6) | here | reason |
 |---|---|---|---|
-| supply and followers | 1.5 V, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, 0.27 V level shift between X and the gate bus | the PMOS follower has no body effect, and the window without a shift is narrower than the tone needs |
-| common mode | fixed | vcm from a replica of M1 and M2 referred to VDD, buffered | the follower window moves with the threshold voltages, and vcm runs from 0.36 V at slow to 0.70 V at fast (make cell, schematic) |
-| mirror ratio | 1:1 | 41/57 at code 0 plus binary branches of 1 to 16 units of 1/57 | trim without a switch in the signal path, and a range that holds the crossings between codes 2 and 29 |
-| resistor | silicided-blocked p+ poly | rppd, 260 Ohm/sq | the kit's linear poly resistor |
-| follower loop | no damping | series 2 kOhm and 0.22 pF from X to VDD, clamp of X from below | the gate bus carries up to 1.71 times its code-0 load, and the level shift adds a pole |
-| output sinks | plain | cascoded, with a wide-swing bias | plain sinks leave 20 dB of node gain and a tone gain 1.4 dB low |
-
-## Performance
-
-The sign-off figures at tt, slow and fast are in the results table of the README. The cell's own
-figures below come from `make cell` on the schematic (doc/notes/cell.md).
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| vcm (V) | 0.520 | 0.361 | 0.697 |
-| gm at code 0 (uS) | 144.1 | 133.4 | 156.2 |
-| gm at code 31 (uS) | 250.4 | 232.1 | 270.2 |
-| LSB, share of the code-0 gm (%) | 2.38 | 2.39 | 2.36 |
-| largest cut-off step (%) | 2.40 | 2.40 | 2.39 |
-| differential output conductance, code 0 to 31 (uS) | 0.50 to 0.85 | 0.45 to 0.78 | 0.60 to 0.99 |
-| worst static HD3 of one cell, 75 mV a side (dBc) | -61.4 | -64.4 | -67.7 |
+| headroom | 1.5 V supply, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, a 0.27 V level shift between X and the gate bus, vcm from a replica of M1 and M2 referred to vdd (0.36 V at slow to 0.70 V at fast) | the PMOS follower has no body effect, and without the shift the follower window is narrower than the tone needs |
+| mirror ratios | 1:1 | 41/57 at code 0 plus binary branches of 1 to 16 units of 1/57, each through a drain switch | the range holds the crossings between codes 2 and 28, and a switch in the branch drain leaves the gate node's load the same at every code |
+| resistor type | silicided-blocked p+ poly | rppd, 260 Ohm/sq, 19 squares of 2 um | the kit's linear poly resistor; the width keeps contact resistance under 1% |
+| damping of the follower loop | none | 2 kOhm and 0.22 pF from X to vdd, a clamp of X from below, and a 1.35 pF bypass of the level shift | the gate bus carries M2, the mirror and every trim branch (129 units of 0.7/0.5) at every code, and the level shift adds a pole |
+| output sinks | plain | cascoded, with a wide-swing bias | plain sinks left 20 dB of node gain and a tone gain 1.4 dB low |
 
 ## Calibration pins
 
 The reference and threshold are floating sources. Each pin is tied inside through a 50 kOhm rppd
 resistor (Rt) to its common mode (vcm for the reference, a buffered copy of the replica's sense
-node for the threshold), so the source resistance of the driving circuit divides both. Gr is
-chopped at the middle of each window, so its own offset integrates with both signs and cancels.
+node for the threshold), so the source resistance of the driving circuit divides both.
 
 | pin | function | source resistance | matching | capacitance |
 |---|---|---|---|---|
@@ -84,11 +174,14 @@ The trim bench runs one more calibration at this limit, with 2 kOhm a pin on the
 shift and the charge drawn by Gr's gates both raise the cut-off there, while in the other order
 they partly cancel.
 
+## Plots
+
+PLOTS
+
 ## Known limits
 
-The open items of `signoff/pending` apply. In particular, at the tone's extremes some devices of
-the signal path leave saturation at slow (-25.3 mV, nmos output cascodes) and fast (-13.1 mV,
-X sinks), and the least margin at tt is 10.5 mV (saturation bench on the extracted cell,
-doc/notes/headroom.md). The filter's HD3 still lies between -57.2 and -63.7 dBc over the corners and
-crossings (top bench, extracted cell). Noise at slow and 105 C is 140.1 uVrms (trim bench,
-extracted cell), within the 150 uVrms row.
+KNOWN_LIMITS
+
+## Runs
+
+RUNS
