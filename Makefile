@@ -11,7 +11,7 @@ EXTRACTED := build/extracted/gm_cell_merged.spice
 MODEL_OSDI := build/veriloga/gm_cell.osdi
 
 .PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
-  excess-phase model flow
+  excess-phase model model-sweep model-spectra flow
 
 all: venv tables logic model
 
@@ -85,6 +85,14 @@ extract-time: venv extracted
 # cell at one corner; without CODE the trim testbench's calibration finds the code first
 excess-phase: venv logic extracted
 	$(PY) scripts/excess_phase.py --corner $(CORNER) $(if $(CODE),--code $(CODE))
+
+# the Verilog-A model's trim-code sweep and long spectra at every corner of scripts/kit.py, with parameters from
+# the extracted cell's block simulations; both write doc/model_records.md, the sweep also doc/plots/cutoff_vs_code.png
+model-sweep: venv model extracted
+	$(PY) scripts/model_records.py sweep
+
+model-spectra: venv model extracted
+	$(PY) scripts/model_records.py spectra
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png --width 700

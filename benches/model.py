@@ -217,13 +217,13 @@ def model_filters():
     return "\n\n".join(copies) + "\n"
 
 
-def model_deck(header, cards, ports, vdd, vcm, codes, control, extra=""):
+def model_deck(header, cards, ports, vdd, vcm, codes, control, extra="", source="ac_magnitude=1"):
     filter_ports = loops.ports(FILTER, "filter")
     lines = []
     for code in codes:
         nets = {"vss": "0", "inp": f"inp{code}", "inn": f"inn{code}", "outp": f"outp{code}", "outn": f"outn{code}"}
         nets.update({port: "0" for port in filter_ports if port.startswith("ib") or port in CODE_NETS})
-        lines += [f"xsource{code} inp{code} inn{code} vcm signal_source ac_magnitude=1",
+        lines += [f"xsource{code} inp{code} inn{code} vcm signal_source {source}",
                   f"xfilter{code} " + " ".join(nets.get(port, port) for port in filter_ports) + f" filter_code{code}",
                   f"xload{code} outp{code} outn{code} output_load"]
     newline = "\n"
@@ -246,18 +246,29 @@ vvcm vcm 0 {vcm:.6g}
 """
 
 
+def response_control(codes):
+    responses = [f"let h{code} = (v(outp{code}) - v(outn{code})) / (v(xsource{code}.inp_s) - v(xsource{code}.inn_s))"
+                 for code in codes]
+    return "\n".join([
+        f"ac {SWEEP}",
+        *responses,
+        "wrdata model_ac.txt " + " ".join(f"h{code}" for code in codes),
+    ])
+
+
+def model_cutoffs(folder, codes):
+    f, responses = read_wrdata(folder / "model_ac.txt", [f"h{code}" for code in codes], complex=True)
+    return np.array([cutoff(f, responses[f"h{code}"]) for code in codes])
+
+
 def sweep_control():
     """Static transfer of the model cell at the codes of the static check, then every filter's response."""
     static = " ".join(f"i(vstatic{code})" for code in HD3_CODES)
-    responses = [f"let h{code} = (v(outp{code}) - v(outn{code})) / (v(xsource{code}.inp_s) - v(xsource{code}.inn_s))"
-                 for code in CODES]
     return "\n".join([
         f"dc vsid {-TONE - SWEEP_STEP:g} {TONE + SWEEP_STEP:g} {SWEEP_STEP:g}",
         f"wrdata model_static.txt {static}",
         "destroy all",
-        f"ac {SWEEP}",
-        *responses,
-        "wrdata model_ac.txt " + " ".join(f"h{code}" for code in CODES),
+        response_control(CODES),
     ])
 
 
@@ -288,8 +299,7 @@ def compare(folder, header, netlist, vdd):
 
     kit.ngspice(model_deck(header, cards, ports, vdd, vcm, CODES, sweep_control(), static_cells()), folder, "model",
                 minutes=3)
-    f, responses = read_wrdata(folder / "model_ac.txt", [f"h{code}" for code in CODES], complex=True)
-    model_fc = np.array([cutoff(f, responses[f"h{code}"]) for code in CODES])
+    model_fc = model_cutoffs(folder, CODES)
     v, static = read_wrdata(folder / "model_static.txt", [f"i(vstatic{code})" for code in HD3_CODES])
     model_hd3 = {code: static_hd3(v, static[f"i(vstatic{code})"], TONE) for code in HD3_CODES}
 

@@ -87,6 +87,18 @@ def steps(fc):
     return 100 * np.diff(fc) / fc[:-1]
 
 
+def step_extremes(fc):
+    """Least and largest cut-off step with the lower code of each, and whether every step rises.
+
+    Ties go to the lower code.
+    """
+    step = steps(fc)
+    least, largest = int(np.argmin(step)), int(np.argmax(step))
+    return {"least_pct": float(step[least]), "least_code": least,
+            "largest_pct": float(step[largest]), "largest_code": largest,
+            "rising": bool(np.all(step > 0))}
+
+
 def dynamic_range_db(peak, noise):
     """rms of a sine of differential `peak` over the rms noise, in dB."""
     return 20 * np.log10(positive(peak, "peak") / np.sqrt(2) / positive(noise, "noise"))

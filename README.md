@@ -108,6 +108,9 @@ spacing rules on the GDS (doc/notes/layout_rules.md). `make extract-time` compar
 time of the extracted cell with the schematic, and `make layout-png` draws doc/gm_cell_layout.png.
 `make excess-phase CORNER=C CODE=N` splits the filter's cut-off above gm/(2 pi C) into the cells'
 excess phase and the rest (doc/notes/excess_phase.md).
+`make model-sweep` and `make model-spectra` run the Verilog-A model's trim-code sweep and long spectra at
+every corner of scripts/kit.py, with the parameters of the extracted cell at that corner, and write
+doc/model_records.md (the sweep also doc/plots/cutoff_vs_code.png).
 `make flow` places and routes sar with the stock OpenROAD flow in build/flow/ and prints the bench flow's
 figures (doc/flow.md).
 `make cell` characterises one gm_cell at every code (doc/notes/cell.md), and `make headroom` gives
