@@ -381,12 +381,21 @@ def loop_gain(loop, tag, folder):
 
 # running
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+def environment(bench="loop bench", names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                            "SIGNOFF_VDD")):
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"loop bench: {', '.join(missing)} not set; run it through signoff")
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set; run it through signoff")
     return {name: os.environ[name] for name in names}
+
+
+def command_run(bench):
+    """(run folder, header, netlist, vdd) that signoff hands a command bench; the folder is made."""
+    env = environment(bench, ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve(), \
+        float(env["SIGNOFF_VDD"])
 
 
 def op_values(path):
@@ -537,7 +546,7 @@ def prepare(env, folder):
 
 
 def main(selection, bench, prepare=prepare):
-    env = environment()
+    env = environment(bench)
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     try:

@@ -1,4 +1,3 @@
-import os
 import resource
 import sys
 from pathlib import Path
@@ -39,13 +38,6 @@ NOISE_LOAD = 200e3
 COMMON_MODE_G = 100e-6
 
 CODE_NETS = {f"c{bit}{end}": f"code{bit}{end}" for bit in range(5) for end in ("", "_n")}
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model: {name} is not set; run this bench through signoff")
-    return value
 
 
 # block simulations of the transistor cell
@@ -346,11 +338,7 @@ def figures(found):
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    header = Path(setting("SIGNOFF_HEADER")).resolve()
-    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-    vdd = float(setting("SIGNOFF_VDD"))
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, header, netlist, vdd = loops.command_run("model")
     if not MODEL.is_file():
         print(f"model: no compiled model at {MODEL}; run make", file=sys.stderr)
         return 1

@@ -1,6 +1,5 @@
 """Saturation margin of the signal path of one gm_cell, with the tone's extremes on its inputs and outputs."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -144,16 +143,10 @@ def read_values(path):
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"saturation: {', '.join(missing)} not set; run it through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = loops.command_run("saturation")
     try:
-        devices = signal_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        kit.ngspice(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, devices), folder,
-                    "saturation", minutes=5)
+        devices = signal_devices(netlist.read_text())
+        kit.ngspice(deck(header, netlist, vdd, devices), folder, "saturation", minutes=5)
         group = {instance: name for instance, _, name in devices}
         worst = {}
         for code in CODES:

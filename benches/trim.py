@@ -333,11 +333,7 @@ def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    header = Path(setting("SIGNOFF_HEADER")).resolve()
-    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-    vdd = float(setting("SIGNOFF_VDD"))
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, header, netlist, vdd = loops.command_run("trim")
 
     figures = []
     try:
