@@ -176,11 +176,34 @@ they partly cancel.
 
 ## Plots
 
-PLOTS
+The plots are drawn from the sign-off run named under Runs by `make plots` (doc/plots.md), except
+the cut-off against code, which `make model-sweep` draws from the model (doc/model_records.md). The
+layout of gm_cell is drawn from build/gds/gm_cell.gds by `make layout-png`, and that of sar from the
+flow's GDS (doc/flow.md).
+
+![magnitude response at tt, slow and fast](plots/response.png)
+
+![cut-off against code on the model, every corner](plots/cutoff_vs_code.png)
+
+![calibration at tt](plots/calibration.png)
+
+![output spectrum of the top bench at tt](plots/spectrum.png)
+
+![input noise density](plots/noise.png)
+
+![gm_cell layout](gm_cell_layout.png)
 
 ## Known limits
 
-KNOWN_LIMITS
+The open items of signoff/pending apply. At the tone's extremes some devices of the signal path
+leave saturation at slow (nmos output cascodes) and fast (X sinks), and the least margin at tt is
+about 11 mV against the project's own 50 mV target (saturation bench, doc/notes/headroom.md). The
+filter's HD3 meets its row with more than 17 dB to spare over the corners and crossings all the same.
+The input noise at slow and 105 C meets the 150 uVrms row but not the project's 130 uVrms target
+(doc/notes/noise.md), and the dynamic range on the model is about 58 dB against the stretch row's
+60 dB. The largest cut-off step of the trim sweep lies within 0.03 points of the 2.5% row at fast.
+Only gm_cell is drawn, so the wiring between the filter's cells carries estimated loads, and the
+bias block, the comparator and the drivers are simulated on their schematics.
 
 ## Runs
 

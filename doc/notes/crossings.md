@@ -33,7 +33,9 @@ The table was made with the gate-switched trim. After the change to drain switch
 (doc/notes/trim_switch.md) the trim bench was run again at both crossings with the same commands:
 fast_cold settles at code 2 with a cut-off of 0.968 MHz (0.968 MHz with the sources at the limit),
 37.1 dB at 4 MHz and 121.9 uVrms of noise, and slow_hot settles at code 28 with 1.010 MHz (1.010),
-36.1 dB and 137.1 uVrms. The other benches were not run again at the crossings.
+36.1 dB and 137.1 uVrms. After Cr was re-centred (doc/notes/cr_centre.md), the trim bench's run at
+slow and 105 C, which is the slow_hot crossing, settles at code 29 with 1.025 MHz and 136.3 uVrms;
+fast_cold was not run again. The other benches were not run again at the crossings.
 
 Every row of the specification holds at both crossings. The codes land at 2 and 28, inside the
 target of 2 to 29, after the code-0 mirror went from 43 to 41 units. Before that change the
