@@ -22,46 +22,31 @@ flow() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=$cores "$@" >>"$out/flow.log" 2>&1
 }
 
-# Yosys can hang in its ABC step after ABC has written its result (seen once in CI, under full load), so
-# synthesis runs in a process group of its own, is ended after synth_limit seconds and is run once more
-synth_limit=180
-synthesise() {
-    setsid sh -c "make -C '$FLOW_HOME' DESIGN_CONFIG='$root/flow/config.mk' WORK_HOME='$work' NUM_CORES=$cores synth >>'$out/flow.log' 2>&1" &
-    group=$!
-    waited=0
-    while kill -0 $group 2>/dev/null; do
-        if [ $waited -ge $synth_limit ]; then
-            kill -KILL -- -$group 2>/dev/null
-            wait $group 2>/dev/null
-            return 124
-        fi
-        sleep 1
-        waited=$((waited + 1))
-    done
-    wait $group
-}
-
+# Yosys has hung in its ABC step, with ABC's result written and both processes waiting on each other
+# (seen in whole CI runs, never alone), so synthesis runs under timeout, which ends its whole process
+# group, and up to three times
+synth_limit=120
+attempts=3
 start=$(date +%s)
 : >"$out/flow.log"
-retries=0
-synthesise || {
-    status=$?
+attempt=1
+while :; do
+    status=0
+    timeout -k 10 $synth_limit make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        NUM_CORES=$cores synth >>"$out/flow.log" 2>&1 || status=$?
+    test $status -eq 0 && break
     test $status -eq 124 || { tail -30 "$out/flow.log" >&2; echo "run.sh: synthesis failed, see $out/flow.log" >&2; exit 1; }
-    echo "run.sh: synthesis did not finish in $synth_limit s, so it runs once more" >&2
-    retries=1
+    echo "run.sh: synthesis attempt $attempt did not finish in $synth_limit s" >&2
+    test $attempt -lt $attempts || { echo "run.sh: synthesis did not finish in $attempts attempts" >&2; exit 1; }
+    attempt=$((attempt + 1))
     rm -rf "$work"
-    synthesise || {
-        tail -30 "$out/flow.log" >&2
-        echo "run.sh: synthesis failed or did not finish twice, see $out/flow.log" >&2
-        exit 1
-    }
-}
+done
 flow || {
     tail -30 "$out/flow.log" >&2
     echo "run.sh: the flow failed, see $out/flow.log" >&2
     exit 1
 }
-echo "flow: $(( $(date +%s) - start )) s on $cores cores, synthesis repeated $retries times"
+echo "flow: $(( $(date +%s) - start )) s on $cores cores, synthesis attempts: $attempt"
 
 results=$work/results/ihp-sg13g2/sar/base
 reports=$work/reports/ihp-sg13g2/sar/base

@@ -2,24 +2,28 @@
 
 ## Failure
 
-In the first whole CI run with the flow bench (clean clone, empty HOME, every core busy with the
-spice benches), the bench flow did not finish within its 10 minutes, so flow_route, flow_setup and
-flow_hold gave no value. The flow's log stopped in synthesis at "Extracting gate netlist of module
-sar". ABC had read its script and written output.blif into its temporary folder, but Yosys never
-went on. The same script, run alone with the same empty environment, finished the whole flow in
-51 to 61 s, and three earlier runs of `make flow` and `signoff sim signoff/modilp.toml flow` did too.
+In two whole CI runs (clean clone, empty HOME, signoff running every bench at once), the bench
+flow did not finish within its 10 minutes, so flow_route, flow_setup and flow_hold gave no value.
+Both times the flow's log stopped in synthesis at "Extracting gate netlist of module sar". After
+the second run the processes were still alive 47 minutes later: Yosys was blocked reading ABC's
+output pipe, and ABC (yosys-abc -s) was waiting in select() on its input pipe, after it had written
+output.blif into its temporary folder. Yosys sends ABC its script followed by an echo of
+YOSYS_ABC_DONE and reads until that line, so the line never reached it.
 
 ## Cause
 
-Not found. Yosys's issue tracker has a report of its ABC pass hanging without end with a small
-design ("ABC pass hangs for an indefinite time", YosysHQ/yosys issue 5495), which matches what the
-log shows. The hang was not reproduced here.
+Not found. The same script finished the whole flow in 38 to 61 s in every other run: alone with
+an empty environment, through `signoff sim` with the CI run's own folder path, through `signoff sim`
+called from make, and with ten busy processes loading the machine. Yosys's issue tracker has a
+report of its ABC pass hanging without end ("ABC pass hangs for an indefinite time", YosysHQ/yosys
+issue 5495).
 
 ## Fix
 
-flow/run.sh runs synthesis (`make synth` of the stock flow) in a process group of its own and ends
-the group when synthesis has not finished after 180 s, about 36 times its time when run alone. It
-then removes the flow's work folder and runs synthesis once more. A second failure or time-out
-stops the bench with an error, so the rows get no value rather than a figure from an unfinished
-run. The rest of the flow runs as before. The bench's log (command.log) says when synthesis was
-repeated.
+flow/run.sh runs the stock flow's synthesis (`make synth`) under timeout(1), which ends the whole
+process group, with a limit of 120 s (about 25 times its time when run alone), and tries at most
+three times, removing the flow's work folder between attempts. A synthesis error, or a third
+time-out, stops the bench with an error, so the rows get no value rather than a figure from an
+unfinished run. The rest of the flow runs as before, and the bench's log says how many attempts
+synthesis took. A first version ended synthesis from a shell loop that counted seconds, which did
+not end it within the bench's 10 minutes in the second CI run, for reasons not found.
