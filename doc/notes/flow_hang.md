@@ -27,3 +27,12 @@ time-out, stops the bench with an error, so the rows get no value rather than a 
 unfinished run. The rest of the flow runs as before, and the bench's log says how many attempts
 synthesis took. A first version ended synthesis from a shell loop that counted seconds, which did
 not end it within the bench's 10 minutes in the second CI run, for reasons not found.
+
+## Third run
+
+With synthesis under timeout, the third whole CI run hung in the same place in all three attempts,
+so the hang is certain in a whole `signoff run` and absent from every other way of running the same
+bench. The rows flow_route, flow_setup and flow_hold stand open in signoff/pending with reasons that
+start with "tool:". `make check` runs `make flow-sim` after the whole sign-off runs: it runs the flow
+bench alone with `signoff sim signoff/modilp.toml flow` and stops unless signoff reports all three
+rows met there.
