@@ -21,42 +21,60 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 
 ## Results
 
-Every figure below comes from the drawn and extracted gm_cell (build/extracted/gm_cell_merged.spice)
-in the six filter cells and Gr, with the bias block, the comparator and the logic drivers on their
-schematics, since only gm_cell is drawn. The figures at each corner come from
-`signoff sim signoff/modilp.toml BENCH --corner C` (cell_loop from signoff/gm_cell.toml), and the
-worst case of each row is judged again by the CI's `signoff run`. The corners are tt (1.2 V, 27 C),
-slow (ss, 1.14 V, -40 C, worst-case passives) and fast (ff, 1.26 V, 105 C, best-case passives).
+The extracted column comes from the whole CI run named under Use, with the drawn and extracted
+gm_cell (build/extracted/gm_cell_merged.spice) in the six filter cells and Gr, and the bias block,
+the comparator and the logic drivers on their schematics, since only gm_cell is drawn. The
+schematic column comes from `signoff sim signoff/modilp.toml BENCH --corner C --schematic` on the
+same design, where it was run. The model column comes from the Verilog-A model with parameters from
+the extracted cell's block simulations at the same corner (model bench, and `make model-spectra`
+for HD3). Each cell gives tt / slow / fast, where tt is 1.2 V and 27 C, slow is ss, 1.14 V, -40 C
+with worst-case passives, and fast is ff, 1.26 V, 105 C with best-case passives.
 
-| figure | limit | tt | slow | fast | bench |
+| figure | limit | schematic | extracted | model | bench |
 |---|---|---|---|---|---|
-| cut-off after calibration | 0.95 to 1.05 MHz | 0.976 | 1.020 | 0.983 | trim |
-| cut-off with the calibration sources at the datasheet's limit | 0.95 to 1.05 MHz | 0.994 | 1.020 | 0.983 | trim |
-| settled code | 1 to 30 | 13 | 25 | 4 | top |
-| attenuation at 4 MHz | at least 30 dB | 36.9 | 36.3 | 36.8 | trim |
-| HD3, 300 mVpp at 200 kHz | at most -40 dBc (stretch -50 dBc) | -60.3 | -63.2 | -61.7 | top |
-| tone gain at 200 kHz | within 0.5 dB (tt), 1 dB | -0.17 | -0.17 | -0.20 | top |
-| code held after done | 1 | 1 | 1 | 1 | top |
-| start-up of every common mode | at most 5 us | 2.44 | 2.59 | 2.81 | top |
-| supply current | at most 2.5 mA (tt) | 1.72 | 1.81 | 1.71 | top |
-| least super-source-follower phase margin | at least 45 deg | 75.1 | 75.4 | 76.6 | ssf_loop |
-| the same, one drawn gm_cell loaded by its next stage (signoff/gm_cell.toml) | at least 45 deg | 78.0 | 78.9 | 78.2 | cell_loop |
-| least CMFB phase margin | at least 45 deg | 63.9 | 59.1 | 56.9 | cmfb_loop |
-| input-referred noise, 10 kHz to 1 MHz, .noise estimate | at most 150 uVrms (slow, 105 C) | | 140.1 | | trim |
-| replica-to-filter gm mismatch, sigma of 30 samples | at most 1.667% | 0.54 | | | gm_match |
-| comparator offset of the threshold, sigma of 30 samples | at most 1.667% | 0.40 | | | comparator |
-| cut-off error with 3 sigma of mismatch (goal) | at most 5% | 4.4 (worst corner) | | | goal |
-| least saturation margin in the signal path (the project's own row) | at least 0 mV, 50 mV at tt | 10.5 | -25.3 | -13.1 | saturation |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | | {cutoff} | | trim |
+| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | | {cutoff_source_limit} | | trim |
+| settled code | 1 to 30 | | {code} | | top |
+| attenuation at 4 MHz (dB) | at least 30 | | {attenuation} | | trim |
+| HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | {hd3} | -59.7 / -62.5 / -66.2 | top |
+| tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | {function} | -0.19 / -0.19 / -0.21 | top |
+| code held after done | 1 | | {hold} | | top |
+| start-up of every common mode (us) | at most 5 | | {startup} | | top |
+| supply current (mA) | at most 2.5 (tt) | | {supply_current} | | top |
+| least super-source-follower phase margin (deg) | at least 45 | | {ssf_phase_margin} | | ssf_loop |
+| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | | {cell_loop} | | cell_loop |
+| least CMFB phase margin (deg) | at least 45 | | {cmfb_phase_margin} | | cmfb_loop |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 | 137.1 | {noise} | | trim |
+| replica-to-filter gm mismatch, sigma of 30 samples (%) | at most 1.667 | 0.68 | {gm_mismatch} | | gm_match |
+| comparator offset of the threshold, sigma of 30 samples (%) | at most 1.667 | | {comparator_offset} | | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | | {goal} | | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.41 / 0.44 / 0.46 | | {model_cutoff} | model |
+| smallest cut-off step of the trim sweep (%) | at least 0.1 | 1.42 / 1.40 / 1.41 | | {trim_monotonic} | model |
+| largest cut-off step of the trim sweep (%) | at most 2.5 | 2.44 / 2.43 / 2.45 | | {trim_step} | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 58.4 / 58.0 / 58.5 | | {dynamic_range} | model |
+| least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | {saturation} | | saturation |
 
-The saturation rows are open (doc/notes/headroom.md), as is the project's noise target of
-130 uVrms. The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V) are
-in doc/notes/crossings.md, and every row of the specification holds there too. A top run takes
-about 11 minutes on one thread with the extracted cell. The Verilog-A model, the logic bench, the
-OpenROAD flow and the planted model and logic faults are not built yet. They and every other open
-item stand in `signoff/pending`.
+In the schematic column the model rows use a model fitted to the schematic cell. The logic and its
+flow are judged once, on the RTL and the routed design:
 
-gm_cell is 157.4 um by 382.2 um, clean in the kit's KLayout deck, in Magic's full rules and in the
-project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md).
+| figure | limit | result | bench |
+|---|---|---|---|
+| sequence failures | 0 | {logic_bench} | logic (Icarus) |
+| unknown outputs after reset | 0 | {logic_reset} | logic (Icarus) |
+| route violations | 0 | {flow_route} | flow (OpenROAD) |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_setup} | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_hold} | flow |
+
+The four planted faults are caught: the half-size CMFB sense capacitors by cmfb_phase_margin, the
+bit-1 trim branch of three units by trim_step (and trim_monotonic), the open capacitor bottom plates
+by LVS, and the 15-period integration window by logic_bench. The saturation rows are open
+(doc/notes/headroom.md), as are the project's noise target of 130 uVrms and the stretch row on
+dynamic range. The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and
+1.14 V) are in doc/notes/crossings.md. Every open item stands in `signoff/pending`.
+
+gm_cell is 157.4 um by 372.7 um, clean in the kit's KLayout deck, in Magic's full rules and in the
+project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md). The datasheet is
+doc/datasheet.md.
 
 ## Ports
 
@@ -80,17 +98,18 @@ project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md).
 | cells/ | leaf cells gm_cell, bias, strongarm (hand-written SPICE) |
 | circuit/ | filter, replica, calibration, logic drivers and the top level modilp |
 | rtl/ | the search logic sar (SystemVerilog) and its d_cosim wrapper |
+| veriloga/ | the Verilog-A model of gm_cell, compiled by OpenVAF (`make model`) |
 | flow/ | the OpenROAD flow of sar: configuration, constraints, per-corner timing and the bench's figures |
-| benches/ | ngspice benches and their measurement scripts |
+| benches/ | ngspice benches, the model bench, the logic testbenches and their measurement scripts |
 | measure/ | measurement code shared by the benches |
 | layout/ | the gdstk script that draws gm_cell, and the Magic DRC script |
-| scripts/ | gm/ID tables, headroom margins, comparator characterisation, layout rules, finger merge of the extraction, excess-phase split of the cut-off |
+| scripts/ | gm/ID tables, headroom margins, comparator characterisation, layout rules, finger merge of the extraction, excess-phase split of the cut-off, the model's long records, the datasheet plots |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, datasheet and design notes |
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with venv,
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Python 3 with venv,
 the IHP SG13G2 PDK under `PDK_ROOT`, KLayout, Magic and netgen, OpenROAD, Yosys with slang and the stock
 OpenROAD flow under `FLOW_HOME`, and `signoff`, the sign-off command. gdstk
 and KLayout's Python module (klayout) come from the package index into the project's venv.
@@ -115,9 +134,12 @@ doc/model_records.md (the sweep also doc/plots/cutoff_vs_code.png).
 figures (doc/flow.md).
 `make cell` characterises one gm_cell at every code (doc/notes/cell.md), and `make headroom` gives
 the stack margins from the gm/ID tables.
-`.ci/run` installs what the project uses and calls `make check`. On a clean clone of commit 2a303b3
-with an empty HOME and 8 cores, the whole CI took 934 s (15 minutes 34 seconds) of wall time: the
-project's tests 1.5 minutes (302 passed, 3 listed misses), and `signoff run` on signoff/modilp.toml
-about 12 minutes, of which the spec rows took 592 s and the planted circuit fault 145 s. It ended
-with SIGNOFF PASS for gm_cell and SIGNOFF OPEN for modilp, whose every failure is an open item in
-`signoff/pending`.
+`make plots RUN=build/signoff/modilp` draws the datasheet's plots from a whole sign-off run
+(doc/plots.md). `make logic-test` runs the logic's tests, and `benches/logic.py` runs the logic
+bench alone.
+
+CI_PARAGRAPH
+
+## Release
+
+RELEASE_PARAGRAPH
