@@ -13,7 +13,7 @@ RUN ?= build/signoff/modilp
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
-  excess-phase model model-sweep model-spectra flow flow-sim plots
+  excess-phase model model-sweep model-spectra flow plots
 
 all: venv tables logic model
 
@@ -105,7 +105,6 @@ layout-rules: venv build/gds/gm_cell.gds
 
 check: test layout drc-magic extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@$(MAKE) --no-print-directory flow-sim
 	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -123,10 +122,3 @@ include rtl/rtl.mk
 
 clean:
 	rm -rf build
-
-# the flow bench alone, standing in for its rows while a whole sign-off run hangs the flow's synthesis
-# (doc/notes/flow_hang.md); every one of the three rows must be met
-flow-sim: venv
-	@signoff sim signoff/modilp.toml flow --out build/signoff/flow-sim | tee build/flow-sim.log
-	@for row in flow_route flow_setup flow_hold; do \
-	  grep -q "^row $$row, met: " build/flow-sim.log || { echo "flow-sim: row $$row is not met" >&2; exit 1; }; done

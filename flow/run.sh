@@ -12,41 +12,23 @@ cores=2
 test -n "${FLOW_HOME:-}" && test -f "$FLOW_HOME/Makefile" || { echo "run.sh: no OpenROAD flow at FLOW_HOME" >&2; exit 1; }
 test -x "$python" || { echo "run.sh: no Python at $python (make venv)" >&2; exit 1; }
 
-# the tools write their caches and settings under HOME and TMPDIR, which are kept inside the run folder
+# the tools write their caches and settings under HOME, which is kept inside the run folder. Temporary
+# files go to a short folder of their own under /tmp: with a TMPDIR of 36 characters or more, Yosys's
+# ABC step never returns (doc/notes/flow_hang.md), and the run folder's path is longer than that
 work=$out/orfs
-rm -rf "$work" "$out/home" "$out/tmp"
-mkdir -p "$out/home" "$out/tmp"
-export HOME="$out/home" TMPDIR="$out/tmp"
+rm -rf "$work" "$out/home"
+mkdir -p "$out/home"
+temp=$(mktemp -d /tmp/sar-flow.XXXXXX)
+trap 'rm -rf "$temp"' EXIT
+export HOME="$out/home" TMPDIR="$temp"
 
-flow() {
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=$cores "$@" >>"$out/flow.log" 2>&1
-}
-
-# Yosys has hung in its ABC step, with ABC's result written and both processes waiting on each other
-# (seen in whole CI runs, never alone), so synthesis runs under timeout, which ends its whole process
-# group, and up to three times
-synth_limit=120
-attempts=3
 start=$(date +%s)
-: >"$out/flow.log"
-attempt=1
-while :; do
-    status=0
-    timeout -k 10 $synth_limit make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-        NUM_CORES=$cores synth >>"$out/flow.log" 2>&1 || status=$?
-    test $status -eq 0 && break
-    test $status -eq 124 || { tail -30 "$out/flow.log" >&2; echo "run.sh: synthesis failed, see $out/flow.log" >&2; exit 1; }
-    echo "run.sh: synthesis attempt $attempt did not finish in $synth_limit s" >&2
-    test $attempt -lt $attempts || { echo "run.sh: synthesis did not finish in $attempts attempts" >&2; exit 1; }
-    attempt=$((attempt + 1))
-    rm -rf "$work"
-done
-flow || {
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=$cores >"$out/flow.log" 2>&1 || {
     tail -30 "$out/flow.log" >&2
     echo "run.sh: the flow failed, see $out/flow.log" >&2
     exit 1
 }
-echo "flow: $(( $(date +%s) - start )) s on $cores cores, synthesis attempts: $attempt"
+echo "flow: $(( $(date +%s) - start )) s on $cores cores"
 
 results=$work/results/ihp-sg13g2/sar/base
 reports=$work/reports/ihp-sg13g2/sar/base

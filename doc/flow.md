@@ -35,8 +35,9 @@ The setup slack is that of the output budget. At slow, int_rst arrives 1.15 ns a
 two-corner session ended 4 ps from these slacks (0.647 ns setup, 0.131 ns hold). The design holds
 145 cells (21 flip-flops, 8 clock tree cells, 18 buffers that the flow added at the ports and in its repairs) with 2,172 um² of
 cell area in a core of 80 by 80 um (34% used), inside a die of 115.9 by 115.9 um that includes the
-power rings. The run took 48 s of wall time with 2 cores. Synthesis runs under a time limit of 120 s
-and is tried up to three times, because Yosys hung in its ABC step in two CI runs (doc/notes/flow_hang.md).
+power rings. The run took 48 s of wall time with 2 cores. The flow's temporary files go to a short folder of
+their own under /tmp, because Yosys's ABC step hangs when TMPDIR is 36 characters or longer
+(doc/notes/flow_hang.md).
 
 ![routed sar](sar_layout.png)
 
