@@ -24,18 +24,21 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 The extracted column comes from the whole CI run named under Use, with the drawn and extracted
 gm_cell (build/extracted/gm_cell_merged.spice) in the six filter cells and Gr, and the bias block,
 the comparator and the logic drivers on their schematics, since only gm_cell is drawn. The
-schematic column comes from `signoff sim signoff/modilp.toml BENCH --corner C --schematic` on the
-same design, where it was run. The model column comes from the Verilog-A model with parameters from
+schematic column comes from `signoff sim signoff/modilp.toml trim model gm_match --schematic` on
+commit 4e99e51, whose circuits are those of the CI run; the top and loop benches were not run on
+the schematic. At slow the schematic trim bench stopped at its second calibration, with the sources
+at the limit, because the filter found no operating point at code 25 (doc/notes/schematic_op.md);
+the slow figures of its first calibration (code 24) were read from that run's files. The model column comes from the Verilog-A model with parameters from
 the extracted cell's block simulations at the same corner (model bench, and `make model-spectra`
 for HD3). Each cell gives tt / slow / fast, where tt is 1.2 V and 27 C, slow is ss, 1.14 V, -40 C
 with worst-case passives, and fast is ff, 1.26 V, 105 C with best-case passives.
 
 | figure | limit | schematic | extracted | model | bench |
 |---|---|---|---|---|---|
-| cut-off after calibration (MHz) | 0.95 to 1.05 | | {cutoff} | | trim |
-| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | | {cutoff_source_limit} | | trim |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.992 / 0.982 / 0.982 | {cutoff} | | trim |
+| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | 0.992 / no operating point / 1.004 | {cutoff_source_limit} | | trim |
 | settled code | 1 to 30 | | {code} | | top |
-| attenuation at 4 MHz (dB) | at least 30 | | {attenuation} | | trim |
+| attenuation at 4 MHz (dB) | at least 30 | 36.5 / 36.6 / 36.8 | {attenuation} | | trim |
 | HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | {hd3} | -59.7 / -62.5 / -66.2 | top |
 | tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | {function} | -0.19 / -0.19 / -0.21 | top |
 | code held after done | 1 | | {hold} | | top |
@@ -69,7 +72,8 @@ The four planted faults are caught: the half-size CMFB sense capacitors by cmfb_
 bit-1 trim branch of three units by trim_step (and trim_monotonic), the open capacitor bottom plates
 by LVS, and the 15-period integration window by logic_bench. The saturation rows are open
 (doc/notes/headroom.md), as are the project's noise target of 130 uVrms and the stretch row on
-dynamic range. The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and
+dynamic range, and the schematic filter finds no operating point at slow at code 25
+(doc/notes/schematic_op.md). The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and
 1.14 V) are in doc/notes/crossings.md. Every open item stands in `signoff/pending`.
 
 gm_cell is 157.4 um by 372.7 um, clean in the kit's KLayout deck, in Magic's full rules and in the
@@ -138,8 +142,13 @@ the stack margins from the gm/ID tables.
 (doc/plots.md). `make logic-test` runs the logic's tests, and `benches/logic.py` runs the logic
 bench alone.
 
-CI_PARAGRAPH
+.ci/run installs what it uses, builds everything from source with an empty HOME, runs `make check`
+and prints signoff/pending. Its last run on a clean clone, of commit {ci_commit} on 8 cores, took
+{ci_minutes} minutes: {ci_tests} in the project's tests, SIGNOFF PASS for gm_cell (with its layout
+fault caught by LVS), SIGNOFF OPEN for modilp with every failure an open item of signoff/pending
+(the two saturation rows; the stretch row on dynamic range is printed as missed), its three planted
+faults caught, and {ci_layout_rules} from `make layout-rules`.
 
 ## Release
 
-RELEASE_PARAGRAPH
+{release}

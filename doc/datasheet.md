@@ -96,7 +96,43 @@ schematics. Model figures come from the Verilog-A model whose parameters the mod
 from the extracted cell at the same corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V,
 -40 C, worst-case passives) and fast (ff, 1.26 V, 105 C, best-case passives).
 
-SPECIFICATION_TABLE
+| figure | limit | tt / slow / fast | from | bench of the run |
+|---|---|---|---|---|
+| cut-off after calibration (MHz) | 0.95 to 1.05 | {cutoff} | extracted gm_cell | trim |
+| the same, calibration sources at the limit of the pin table (MHz) | 0.95 to 1.05 | {cutoff_source_limit} | extracted gm_cell | trim |
+| attenuation at 4 MHz below the passband gain (dB) | at least 30 | {attenuation} | extracted gm_cell | trim |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 (project target 130) | {noise} | extracted gm_cell | trim |
+| settled code | 1 to 30 | {code} | extracted gm_cell, other blocks schematic | top |
+| HD3, 300 mVpp differential at 200 kHz (dBc) | at most -40 (stretch -50) | {hd3} | extracted gm_cell, other blocks schematic | top |
+| tone gain at 200 kHz after calibration (dB) | within 0.5 at tt, within 1 | {function} | extracted gm_cell, other blocks schematic | top |
+| code held after done | 1 | {hold} | extracted gm_cell, other blocks schematic | top |
+| start-up of every common-mode node to within 20 mV (us) | at most 5 | {startup} | extracted gm_cell, other blocks schematic | top |
+| supply current, whole circuit (mA) | at most 2.5 at tt | {supply_current} | extracted gm_cell, other blocks schematic | top |
+| least super-source-follower phase margin (deg) | at least 45 | {ssf_phase_margin} | extracted gm_cell | ssf_loop |
+| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | {cell_loop} | extracted gm_cell | cell_loop (gm_cell configuration) |
+| least CMFB phase margin (deg) | at least 45 | {cmfb_phase_margin} | extracted gm_cell | cmfb_loop |
+| replica-to-filter gm mismatch, sigma of 30 samples at tt (%) | at most 1.667 | {gm_mismatch} | extracted gm_cell, other blocks schematic | gm_match |
+| comparator offset over the threshold, sigma of 30 samples at tt (%) | at most 1.667 | {comparator_offset} | schematic | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | {goal} | from the two rows above | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | {model_cutoff} | model against extracted gm_cell | model |
+| smallest cut-off step over the 32 codes (%) | at least 0.1 | {trim_monotonic} | model | model |
+| largest cut-off step over the 32 codes (%) | at most 2.5 | {trim_step} | model | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 (missed) | {dynamic_range} | model | model |
+| HD3 at 300 mVpp, 200 kHz, code nearest 1 MHz (dBc) | at most -40 | -59.7 / -62.5 / -66.2 | model | `make model-spectra` |
+| least saturation margin in the signal path (mV, project's own row) | at least 0, 50 at tt (missed) | {saturation} | extracted gm_cell | saturation |
+| sequence failures of sar | 0 | {logic_bench} | RTL in Icarus | logic |
+| unknown outputs after reset | 0 | {logic_reset} | RTL in Icarus | logic |
+| route violations of sar | 0 | {flow_route} | routed sar | flow |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_setup} | routed sar | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_hold} | routed sar | flow |
+
+The "from" column says what was simulated: the extracted gm_cell alone or in the filter with its
+kit passives; the extracted gm_cell inside a circuit whose bias block, comparator and logic drivers
+are schematics (since only gm_cell is drawn); a schematic alone; the Verilog-A model; the RTL; or the
+routed standard-cell design of sar. Each row's figures come from the bench named in the last column
+in the run under Runs, except the model's HD3, which comes from `make model-spectra`
+(doc/model_records.md). The input noise is judged at slow and 105 C only, the supply current at tt
+only, and the two mismatch rows at tt with 30 fixed-seed samples.
 
 ## Verilog-A model
 
@@ -118,10 +154,25 @@ the code reaches the cell through the kit's inverter pairs. The model bench buil
 model cells and the kit's capacitors and compares it with the transistor filter at codes 0, 16 and 31.
 tests/test_model_va.py checks the compiled model against its own equations in ngspice.
 
-MODEL_TABLE
+The parameters at codes 0, 16 and 31, from the model bench of the whole sign-off run named under
+Runs (build/signoff/modilp/spec/model/CORNER/gm_cell_models.lib, one card a code); sf is the
+flicker term of S = sw + sf / f, and the pole fp stands for the cell's excess phase at 1 MHz:
 
-At fast, a3 changes sign near code 22, where the cell's static HD3 falls to about -119 dBc. The model
-reads -113 dBc there, 6 dB apart at a level far below the tone's, and within 0.2 dB at codes 0 and 31.
+| corner | code | gm (uS) | a3 (uA/V^3) | a5 (uA/V^5) | go (uS) | cin (fF) | cout (fF) | fp (MHz) | sqrt(sw) (nV/rtHz) | sf (pV^2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 144.20 | 18.99 | 103.9 | 0.674 | 141.5 | 351.0 | 60 | 30.8 | 685.59 |
+| tt | 16 | 199.13 | 23.18 | 134.8 | 0.871 | 141.5 | 353.6 | 60 | 29.2 | 533.65 |
+| tt | 31 | 250.15 | 24.73 | 153.6 | 1.059 | 141.5 | 355.8 | 61 | 28.3 | 463.40 |
+| slow | 0 | 133.45 | 12.95 | 44.9 | 0.613 | 130.4 | 365.5 | 73 | 30.5 | 861.34 |
+| slow | 16 | 184.36 | 17.18 | 62.3 | 0.826 | 130.4 | 368.2 | 73 | 28.8 | 682.93 |
+| slow | 31 | 231.74 | 20.63 | 77.7 | 1.039 | 130.4 | 370.4 | 74 | 27.8 | 595.38 |
+| fast | 0 | 156.22 | 21.65 | -334.5 | 0.806 | 155.3 | 338.4 | 50 | 31.3 | 542.58 |
+| fast | 16 | 215.40 | 19.15 | -495.0 | 0.979 | 155.3 | 341.2 | 51 | 29.8 | 420.02 |
+| fast | 31 | 270.09 | 7.54 | -667.4 | 1.150 | 155.3 | 343.7 | 51 | 29.0 | 365.05 |
+
+At fast, a5 is negative while a3 stays positive, so the two cancel at the tone's amplitude near code
+22, where the cell's static HD3 falls to -119.0 dBc. The model reads -112.9 dBc there, 6.1 dB apart
+at a level far below the tone's, and within 0.13 dB at codes 0 and 31 (model bench, fast, same run).
 
 ## Logic
 
@@ -202,9 +253,21 @@ filter's HD3 meets its row with more than 17 dB to spare over the corners and cr
 The input noise at slow and 105 C meets the 150 uVrms row but not the project's 130 uVrms target
 (doc/notes/noise.md), and the dynamic range on the model is about 58 dB against the stretch row's
 60 dB. The largest cut-off step of the trim sweep lies within 0.03 points of the 2.5% row at fast.
-Only gm_cell is drawn, so the wiring between the filter's cells carries estimated loads, and the
+On the schematic, the filter finds no operating point at slow at code 25 (doc/notes/schematic_op.md);
+the extracted cell, which every sign-off bench runs, converges there. Only gm_cell is drawn, so the wiring between the filter's cells carries estimated loads, and the
 bias block, the comparator and the drivers are simulated on their schematics.
 
 ## Runs
 
-RUNS
+| figures | run | commit | date |
+|---|---|---|---|
+| specification table, model table, plots (except the cut-off against code) | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | {ci_commit} | 2026-12-24 |
+| plots of response, calibration, spectrum and noise | `make plots` on the whole sign-off run of a clean-clone CI run | 4e99e51 | 2026-12-24 |
+| cut-off against code, long spectra, model HD3 | `make model-sweep`, `make model-spectra` (doc/model_records.md) | 928e46f | 2026-12-24 |
+| schematic figures quoted beside the extracted ones (README) | `signoff sim signoff/modilp.toml trim model gm_match --schematic` | 4e99e51 | 2026-12-24 |
+| flow details (cell count, area, path slacks) | `make flow` (doc/flow.md) | d515f6c | 2026-12-24 |
+| layout of gm_cell | `make layout-png` on build/gds/gm_cell.gds (doc/notes/layout.md) | b6a5de3 | 2026-12-24 |
+
+Commits 4e99e51 and 928e46f hold the same gm_cell, filter and model as {ci_commit}; later commits
+changed the flow script's temporary folder and the replica's Cr (which the model records do not use),
+and the figures that the plots show are those of the table above to the digits printed.

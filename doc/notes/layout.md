@@ -76,14 +76,16 @@ EXTBlock, and rhigh also nSD, both of which the script draws.
 | check | command | result |
 |---|---|---|
 | KLayout DRC, kit deck | `signoff run signoff/gm_cell.toml` | no violation |
-| LVS, Magic and netgen | same | 123 devices and 19 ports match |
-| extraction | same | 3,343 fF of wiring from Magic, 3,130 fF in the merged netlist |
-| least follower phase margin, cell_loop on the drawn cell | same | 78.0 deg at tt, the least of the three corners (at least 45) |
+| LVS, Magic and netgen | same | 113 devices and 19 ports match |
+| extraction | same | 3,125 fF of wiring from Magic, 2,910 fF in the merged netlist |
+| least follower phase margin, cell_loop on the drawn cell | same | 79.8 deg at tt, the least of the three corners (at least 45) |
 | planted layout fault | same | caught by LVS |
 | Magic DRC, full rules | `make drc-magic` | 0 errors |
 | LU.b and wide-metal spacing | `make layout-rules` | 0 violations |
 
-The cell is 157.4 um by 382.2 um (60,158 um², gm_cell.area_um2).
+The cell is 157.4 um by 372.7 um (58,663 um², gm_cell.area_um2). The table's figures come from
+`signoff run signoff/gm_cell.toml`, `make drc-magic` and `make layout-rules` in the clean-clone CI
+run of commit {ci_commit}.
 
 The planted fault (tests/faults/layout_open_bottom_plate.patch) stops the via stack under each
 capacitor's bottom plate at Metal4, which leaves every bottom plate open.
@@ -103,7 +105,7 @@ to the substrate vanish, because the kit's resistor models carry their own body 
 coupling under 0.1 fF becomes two capacitors of its value, one from each of its nets to vss. Both
 steps remove off-diagonal terms from the circuit matrix, whose factorisation otherwise took most of
 the time. signoff simulates the merged netlist (build/extracted/gm_cell_merged.spice), which matches
-the schematic and holds 3,130 fF, 94% of Magic's capacitance.
+the schematic and holds 2,910 fF, 93% of Magic's capacitance.
 
 `make extract-time` runs one cell at tt with its 10 uA bias, a 1 MHz input and 0.5 pF loads, an
 .op and a 1 us transient, five times in turn, and takes the least analysis time of each netlist.
