@@ -20,6 +20,7 @@ rm -rf "$work" "$out/home"
 mkdir -p "$out/home"
 temp=$(mktemp -d /tmp/sar-flow.XXXXXX)
 trap 'rm -rf "$temp"' EXIT
+trap 'exit 1' INT TERM
 export HOME="$out/home" TMPDIR="$temp"
 
 start=$(date +%s)
