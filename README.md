@@ -35,38 +35,38 @@ with worst-case passives, and fast is ff, 1.26 V, 105 C with best-case passives.
 
 | figure | limit | schematic | extracted | model | bench |
 |---|---|---|---|---|---|
-| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.992 / 0.982 / 0.982 | {cutoff} | | trim |
-| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | 0.992 / no operating point / 1.004 | {cutoff_source_limit} | | trim |
-| settled code | 1 to 30 | | {code} | | top |
-| attenuation at 4 MHz (dB) | at least 30 | 36.5 / 36.6 / 36.8 | {attenuation} | | trim |
-| HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | {hd3} | -59.7 / -62.5 / -66.2 | top |
-| tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | {function} | -0.19 / -0.19 / -0.21 | top |
-| code held after done | 1 | | {hold} | | top |
-| start-up of every common mode (us) | at most 5 | | {startup} | | top |
-| supply current (mA) | at most 2.5 (tt) | | {supply_current} | | top |
-| least super-source-follower phase margin (deg) | at least 45 | | {ssf_phase_margin} | | ssf_loop |
-| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | | {cell_loop} | | cell_loop |
-| least CMFB phase margin (deg) | at least 45 | | {cmfb_phase_margin} | | cmfb_loop |
-| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 | 137.1 | {noise} | | trim |
-| replica-to-filter gm mismatch, sigma of 30 samples (%) | at most 1.667 | 0.68 | {gm_mismatch} | | gm_match |
-| comparator offset of the threshold, sigma of 30 samples (%) | at most 1.667 | | {comparator_offset} | | comparator |
-| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | | {goal} | | goal |
-| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.41 / 0.44 / 0.46 | | {model_cutoff} | model |
-| smallest cut-off step of the trim sweep (%) | at least 0.1 | 1.42 / 1.40 / 1.41 | | {trim_monotonic} | model |
-| largest cut-off step of the trim sweep (%) | at most 2.5 | 2.44 / 2.43 / 2.45 | | {trim_step} | model |
-| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 58.4 / 58.0 / 58.5 | | {dynamic_range} | model |
-| least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | {saturation} | | saturation |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.992 / 0.982 / 0.982 | 0.993 / 0.996 / 1.006 | | trim |
+| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | 0.992 / no operating point / 1.004 | 0.993 / 0.996 / 1.006 | | trim |
+| settled code | 1 to 30 | | 14 / 25 / 5 | | top |
+| attenuation at 4 MHz (dB) | at least 30 | 36.5 / 36.6 / 36.8 | 36.5 / 36.3 / 36.2 | | trim |
+| HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | -61.2 / -60.4 / -61.7 | -59.7 / -62.5 / -66.2 | top |
+| tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | -0.17 / -0.19 / -0.20 | -0.19 / -0.19 / -0.21 | top |
+| code held after done | 1 | | 1 / 1 / 1 | | top |
+| start-up of every common mode (us) | at most 5 | | 2.44 / 2.59 / 2.81 | | top |
+| supply current (mA) | at most 2.5 (tt) | | 1.727 | | top |
+| least super-source-follower phase margin (deg) | at least 45 | | 76.7 / 77.1 / 78.5 | | ssf_loop |
+| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | | 79.8 / 80.6 / 80.0 | | cell_loop |
+| least CMFB phase margin (deg) | at least 45 | | 63.1 / 58.3 / 56.3 | | cmfb_loop |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 | 137.1 | 136.3 | | trim |
+| replica-to-filter gm mismatch, sigma of 30 samples (%) | at most 1.667 | 0.68 | 0.97 | | gm_match |
+| comparator offset of the threshold, sigma of 30 samples (%) | at most 1.667 | | 0.42 | | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | | 3.90 | | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.41 / 0.44 / 0.46 | | 0.42 / 0.44 / 0.49 | model |
+| smallest cut-off step of the trim sweep (%) | at least 0.1 | 1.42 / 1.40 / 1.41 | | 1.41 / 1.40 / 1.40 | model |
+| largest cut-off step of the trim sweep (%) | at most 2.5 | 2.44 / 2.43 / 2.45 | | 2.46 / 2.44 / 2.47 | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 58.4 / 58.0 / 58.5 | | 58.4 / 58.0 / 58.5 | model |
+| least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | 10.8 / -25.3 / -13.1 | | saturation |
 
 In the schematic column the model rows use a model fitted to the schematic cell. The logic and its
 flow are judged once, on the RTL and the routed design:
 
 | figure | limit | result | bench |
 |---|---|---|---|
-| sequence failures | 0 | {logic_bench} | logic (Icarus) |
-| unknown outputs after reset | 0 | {logic_reset} | logic (Icarus) |
-| route violations | 0 | {flow_route} | flow (OpenROAD) |
-| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_setup} | flow |
-| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_hold} | flow |
+| sequence failures | 0 | 0 | logic (Icarus) |
+| unknown outputs after reset | 0 | 0 | logic (Icarus) |
+| route violations | 0 | 0 | flow (OpenROAD) |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.6475 | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.1346 | flow |
 
 The four planted faults are caught: the half-size CMFB sense capacitors by cmfb_phase_margin, the
 bit-1 trim branch of three units by trim_step (and trim_monotonic), the open capacitor bottom plates
@@ -143,12 +143,19 @@ the stack margins from the gm/ID tables.
 bench alone.
 
 .ci/run installs what it uses, builds everything from source with an empty HOME, runs `make check`
-and prints signoff/pending. Its last run on a clean clone, of commit {ci_commit} on 8 cores, took
-{ci_minutes} minutes: {ci_tests} in the project's tests, SIGNOFF PASS for gm_cell (with its layout
+and prints signoff/pending. Its last run on a clean clone, of commit 21f5331 on 8 cores, took
+19.6 minutes: 397 passed and 3 listed misses (expected failures) in the project's tests, SIGNOFF PASS for gm_cell (with its layout
 fault caught by LVS), SIGNOFF OPEN for modilp with every failure an open item of signoff/pending
 (the two saturation rows; the stretch row on dynamic range is printed as missed), its three planted
-faults caught, and {ci_layout_rules} from `make layout-rules`.
+faults caught, and 0 violations of LU.b and the wide-metal spacing from `make layout-rules`.
 
 ## Release
 
-{release}
+`signoff run --release` was run on both configurations in the clean clone of commit 21f5331 after
+its CI run. `signoff run --release signoff/gm_cell.toml` ends SIGNOFF PASS. `signoff run --release
+signoff/modilp.toml` ends SIGNOFF FAIL, since a release admits no open item: it refuses the two
+saturation rows, saturation (-25.3 mV at slow, -13.1 mV at fast, at least 0) and saturation_typical
+(10.8 mV at tt, at least 50), with every other row met, the goal at 3.90% and the three planted
+faults caught. It prints the stretch row on dynamic range (58.0 dB at slow against 60) as missed
+without refusing it. The project's own open items (the noise target, the gm/ID headroom misses and
+the schematic's operating point at slow) are not judged by signoff and stand in signoff/pending.

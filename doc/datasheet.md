@@ -98,33 +98,33 @@ from the extracted cell at the same corner. The corners are tt (1.2 V, 27 C), sl
 
 | figure | limit | tt / slow / fast | from | bench of the run |
 |---|---|---|---|---|
-| cut-off after calibration (MHz) | 0.95 to 1.05 | {cutoff} | extracted gm_cell | trim |
-| the same, calibration sources at the limit of the pin table (MHz) | 0.95 to 1.05 | {cutoff_source_limit} | extracted gm_cell | trim |
-| attenuation at 4 MHz below the passband gain (dB) | at least 30 | {attenuation} | extracted gm_cell | trim |
-| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 (project target 130) | {noise} | extracted gm_cell | trim |
-| settled code | 1 to 30 | {code} | extracted gm_cell, other blocks schematic | top |
-| HD3, 300 mVpp differential at 200 kHz (dBc) | at most -40 (stretch -50) | {hd3} | extracted gm_cell, other blocks schematic | top |
-| tone gain at 200 kHz after calibration (dB) | within 0.5 at tt, within 1 | {function} | extracted gm_cell, other blocks schematic | top |
-| code held after done | 1 | {hold} | extracted gm_cell, other blocks schematic | top |
-| start-up of every common-mode node to within 20 mV (us) | at most 5 | {startup} | extracted gm_cell, other blocks schematic | top |
-| supply current, whole circuit (mA) | at most 2.5 at tt | {supply_current} | extracted gm_cell, other blocks schematic | top |
-| least super-source-follower phase margin (deg) | at least 45 | {ssf_phase_margin} | extracted gm_cell | ssf_loop |
-| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | {cell_loop} | extracted gm_cell | cell_loop (gm_cell configuration) |
-| least CMFB phase margin (deg) | at least 45 | {cmfb_phase_margin} | extracted gm_cell | cmfb_loop |
-| replica-to-filter gm mismatch, sigma of 30 samples at tt (%) | at most 1.667 | {gm_mismatch} | extracted gm_cell, other blocks schematic | gm_match |
-| comparator offset over the threshold, sigma of 30 samples at tt (%) | at most 1.667 | {comparator_offset} | schematic | comparator |
-| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | {goal} | from the two rows above | goal |
-| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | {model_cutoff} | model against extracted gm_cell | model |
-| smallest cut-off step over the 32 codes (%) | at least 0.1 | {trim_monotonic} | model | model |
-| largest cut-off step over the 32 codes (%) | at most 2.5 | {trim_step} | model | model |
-| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 (missed) | {dynamic_range} | model | model |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.993 / 0.996 / 1.006 | extracted gm_cell | trim |
+| the same, calibration sources at the limit of the pin table (MHz) | 0.95 to 1.05 | 0.993 / 0.996 / 1.006 | extracted gm_cell | trim |
+| attenuation at 4 MHz below the passband gain (dB) | at least 30 | 36.5 / 36.3 / 36.2 | extracted gm_cell | trim |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 (project target 130) | 136.3 | extracted gm_cell | trim |
+| settled code | 1 to 30 | 14 / 25 / 5 | extracted gm_cell, other blocks schematic | top |
+| HD3, 300 mVpp differential at 200 kHz (dBc) | at most -40 (stretch -50) | -61.2 / -60.4 / -61.7 | extracted gm_cell, other blocks schematic | top |
+| tone gain at 200 kHz after calibration (dB) | within 0.5 at tt, within 1 | -0.17 / -0.19 / -0.20 | extracted gm_cell, other blocks schematic | top |
+| code held after done | 1 | 1 / 1 / 1 | extracted gm_cell, other blocks schematic | top |
+| start-up of every common-mode node to within 20 mV (us) | at most 5 | 2.44 / 2.59 / 2.81 | extracted gm_cell, other blocks schematic | top |
+| supply current, whole circuit (mA) | at most 2.5 at tt | 1.727 | extracted gm_cell, other blocks schematic | top |
+| least super-source-follower phase margin (deg) | at least 45 | 76.7 / 77.1 / 78.5 | extracted gm_cell | ssf_loop |
+| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | 79.8 / 80.6 / 80.0 | extracted gm_cell | cell_loop (gm_cell configuration) |
+| least CMFB phase margin (deg) | at least 45 | 63.1 / 58.3 / 56.3 | extracted gm_cell | cmfb_loop |
+| replica-to-filter gm mismatch, sigma of 30 samples at tt (%) | at most 1.667 | 0.97 | extracted gm_cell, other blocks schematic | gm_match |
+| comparator offset over the threshold, sigma of 30 samples at tt (%) | at most 1.667 | 0.42 | schematic | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | 3.90 | from the two rows above | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.42 / 0.44 / 0.49 | model against extracted gm_cell | model |
+| smallest cut-off step over the 32 codes (%) | at least 0.1 | 1.41 / 1.40 / 1.40 | model | model |
+| largest cut-off step over the 32 codes (%) | at most 2.5 | 2.46 / 2.44 / 2.47 | model | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 (missed) | 58.4 / 58.0 / 58.5 | model | model |
 | HD3 at 300 mVpp, 200 kHz, code nearest 1 MHz (dBc) | at most -40 | -59.7 / -62.5 / -66.2 | model | `make model-spectra` |
-| least saturation margin in the signal path (mV, project's own row) | at least 0, 50 at tt (missed) | {saturation} | extracted gm_cell | saturation |
-| sequence failures of sar | 0 | {logic_bench} | RTL in Icarus | logic |
-| unknown outputs after reset | 0 | {logic_reset} | RTL in Icarus | logic |
-| route violations of sar | 0 | {flow_route} | routed sar | flow |
-| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_setup} | routed sar | flow |
-| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | {flow_hold} | routed sar | flow |
+| least saturation margin in the signal path (mV, project's own row) | at least 0, 50 at tt (missed) | 10.8 / -25.3 / -13.1 | extracted gm_cell | saturation |
+| sequence failures of sar | 0 | 0 | RTL in Icarus | logic |
+| unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
+| route violations of sar | 0 | 0 | routed sar | flow |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.6475 | routed sar | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.1346 | routed sar | flow |
 
 The "from" column says what was simulated: the extracted gm_cell alone or in the filter with its
 kit passives; the extracted gm_cell inside a circuit whose bias block, comparator and logic drivers
@@ -261,13 +261,15 @@ bias block, the comparator and the drivers are simulated on their schematics.
 
 | figures | run | commit | date |
 |---|---|---|---|
-| specification table, model table, plots (except the cut-off against code) | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | {ci_commit} | 2026-12-24 |
-| plots of response, calibration, spectrum and noise | `make plots` on the whole sign-off run of a clean-clone CI run | 4e99e51 | 2026-12-24 |
+| specification table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | 21f5331 | 2026-12-24 |
+| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=21f5331` on that run | 21f5331 | 2026-12-24 |
 | cut-off against code, long spectra, model HD3 | `make model-sweep`, `make model-spectra` (doc/model_records.md) | 928e46f | 2026-12-24 |
 | schematic figures quoted beside the extracted ones (README) | `signoff sim signoff/modilp.toml trim model gm_match --schematic` | 4e99e51 | 2026-12-24 |
 | flow details (cell count, area, path slacks) | `make flow` (doc/flow.md) | d515f6c | 2026-12-24 |
 | layout of gm_cell | `make layout-png` on build/gds/gm_cell.gds (doc/notes/layout.md) | b6a5de3 | 2026-12-24 |
 
-Commits 4e99e51 and 928e46f hold the same gm_cell, filter and model as {ci_commit}; later commits
-changed the flow script's temporary folder and the replica's Cr (which the model records do not use),
-and the figures that the plots show are those of the table above to the digits printed.
+Commits 928e46f and b6a5de3 hold the same cells/, layout/, circuit/filter.spice and veriloga/ as
+21f5331 (git diff shows none); 928e46f comes before the replica's Cr was re-centred
+(doc/notes/cr_centre.md), which the model records do not use. d515f6c holds the same rtl/ and flow
+settings, and the whole run of 21f5331 gives the same route violations and slacks. 4e99e51 differs
+from 21f5331 only in the flow script, the Makefile, signoff/pending and the documents.

@@ -85,7 +85,7 @@ EXTBlock, and rhigh also nSD, both of which the script draws.
 
 The cell is 157.4 um by 372.7 um (58,663 um², gm_cell.area_um2). The table's figures come from
 `signoff run signoff/gm_cell.toml`, `make drc-magic` and `make layout-rules` in the clean-clone CI
-run of commit {ci_commit}.
+run of commit 21f5331.
 
 The planted fault (tests/faults/layout_open_bottom_plate.patch) stops the via stack under each
 capacitor's bottom plate at Metal4, which leaves every bottom plate open.
