@@ -14,23 +14,36 @@ what signoff judges, settles at code 25 at slow and converges (0.996 MHz).
 
 ## What was run
 
-The failing deck was run again alone, unchanged: the three steppings failed again, the transient
-operating point finished, but with NaN on every node of the filter cells, and the AC analysis
-failed. With KLU in place of the sparse solver (`option sparse` removed) the result was the same.
+Each run below is the failing deck (filter_limit.sp of that run, code 25, slow) run alone with
+ngspice in a copy of its folder, changed only as stated.
+
+| change | result |
+|---|---|
+| none | the three steppings failed; the transient operating point finished (v1p 0.3696 V, vcm 0.3615 V); the AC analysis, which computes its own operating point, failed with NaN on every node of the filter cells |
+| KLU in place of the sparse solver | as above |
+| the operating point alone, no AC | steppings failed, the transient operating point finished with the same values |
+| supply 1.141 V in place of 1.140 V | dynamic gmin stepping converged at once (v1p 0.3705 V, vcm 0.3624 V) |
+| `.option rshunt=1e12` | steppings and the transient operating point failed, trouble at node iref |
+| `.option gmin=1e-10` | as above |
+| the ideal 10 uA on iref replaced by a PMOS mirror (4/2) from vdd | as above |
+
 During the steppings r3_cmc warned that the voltage from the rppd resistors' bodies to their ends
-exceeded vmax in cells Ga and Gb.
+exceeded vmax in cells Ga and Gb. In the sign-off run itself the transient operating point failed too.
 
 ## Cause
 
-Not found. The deck differs from the converging one at code 24 only in two code lines, so a
-branch state is involved, as in the operating-point failure at code 16 that the pull-ups of the
-drain-switched trim ended (doc/notes/trim_switch.md). Why the extracted netlist converges at the
-same code was not found either.
+Numerical, as far as these runs show: the circuit has an operating point at code 25 (the transient
+operating point finds it, and 1 mV more supply lets Newton's method converge from the start), and
+neither a larger gmin, a shunt on every node nor a source with finite compliance on iref helped,
+so the ideal reference current is not its cause. Which device sends Newton's method astray from
+the deck's starting point was not found. The deck differs from the converging one at code 24 only
+in two code lines. Why the extracted netlist converges at the same code was not found either.
 
 ## State
 
 Open, as a project row of signoff/pending (schematic:trim_slow). No sign-off figure depends on it,
-since every bench runs the extracted gm_cell, but a schematic that finds no operating point at
-one code hides whatever a designer would read there. The next steps are a .nodeset of the cells'
+since every bench runs the extracted gm_cell, but a schematic bench that finds no operating point at
+one code hides whatever a designer would read there. Three recorded attempts at a change
+(gmin, rshunt, a real reference source) did not help. The next steps are a .nodeset of the cells'
 common modes from the code-24 solution, and a scan of every code at slow on the schematic to see
 whether code 25 stands alone.
