@@ -44,8 +44,8 @@ startup: venv
 headroom: tables
 	$(PY) scripts/headroom.py
 
-# the whole circuit at one corner, with its figures
-sim: venv logic
+# the whole circuit at one corner, with its figures; the top bench reads the model and the extracted gm_cell
+sim: venv logic model extracted
 	signoff sim signoff/modilp.toml top --corner $(CORNER)
 
 test: venv tables logic model
