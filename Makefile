@@ -12,7 +12,7 @@ MODEL_OSDI := build/veriloga/gm_cell.osdi
 RUN ?= build/signoff/modilp
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
+.PHONY: drift all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
   excess-phase model model-sweep model-spectra flow plots
 
 all: venv tables logic model
@@ -95,6 +95,10 @@ model-sweep: venv model extracted
 
 model-spectra: venv model extracted
 	$(PY) scripts/model_records.py spectra
+
+# the cut-off's drift after calibration: each code found at -40, 27 and 105 C, held at the other two, at tt and slow
+drift: venv logic model extracted
+	$(PY) scripts/drift.py
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png --width 700

@@ -13,7 +13,7 @@ import kit  # noqa: E402
 import loops  # noqa: E402
 from measure import (MeasureError, attenuation_db, crossings, cutoff, held, integrated_noise,  # noqa: E402
                      read_wrdata, sample)
-from measure.noise import device_noise, shares  # noqa: E402
+from measure.noise import device_noise, flicker_share, shares  # noqa: E402
 
 CLOCK = 32e6
 RAMP = 1e-6
@@ -329,6 +329,7 @@ def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
     # output noise power by device group
     total, powers = device_noise(log)
     found["shares"] = shares(powers, total, grouping(cell_devices()), NOISE_GROUPS)
+    found["flicker_pct"] = flicker_share(log)
     return found
 
 
@@ -351,6 +352,7 @@ def main():
         # a .noise estimate on transistors at the settled code, since ngspice has no periodic noise analysis
         figures.append(f"noise_uvrms = {found['noise'] * 1e6:.2f}")
         figures.append(f"rppd_noise_pct = {found['rppd_share'] * 100:.1f}")
+        figures.append(f"noise_flicker_pct = {found['flicker_pct']:.1f}")
         figures += [f"noise_share_{group}_pct = {share:.2f}" for group, share in found["shares"].items()]
 
         # the reference pins' sources above the threshold pins' sources move the cut-off up, as does the

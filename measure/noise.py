@@ -87,3 +87,20 @@ def shares(powers, total, group_of, groups):
         raise MeasureError(f"the noise shares add up to {added:.2f}% of the output noise power, "
                            f"not 100% within {TOLERANCE_PCT:g}%")
     return percent
+
+
+def flicker_share(log):
+    """Percent of the integrated output noise power that the devices' 1/f sources (names ending in
+    _flicker) make, from the same 'print all' listing as device_noise."""
+    total, _ = device_noise(log)
+    if not total > 0:
+        raise MeasureError(f"output noise {total!r} V rms is not positive")
+    flicker = [float(value) for name, _, value in
+               (line.rpartition("=") for line in log.splitlines() if line.startswith(TOTAL + "_"))
+               if name.strip().endswith("_flicker")]
+    if not flicker:
+        raise MeasureError("the noise listing has no 1/f (_flicker) source")
+    percent = 100 * sum(value ** 2 for value in flicker) / total ** 2
+    if percent > 100 + TOLERANCE_PCT:
+        raise MeasureError(f"the 1/f sources add up to {percent:.2f}% of the output noise power")
+    return percent

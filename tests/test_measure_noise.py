@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError  # noqa: E402
-from measure.noise import device_noise, shares  # noqa: E402
+from measure.noise import device_noise, flicker_share, shares  # noqa: E402
 
 # two transistors, an rppd and a plain resistor, with 3, 4, 1 and 2 (x 1e-12 V^2) from their sources;
 # ngspice's own device lines read high, as they do with the kit's compiled models
@@ -82,3 +82,25 @@ def test_garbled_listing(garble, message):
 def test_zero_total():
     with pytest.raises(MeasureError, match="not positive"):
         shares({"rload": 1e-12}, 0.0, lambda device: "all", ("all",))
+
+
+# 1/f share
+
+def test_flicker_share_of_the_listing():
+    # 1 and 2 (x 1e-6 V rms) of _flicker sources against 3.162278e-6 V rms: 5 of 10 x 1e-12 V^2
+    assert flicker_share(LISTING) == pytest.approx(50.0, rel=1e-5)
+
+
+def test_flicker_share_counts_only_flicker_sources():
+    thermal_only = LISTING.replace("_flicker = 2.000000e-06", "_idid = 2.000000e-06")
+    assert flicker_share(thermal_only) == pytest.approx(10.0, rel=1e-5)
+
+
+def test_no_flicker_source_fails():
+    with pytest.raises(MeasureError, match="no 1/f"):
+        flicker_share(LISTING.replace("_flicker", "_idid"))
+
+
+def test_garbled_flicker_line_fails():
+    with pytest.raises(MeasureError, match="not 'name = rms volts'"):
+        flicker_share(LISTING.replace("pmos_flicker = 1.000000e-06", "pmos_flicker = one"))
