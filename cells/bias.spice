@@ -37,10 +37,12 @@ xo8c ib8 ap o8 vdd sg13_lv_pmos w=12u l=1u ng=4
 xo8 o8 bp vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 
 * follower common mode: vdd less the M2 drop less a replica M1
-xrx vdd sx vss rppd w=0.5u l=59.6u
-* 10 uA through 119 squares gives 0.31 V, the source-drain voltage of M2 at the window's centre
-xm1r vcmx vcmx sx sx sg13_lv_pmos w=56.8u l=0.5u ng=8
-* density of M1 (45 uA in 256/0.5), well tied to its source as in the cell
+xrx vdd sx vss rppd w=0.5u l=35.5u
+* 10 uA through 71 squares gives 0.18 V
+xm1r vcmx vcmx sx sx sg13_lv_pmos w=8.52u l=0.5u ng=2
+* 6.6 times M1's density (45 uA in 256/0.5), well tied to its source as in the cell. The larger VSG
+* and the smaller drop above it track the output stack's need over the corners better than M1's own
+* density: vcm moves up 20 mV at tt, 45 at slow, 15 at slow and 105 C and down 5 at fast.
 xsxc vcmx iref sxc vss sg13_lv_nmos w=6.7u l=1u ng=2
 xsx sxc nb vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 xcx vcmx vss cap_cmim w=26u l=26u
@@ -49,7 +51,7 @@ xcx vcmx vss cap_cmim w=26u l=26u
 * the reference pins hang 40 pF on vcm through 25 kOhm, which the 32 kOhm replica branch alone
 * charged in about 6 us after the supply ramp, so a unity follower drives the vcm port
 xvt vt bp vdd vdd sg13_lv_pmos w=24u l=1u ng=8
-* 20 uA tail, uncascoded to keep 0.28 V across it at slow with vcm at 0.31 V
+* 20 uA tail, uncascoded for room at slow, where vcm is lowest
 xva va vcmx vt vt sg13_lv_pmos w=20u l=1u ng=4
 xvb vcm vcm vt vt sg13_lv_pmos w=20u l=1u ng=4
 xvla va va vss vss sg13_lv_nmos w=6.7u l=1u ng=2

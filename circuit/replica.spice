@@ -47,14 +47,14 @@ xcoxnn gop chop intn vss sg13_lv_nmos w=16u l=0.13u ng=4
 xcoxnp gop chop_n intn vdd sg13_lv_pmos w=48u l=0.13u ng=12
 
 * Cr in two halves with swapped plates, each half two devices under the kit's largest MIM device
-* 14.3 pF a half. At each swap the chopper gives up about 1.7% of the charge to Gr's output capacitance
+* 14.1 pF a half. At each swap the chopper gives up about 1.7% of the charge to Gr's output capacitance
 * and settling, and the comparator's inputs add about 0.5% to Cr. In the filter the cells' excess phase
 * about cancels the nodes' other capacitance, so Cr is set under the filter's units by these losses, and
 * centres the trim testbench's corners and crossings on 1 MHz with the extracted cell.
-xcra intp intn cap_cmim w=69.04u l=69.04u
-xcrb intp intn cap_cmim w=69.04u l=69.04u
-xcrc intn intp cap_cmim w=69.04u l=69.04u
-xcrd intn intp cap_cmim w=69.04u l=69.04u
+xcra intp intn cap_cmim w=68.52u l=68.52u
+xcrb intp intn cap_cmim w=68.52u l=68.52u
+xcrc intn intp cap_cmim w=68.52u l=68.52u
+xcrd intn intp cap_cmim w=68.52u l=68.52u
 
 * reset of Cr
 * 10 ns with Cr, and it carries Gr's offset current during int_rst, so its resistance sets the

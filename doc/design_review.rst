@@ -278,3 +278,86 @@ change was not put to a separate reader. The cases it bears on are covered by ru
        switch of 0.5/0.13 a unit, with a pull-up that holds an open branch's drain at vdd.
      - model bench (trim_step, trim_monotonic) at every corner; ssf_loop, saturation, trim and top
        in CI
+
+Fourth review
+-------------
+
+The drawn and extracted first cut was read as at a design review: the netlists, the layout
+picture, the top waveforms at tt, slow and fast and the noise spectra, and decks outside the
+project re-ran the trimmed response, tones, a 400 mVpp tone, a blocker, a reset in mid-search and
+input common-mode shifts on the extracted cell. Findings 1 to 4 come from that reading, and F3 and
+F4 from the review of the plan for the second cut. The second cut's figures come from the runs in
+the last column, on the extracted gm_cell, with the crossings run once as in the crossings note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - ``make sim``, the first command of the README, fails in a fresh clone: the top bench reads
+       the merged extraction of gm_cell, which only ``make check`` built.
+     - blocks a new user
+     - ``make sim`` depends on the venv, the logic library, the model and the merged extraction,
+       so it draws, extracts and merges the cell first. A fresh clone with an empty HOME ran it
+       through.
+     - tests/test_make_sim.py (a fresh clone's ``make -n sim`` runs layout, extraction and merge
+       before the top bench); the fresh-clone run recorded in the README
+   * - 2
+     - The input noise is mostly 1/f noise: the 1/f corner lies at 470 to 690 kHz and the 1/f part
+       makes 57% to 65% of the integrated power, so the dynamic range stays at 58.0 to 58.5 dB
+       against the stretch row's 60 dB.
+     - misses the stretch row and the project's noise target
+     - Every nmos sink behind a cascode at L 2 with the same W/L, and the PMOS unit of M2, the
+       output mirror and the trim branches at 1.56 times 0.7/0.5 in W and L (1.09/0.78). The trim
+       bench prints the 1/f share; at slow and 105 C the noise fell from 136.3 to 110.7 uVrms and
+       the 1/f share to 48.5%. Nine attempts are recorded in the noise note.
+     - trim bench (noise row, noise_flicker_pct); model bench (dynamic_range stretch row)
+   * - 3
+     - The common mode runs from 0.37 V (slow) to 0.70 V (fast), and devices leave saturation at
+       opposite ends of the stack at slow and at fast while others keep 115 to 277 mV, because the
+       cascode gates, bottom drains and vcm are IR drops of the external current on rppd, which
+       do not follow the saturation voltages.
+     - breaks the project's saturation rows
+     - vcm from a replica of the output stack at a higher density, the X sink cascodes at L 0.5,
+       the controlled output sinks at 3/0.5 (ten attempts in the headroom note, one of them a
+       wide-swing MOS bias, which was not kept). On the extracted cell every signal-path device is
+       saturated at tt, slow and fast (least margins 29.2, 10.0 and 6.8 mV); the tt margin stays
+       under the project's 50 mV.
+     - saturation bench at every corner (rows saturation and saturation_typical, the latter
+       pending)
+   * - 4
+     - The datasheet gave no figure for the cut-off's drift after calibration: a part calibrated
+       at one temperature holds its code while the temperature moves.
+     - misleads the integrator
+     - ``make drift`` calibrates at -40, 27 and 105 C at tt and slow and holds each code over the
+       three temperatures; the datasheet gives the table (about 0.025% a degree, up to 3.6% over
+       the range) with the advice to calibrate at the temperature of use and to recalibrate after
+       a change of about 40 C.
+     - ``make drift`` (tests/test_drift.py for its measurement code); datasheet section on drift
+   * - F3
+     - The controlled output sinks take their gate from the CMFB amplifier, so widening them for
+       noise or headroom moves the CMFB loop: 4/0.5 and 8/1 cut its least margin at slow to
+       50.6 and 34.3 degrees in the first cut.
+     - a noise or headroom change that breaks cmfb_phase_margin
+     - The controlled pair is not counted as a free 1/f lever. It went from 2/0.5 to 3/0.5 for
+       the output sinks' margin at tt and fast, and cmfb_loop ran on the schematic at tt, slow,
+       fast and both crossings for 3/0.5 and 4/0.5 (least margins 49.9 and 46.6 degrees, at fast
+       silicon, -40 C and 1.14 V); on the extracted cell 3/0.5 leaves at least 54.8 degrees over
+       the corners and crossings.
+     - cmfb_loop at every corner in CI and at both crossings (crossings note)
+   * - F4
+     - At slow silicon and 105 C the nmos output cascode and sink are short together, which no
+       cascode bias can move, and raising vcm to cover them leaves M2 too little room for a longer
+       or degenerated M2.
+     - the saturation row at slow_hot; a quieter M2 could break it further
+     - Every noise and headroom attempt was run at slow and 105 C first. A lower VSG1 was tried
+       (M1 twice and three times as wide, M1 at L 0.25) and one device out of the output stack was
+       worked by hand from the operating point; none was kept (headroom note, attempts 3 to 5).
+       The extracted cell is short there by 13.3 mV in the nmos output cascodes and 13.1 mV in
+       the X sinks. Pending.
+     - saturation bench at slow and 105 C (crossings note); pending row of the crossing

@@ -423,7 +423,7 @@ def figures(result, netlist):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=kit.SIGNED_OFF)
+    parser.add_argument("--corner", default="tt", choices=list(kit.CORNERS))
     parser.add_argument("--code", type=int, choices=range(32), metavar="N",
                         help="trim code; without it the trim testbench's calibration finds it first")
     parser.add_argument("--netlist", type=Path, default=EXTRACTED, help="gm_cell netlist (default: the extracted cell)")

@@ -225,6 +225,34 @@ The trim bench runs one more calibration at this limit, with 2 kOhm a pin on the
 shift and the charge drawn by Gr's gates both raise the cut-off there, while in the other order
 they partly cancel.
 
+## Cut-off drift after calibration
+
+The calibration sets the code once, after rst_n rises, and holds it until the next reset. The
+cut-off then follows temperature through the cells' gm and the capacitors. `make drift`
+(scripts/drift.py) calibrates the filter with the trim testbench's calibration at -40, 27 and
+105 C, holds each code found and runs the filter's .ac at the three temperatures, on the extracted
+gm_cell, at tt (1.2 V, typical passives) and at slow (ss, 1.14 V, worst-case passives). Each cell
+gives the cut-off in MHz and, in brackets, its drift from the cut-off at the calibration
+temperature.
+
+| process | calibrated at | code | at -40 C | at 27 C | at 105 C |
+|---|---|---|---|---|---|
+| tt | -40 C | 12 | 0.9861 (+0.00%) | 0.9715 (-1.48%) | 0.9524 (-3.42%) |
+| tt | 27 C | 13 | 1.0051 (+1.50%) | 0.9903 (+0.00%) | 0.9709 (-1.96%) |
+| tt | 105 C | 15 | 1.0428 (+3.50%) | 1.0277 (+2.00%) | 1.0075 (+0.00%) |
+| slow | -40 C | 23 | 0.9869 (+0.00%) | 0.9719 (-1.53%) | 0.9519 (-3.55%) |
+| slow | 27 C | 25 | 1.0180 (+1.53%) | 1.0026 (+0.00%) | 0.9820 (-2.06%) |
+| slow | 105 C | 28 | 1.0649 (+3.62%) | 1.0491 (+2.08%) | 1.0277 (+0.00%) |
+
+The cut-off falls by about 0.025% a degree with the code held (2.0 to 2.1% from 27 to 105 C, 1.5%
+from -40 to 27 C). A part calibrated at one end of the range and run at the other moves by 3.4 to
+3.6%, and calibrated at slow and 105 C and run at -40 C it reaches 1.065 MHz, outside the
+specification's 0.95 to 1.05 MHz. Calibrate at the temperature of use: the 5% of the specification
+holds at the calibration temperature, and the cut-off error with three sigma of mismatch leaves
+about 2% of it (goal, Specification) for drift. Recalibrate (pull rst_n low and release it) when
+the die temperature has moved by more than about 40 C since the last calibration, which keeps the
+drift under 1%.
+
 ## Plots
 
 The plots are drawn from the sign-off run named under Runs by `make plots` (doc/plots.md), except

@@ -50,3 +50,20 @@ specification's row of 1 to 30.
 The gm mismatch itself is not reduced here. Halving it needs about four times the gate area in
 M2, the output mirror and the trim branches, which would load the gate bus and the follower loop
 and redraw the cell.
+
+## Second cut
+
+The second cut's larger PMOS unit on gp and gn raised the cells' excess phase (excess-phase note),
+so Cr was centred again on the extracted second-cut cell. Each row ran the trim testbench
+(`signoff sim signoff/modilp.toml trim --corner C`, the crossings as in the crossings note).
+
+| Cr device (um square) | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| 69.38 | not kept | not kept | not kept | 30, 1.0581 | not run |
+| 68.52 | 13, 0.9903 | 23, 0.9869 | 4, 0.9961 | 28, 1.0277 | 2, 0.9844 |
+
+(code, cut-off in MHz; "not kept" marks runs of that step whose figures were not recorded). At
+69.38 um slow silicon at 105 C settled at code 30 and missed the 1.05 MHz limit. At 68.52 um (1.5% less area) every corner and crossing lies within -1.6% and
++2.8%, and the worst of tt, slow and fast is -1.31% at slow. gm_match at tt gave a sigma of 0.35%
+over 30 samples with the second cut's larger gate area, so the goal becomes
+1.31 + 3 x (0.35^2 + 0.42^2)^0.5 = 2.95%.

@@ -14,30 +14,31 @@ without mismatch samples (`--samples 0`).
 |---|---|---|---|
 | settled code (top) | 1 to 30 (target 2 to 29) | 28 | 2 |
 | code held (top) | 1 | 1 | 1 |
-| tone gain at 200 kHz (top) | within 1 dB | -0.22 dB | -0.17 dB |
-| HD3 (top) | at most -40 dBc (target -50) | -63.7 | -57.2 |
-| start-up (top) | at most 5 us | 1.98 us | 2.25 us |
-| supply current (top) | | 1.87 mA | 1.60 mA |
-| cut-off after calibration (trim) | 0.95 to 1.05 MHz | 1.015 | 0.967 |
-| the same, sources at the datasheet's limit (trim) | 0.95 to 1.05 MHz | 1.015 | 0.967 |
-| attenuation at 4 MHz (trim) | at least 30 dB | 36.0 | 37.1 |
-| noise, .noise estimate (trim) | at most 150 uVrms (target 130) | 140.1 | 122.0 |
-| least super-source-follower margin (ssf_loop) | at least 45 deg | 77.0 | 74.2 |
-| least follower margin of one drawn cell (cell_loop) | at least 45 deg | 79.8 | 76.9 |
-| least CMFB margin (cmfb_loop) | at least 45 deg (target 55) | 65.3 | 62.2 |
-| least saturation margin (saturation) | at least 0 mV | -31.7 mV | 25.5 mV |
-| comparator offset, nominal | | 1.32% | 1.27% |
-| replica-to-filter gm mismatch, nominal | | -0.05% | -0.09% |
+| tone gain at 200 kHz (top) | within 1 dB | -0.17 dB | -0.15 dB |
+| HD3 (top) | at most -40 dBc (stretch -50) | -65.6 | -53.8 |
+| start-up (top) | at most 5 us | 2.04 us | 2.25 us |
+| supply current (top) | | 1.89 mA | 1.60 mA |
+| cut-off after calibration (trim) | 0.95 to 1.05 MHz | 1.0277 | 0.9844 |
+| the same, sources at the datasheet's limit (trim) | 0.95 to 1.05 MHz | 1.0277 | 0.9844 |
+| attenuation at 4 MHz (trim) | at least 30 dB | 35.8 | 36.8 |
+| noise, .noise estimate (trim) | at most 150 uVrms (target 120) | 110.7 | 99.7 |
+| 1/f share of the output noise power (trim) | | 48.5% | 61.9% |
+| least super-source-follower margin (ssf_loop) | at least 45 deg | 79.1 | 77.1 |
+| least follower margin of one drawn cell (cell_loop) | at least 45 deg | 82.0 | 80.3 |
+| least CMFB margin (cmfb_loop) | at least 45 deg (target 55) | 60.6 | 56.9 |
+| least saturation margin (saturation) | at least 0 mV | -13.3 mV | 36.2 mV |
+| comparator offset, nominal | | 1.32% | 1.26% |
+| replica-to-filter gm mismatch, nominal | | -0.04% | -0.08% |
 
-The table was made with the gate-switched trim. After the change to drain switches
-(doc/notes/trim_switch.md) the trim bench was run again at both crossings with the same commands:
-fast_cold settles at code 2 with a cut-off of 0.968 MHz (0.968 MHz with the sources at the limit),
-37.1 dB at 4 MHz and 121.9 uVrms of noise, and slow_hot settles at code 28 with 1.010 MHz (1.010),
-36.1 dB and 137.1 uVrms. After Cr was re-centred (doc/notes/cr_centre.md), the trim bench's run at
-slow and 105 C, which is the slow_hot crossing, settles at code 29 with 1.025 MHz and 136.3 uVrms;
-fast_cold was not run again. The other benches were not run again at the crossings.
+These are the second cut's figures (noise note, "Second cut: flicker noise"; headroom note,
+"Second cut"), with Cr's devices at 68.52 um square (cr_centre note, "Second cut"). Every row of
+the specification holds at both crossings, and the codes land at 28 and 2, inside the target of 2
+to 29. The saturation row is missed at slow_hot, where the nmos output cascodes are 13.3 mV and the
+X sinks 13.1 mV short (F4 of the design review's fourth review); at fast_cold the least margin,
+36.2 mV in the output sinks, misses only the 50 mV that the project holds tt to. HD3 at fast_cold
+fell from the first cut's -57.2 dBc to -53.8 dBc and still meets the stretch figure of -50 dBc.
 
-Every row of the specification holds at both crossings. The codes land at 2 and 28, inside the
-target of 2 to 29, after the code-0 mirror went from 43 to 41 units. Before that change the
-crossings settled at codes 1 and 28 on the schematic, and at 0 (fast_cold) with Cr re-centred on the
-extracted cell. The saturation target is missed at slow_hot, as at slow and fast (headroom note).
+In the first cut (gate-switched trim, then drain switches and Cr re-centred) slow_hot settled at
+code 28 or 29 with 1.010 to 1.025 MHz and 136.3 to 140.1 uVrms, fast_cold at code 2 with
+0.967 MHz and 122 uVrms, and the saturation margin was -31.7 mV at slow_hot and 25.5 mV at
+fast_cold; the table of that cut is in the history of this note.

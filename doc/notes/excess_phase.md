@@ -48,11 +48,73 @@ cases, less one.
 The five ratios multiply to the filter testbench's cut-off over gm(0)/(2 pi C), so the distance of
 the cut-off from gm/C is fully accounted.
 
-## Results
+## Results, second cut
+
+The second cut (noise note, "Second cut: flicker noise") drew M2, the output mirror and the trim
+branches from a PMOS unit of 1.09/0.78 in place of 0.7/0.5, which loads the gate buses gp and gn
+with 2.4 times the gate area. The table comes from `make excess-phase CORNER=C CODE=N` on the
+extracted second-cut cell (build/extracted/gm_cell_merged.spice), with Cr's devices at 68.52 um
+square, at the codes that `signoff sim signoff/modilp.toml trim --corner C` settled at
+(slow_hot: `--corner slow --at temp=105`; fast_cold: `--corner fast --at temp=-40 --at vdd=1.14`).
+The filter testbench's cut-offs are that bench's.
+
+| figure | tt | slow | fast | slow_hot | fast_cold |
+|---|---:|---:|---:|---:|---:|
+| code | 13 | 23 | 4 | 28 | 2 |
+| gm(0) (uS) | 190.2 | 209.8 | 171.5 | 215.4 | 171.3 |
+| lag of gm at 1 MHz (degrees) | 1.36 | 1.09 | 1.59 | 1.58 | 1.16 |
+| cell input capacitance, differential (pF) | 0.071 | 0.065 | 0.077 | 0.069 | 0.073 |
+| cell output capacitance, differential (pF) | 0.178 | 0.185 | 0.171 | 0.188 | 0.170 |
+| cell output conductance (uS) | 0.79 | 0.88 | 0.81 | 1.08 | 0.67 |
+| integrating capacitors of a node (pF) | 30.72 | 33.78 | 27.66 | 33.80 | 27.65 |
+| cut-off, filter testbench (MHz) | 0.9903 | 0.9869 | 0.9961 | 1.0277 | 0.9844 |
+| cut-off, model (MHz) | 0.9903 | 0.9869 | 0.9962 | 1.0277 | 0.9844 |
+| gm(0)/(2 pi C) (MHz) | 0.9855 | 0.9886 | 0.9865 | 1.0146 | 0.9861 |
+| excess phase (%) | +3.92 | +3.15 | +4.60 | +4.73 | +3.34 |
+| cell capacitance (%) | -1.37 | -1.28 | -1.49 | -1.31 | -1.48 |
+| output conductance (%) | -0.27 | -0.28 | -0.31 | -0.34 | -0.26 |
+| common-mode capacitors, wires and load (%) | -1.69 | -1.68 | -1.70 | -1.67 | -1.70 |
+| model residual (%) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| filter testbench against gm(0)/(2 pi C) (%) | +0.49 | -0.16 | +0.97 | +1.30 | -0.18 |
+
+The model's magnitude lies within 0.02 dB of the filter testbench's up to 4 MHz at every corner
+and crossing. The excess-phase share spreads from +3.15% (slow) to +4.73% (slow_hot), 1.6 points,
+against 1.7 points over tt, slow and fast in the first cut, while the capacitive and conductance
+shares move by less than 0.25 points. Against the first cut the lag rose at tt and fast (1.00 to
+1.36 and 1.10 to 1.59 degrees) and fell at slow (1.59 to 1.09 degrees), where the second cut also
+moved the common mode from about 0.37 V to 0.41 V (vcm's new replica, headroom note, attempt 6).
+The runs made do not separate the two changes at slow. The corners changed places: slow is now the
+lowest and fast and slow_hot the highest.
+
+## Spread and the gate area on gp
+
+Cr sets a capacitance ratio and cannot follow a phase, so the excess-phase spread and the code's
+quantization (about 2% of gm a code) are what remain of the cut-off error after calibration, and
+both come out of the 5% budget together with three sigma of the gm mismatch and the comparator
+offset. A larger unit on gp and gn trades in two directions at once:
+
+- its 1/f noise falls as 1/(W L), which the dynamic-range row needs (noise note, attempts 3 to 6);
+- its gate capacitance lowers the follower loop's pole, which raises the lag and lifts the
+  calibrated cut-off at the corner where the loop is slowest. On the schematic at slow and 105 C the
+  unit at 1.73 times 0.7/0.5 came within 0.4% of the 1.05 MHz limit (noise note, attempt 6), and
+  the first cut's 1.4/1 trial unit moved it to 1.09 MHz;
+- the gm mismatch falls with gate area: gm_match at tt gave a sigma of 0.35% over 30 samples on the
+  second cut (`signoff sim signoff/modilp.toml gm_match --corner tt`), against 0.97% in the first
+  cut's CI run.
+
+The second cut chose the unit at 1.56 times 0.7/0.5 (1.09/0.78): it is the smallest step that
+reached the dynamic-range figure at tt on the schematic, and it leaves slow silicon at 105 C at
+1.028 MHz on the extracted cell, 2.2% under the limit, where 1.73 times left 0.4%. With Cr
+re-centred (cr_centre note, "Second cut") the goal cutoff_error_with_mismatch_pct becomes, from the
+runs above, 1.31 (slow, 0.9869 MHz) + 3 x (0.35^2 + 0.42^2)^0.5 = 2.95%, against 5%. The
+crossings lie further out, -1.56% (fast_cold) and +2.77% (slow_hot), and the goal is judged at tt,
+slow and fast only.
+
+## Results, first cut
 
 The table comes from `make excess-phase CORNER=tt`, `CORNER=slow` and `CORNER=fast` on the extracted
-cell (build/extracted/gm_cell_merged.spice) of the cell as it now stands, with Cr re-centred. The calibration settled at the codes that
-`signoff sim signoff/modilp.toml trim --corner C` gives, and the filter testbench's cut-offs are
+first-cut cell, with Cr re-centred for it. The calibration settled at the codes that
+`signoff sim signoff/modilp.toml trim --corner C` gave, and the filter testbench's cut-offs are
 that bench's.
 
 | figure | tt | slow | fast |
@@ -91,7 +153,7 @@ capacitance.
 A run took 52 to 58 s of wall time on one thread, about 40 s of it for the calibration. With the
 code given it takes 8 s (schematic) to 18 s (extracted).
 
-## Consequence for Cr
+## Consequence for Cr (first cut)
 
 At tt and fast the excess phase nearly cancels the extra node capacitance and the output
 conductance, and the filter's cut-off lies within 0.6% of gm(0)/(2 pi C). The 3.0% (tt) to 4.4%

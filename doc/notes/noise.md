@@ -67,6 +67,51 @@ follower and adds to Gr's charge loss at the chopper swap, and the cut-off after
 which meets the specification's row. A lower figure needs longer PMOS devices in M2 and the mirror
 together with a Cr re-centred for their slower response, which moves the saturation margin again.
 
+## Second cut: flicker noise
+
+The first cut left 136.3 uVrms at slow and 105 C on the extracted cell, and the model's 126 to 133
+uVrms from 10 kHz to 1 MHz held the dynamic range at 58.0 to 58.5 dB, where 60 dB needs about
+106 uVrms at tt, slow and fast. The trim testbench now also prints the share of the output noise
+power that the devices' 1/f sources make (`noise_flicker_pct`, read from the `_flicker` lines of the
+same listing), which was 58% to 65% in the first cut.
+
+The levers were taken in the order of their cost. A sink below a cascode sees its own drain
+capacitance only at the cascode's source, so a longer channel at the same W/L cuts its 1/f noise
+(which goes as gm^2/(W L)) at no cost in speed or headroom. The PMOS on gp and gn (M2, the output
+mirror, the trim branches and the clamp's replica) set the follower loop's pole, so a larger unit
+there lifts the cut-off through the cells' excess phase (excess-phase note). The controlled output
+sinks take their gate from the CMFB amplifier, so they are not a free lever. Every attempt below
+ran the trim testbench on the schematic (`signoff sim signoff/modilp.toml trim --schematic --corner
+slow --at temp=105`, and `--corner tt` for the tt column).
+
+| attempt | change | slow, 105 C (uVrms, code, fc MHz) | tt (uVrms, code, fc MHz) | kept |
+|---|---|---|---|---|
+| 0 | first cut | 137.11, 28, 1.0080 | 129.25, 14, 0.9920 | |
+| 1 | X sinks, fixed and trim output sinks and every device on vbn at twice W and L | 128.42, 29, 1.0206 | | no |
+| 2 | as 1, with the local bias resistor at 22.1 kOhm, fixed sinks 18.4/2 and trim sink fingers 1.5/2 | 128.77, 28, 1.0094 | 121.82, 14, 0.9928 | yes |
+| 3 | 2 with the PMOS unit on gp and gn at 1.2 times 0.7/0.5 in W and L | 119.69, 28, 1.0143 | 113.58, 14, 0.9963 | no |
+| 4 | 2 with the unit at 1.41 times | 112.73, 29, 1.0353 | 107.98, 14, 1.0010 | no |
+| 5 | 2 with the unit at 1.55 times (1.085/0.775) | 109.85, 29, 1.0398 | 105.34, 14, 1.0043 | yes |
+| 6 | 2 with the unit at 1.73 times (1.21/0.865) | 107.03, 29, 1.0464 | 101.64, 15, 1.0281 | no |
+| 7 | M1 twice as wide, unit 1.21/0.865, Cr 1.8% smaller | 115.59, 28, 1.0352 | 110.75, 13, 0.9938 | no |
+| 8 | 5 with the saturation changes of the headroom note (X sink cascodes at L 0.5, controlled sinks 4/0.5, vcm replica) | 109.65, 29, 1.0417 | 104.06, 14, 1.0087 | yes, with controlled sinks 3/0.5 |
+
+Attempt 1 alone lowered vbn by 35 mV, since devices at L 2 need less VGS, and the narrow trim and
+fixed fingers carried 19% and 5% less than the reference at L 2. The controlled sinks then took a
+larger share of the sink current and left saturation (-38 mV at tt), so attempt 2 restored the
+bottom drains and the current split. Attempt 6 came within 0.4% of the 1.05 MHz limit at slow and
+105 C before any layout parasitics, and attempt 7 (M1 at 512/0.5 for headroom) doubled the cells'
+excess phase and cost the fast corner's PMOS cascodes 32 mV. Attempt 5, the unit of 1.085/0.775
+(drawn as 1.09/0.78, rounded to 10 nm) with 2.4 times the gate area of the first cut, is the
+second cut's choice. It reaches the
+dynamic-range figure at tt and stays clear of the cut-off limit at slow and 105 C. With it the 1/f
+share at slow and 105 C fell from 58% to 48%.
+
+The largest group is now the controlled output sinks at tt, slow and fast (about 26% of the output
+noise power, inside output_sinks). Their gate is the CMFB loop's output, and the 4/0.5 device that
+the headroom note tried cut the least CMFB phase margin to 46.6 degrees at fast silicon, -40 C and
+1.14 V, so they stay at 3/0.5.
+
 ## ngspice's device totals
 
 In the listing that `print all` gives for the integrated noise, ngspice prints a total for each
