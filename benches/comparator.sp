@@ -61,6 +61,9 @@ xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
 * the figures, offset_pct positive when the calibration would land with the cut-off high. A failed
 * measure leaves its window line short, and destroy keeps a stale value from standing in for it.
 .csparam half_vdd={vdd/2}
+* KLU, as in the loop benches: with the sparse solver three mismatch samples with the extracted Gr
+* stopped on a time step too small at the edges of int_rst and chop, inside Gr's sense resistors
+.options klu
 
 .control
 set numdgt=10

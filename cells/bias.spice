@@ -36,7 +36,7 @@ xo7 o7 bp vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 xo8c ib8 ap o8 vdd sg13_lv_pmos w=12u l=1u ng=4
 xo8 o8 bp vdd vdd sg13_lv_pmos w=12u l=1u ng=4
 
-* follower common mode: vdd less the M2 drop less a replica M1
+* follower common mode: vdd less a resistor drop less a replica of M1 at a higher density
 xrx vdd sx vss rppd w=0.5u l=35.5u
 * 10 uA through 71 squares gives 0.18 V
 xm1r vcmx vcmx sx sx sg13_lv_pmos w=8.52u l=0.5u ng=2

@@ -87,68 +87,70 @@ xscn sn_n cmo vss vss sg13_lv_nmos w=3u l=0.5u
 * CMFB share, steered by cmo. 3/0.5 gives 20 mV more margin at tt than 2/0.5 and keeps the least CMFB
 * phase margin near 50 degrees at every corner and crossing, where 4/0.5 fell to 46.6
 
-* trim branches: a unit is 1/57 of M2 (1.09/0.78) and 0.79 uA of sink
+* trim branches: a unit is 1.07/0.78, 0.98 of M2's 1/57, and 0.78 uA of sink. A unit of 1/57 stepped
+* the cut-off by 2.51% from code 0 at fast, since the cells' excess phase grows with gm and makes each
+* step of the cut-off larger than its step of gm; 0.98 aims the largest step near 2.46%
 * the branch gates sit on gp and gn at every code and a drain switch joins the branch to the mirror
 * output, so the gate node's capacitance and the signal's delay do not follow the code. The switches
 * are 0.5/0.13 a unit, about 8 mV at slow, and a pull-up holds an open branch's drain at vdd.
-* the sink fingers are 1.5/2, 42% over scale, because at that width they carry less than the reference.
+* the sink fingers are 1.47/2, 42% over scale, because at that width they carry less than the reference.
 * L 2 on every sink below a cascode for flicker noise. The controlled sinks stay short, since cmo drives them.
-xbp4 d4p gp vdd vdd sg13_lv_pmos w=17.44u l=0.78u ng=16
+xbp4 d4p gp vdd vdd sg13_lv_pmos w=17.12u l=0.78u ng=16
 xwp4 d4p c4_n dp vdd sg13_lv_pmos w=8u l=0.13u ng=8
 xyp4 d4p c4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbn4 d4n gn vdd vdd sg13_lv_pmos w=17.44u l=0.78u ng=16
+xbn4 d4n gn vdd vdd sg13_lv_pmos w=17.12u l=0.78u ng=16
 xwn4 d4n c4_n dn_p vdd sg13_lv_pmos w=8u l=0.13u ng=8
 xyn4 d4n c4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsp4 sp_n s4 vss vss sg13_lv_nmos w=24u l=2u ng=16
-xsn4 sn_n s4 vss vss sg13_lv_nmos w=24u l=2u ng=16
+xsp4 sp_n s4 vss vss sg13_lv_nmos w=23.52u l=2u ng=16
+xsn4 sn_n s4 vss vss sg13_lv_nmos w=23.52u l=2u ng=16
 xts4a vbn c4 s4 vss sg13_lv_nmos w=0.5u l=0.13u
 xts4b vbn c4_n s4 vdd sg13_lv_pmos w=1u l=0.13u
 xds4 s4 c4_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp3 d3p gp vdd vdd sg13_lv_pmos w=8.72u l=0.78u ng=8
+xbp3 d3p gp vdd vdd sg13_lv_pmos w=8.56u l=0.78u ng=8
 xwp3 d3p c3_n dp vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xyp3 d3p c3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbn3 d3n gn vdd vdd sg13_lv_pmos w=8.72u l=0.78u ng=8
+xbn3 d3n gn vdd vdd sg13_lv_pmos w=8.56u l=0.78u ng=8
 xwn3 d3n c3_n dn_p vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xyn3 d3n c3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsp3 sp_n s3 vss vss sg13_lv_nmos w=12u l=2u ng=8
-xsn3 sn_n s3 vss vss sg13_lv_nmos w=12u l=2u ng=8
+xsp3 sp_n s3 vss vss sg13_lv_nmos w=11.76u l=2u ng=8
+xsn3 sn_n s3 vss vss sg13_lv_nmos w=11.76u l=2u ng=8
 xts3a vbn c3 s3 vss sg13_lv_nmos w=0.5u l=0.13u
 xts3b vbn c3_n s3 vdd sg13_lv_pmos w=1u l=0.13u
 xds3 s3 c3_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp2 d2p gp vdd vdd sg13_lv_pmos w=4.36u l=0.78u ng=4
+xbp2 d2p gp vdd vdd sg13_lv_pmos w=4.28u l=0.78u ng=4
 xwp2 d2p c2_n dp vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xyp2 d2p c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbn2 d2n gn vdd vdd sg13_lv_pmos w=4.36u l=0.78u ng=4
+xbn2 d2n gn vdd vdd sg13_lv_pmos w=4.28u l=0.78u ng=4
 xwn2 d2n c2_n dn_p vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xyn2 d2n c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsp2 sp_n s2 vss vss sg13_lv_nmos w=6u l=2u ng=4
-xsn2 sn_n s2 vss vss sg13_lv_nmos w=6u l=2u ng=4
+xsp2 sp_n s2 vss vss sg13_lv_nmos w=5.88u l=2u ng=4
+xsn2 sn_n s2 vss vss sg13_lv_nmos w=5.88u l=2u ng=4
 xts2a vbn c2 s2 vss sg13_lv_nmos w=0.5u l=0.13u
 xts2b vbn c2_n s2 vdd sg13_lv_pmos w=1u l=0.13u
 xds2 s2 c2_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp1 d1p gp vdd vdd sg13_lv_pmos w=2.18u l=0.78u ng=2
+xbp1 d1p gp vdd vdd sg13_lv_pmos w=2.14u l=0.78u ng=2
 xwp1 d1p c1_n dp vdd sg13_lv_pmos w=1u l=0.13u
 xyp1 d1p c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbn1 d1n gn vdd vdd sg13_lv_pmos w=2.18u l=0.78u ng=2
+xbn1 d1n gn vdd vdd sg13_lv_pmos w=2.14u l=0.78u ng=2
 xwn1 d1n c1_n dn_p vdd sg13_lv_pmos w=1u l=0.13u
 xyn1 d1n c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsp1 sp_n s1 vss vss sg13_lv_nmos w=3u l=2u ng=2
-xsn1 sn_n s1 vss vss sg13_lv_nmos w=3u l=2u ng=2
+xsp1 sp_n s1 vss vss sg13_lv_nmos w=2.94u l=2u ng=2
+xsn1 sn_n s1 vss vss sg13_lv_nmos w=2.94u l=2u ng=2
 xts1a vbn c1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xts1b vbn c1_n s1 vdd sg13_lv_pmos w=1u l=0.13u
 xds1 s1 c1_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xbp0 d0p gp vdd vdd sg13_lv_pmos w=1.09u l=0.78u
+xbp0 d0p gp vdd vdd sg13_lv_pmos w=1.07u l=0.78u
 xwp0 d0p c0_n dp vdd sg13_lv_pmos w=0.5u l=0.13u
 xyp0 d0p c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbn0 d0n gn vdd vdd sg13_lv_pmos w=1.09u l=0.78u
+xbn0 d0n gn vdd vdd sg13_lv_pmos w=1.07u l=0.78u
 xwn0 d0n c0_n dn_p vdd sg13_lv_pmos w=0.5u l=0.13u
 xyn0 d0n c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsp0 sp_n s0 vss vss sg13_lv_nmos w=1.5u l=2u
-xsn0 sn_n s0 vss vss sg13_lv_nmos w=1.5u l=2u
+xsp0 sp_n s0 vss vss sg13_lv_nmos w=1.47u l=2u
+xsn0 sn_n s0 vss vss sg13_lv_nmos w=1.47u l=2u
 xts0a vbn c0 s0 vss sg13_lv_nmos w=0.5u l=0.13u
 xts0b vbn c0_n s0 vdd sg13_lv_pmos w=1u l=0.13u
 xds0 s0 c0_n vss vss sg13_lv_nmos w=0.5u l=0.13u

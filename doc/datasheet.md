@@ -40,12 +40,15 @@ Per side, a PMOS follower M1 (256/0.5) in its own n-well carries a fixed 45 uA, 
 source, so the input difference appears across a 5 kOhm rppd resistor R between the two sources
 (Analog Filters in Nanometer CMOS, Section 4.2). The X node drives M2's gate (gp, gn) through a
 0.27 V level shift. The current of M2 is copied to the output by a cascoded PMOS mirror of 41 units
-of 1/57 of M2, and the trim adds binary branches of 1 to 16 units, so gm runs from 1 to 1.74 times
-its code-0 value in steps of 2.4% of it. Each branch keeps its gate on gp and reaches the mirror
+of 1/57 of M2, and the trim adds binary branches of 1 to 16 units of 0.98/57, so gm runs from 1 to
+1.74 times its code-0 value in steps of 2.4% of it. Each branch keeps its gate on gp and reaches the mirror
 output through its own drain switch (Section 4.3 of the same book describes both gate and series
 switching), so the load on gp and the cell's excess phase do not follow the code. The output carries
 cascoded NMOS sinks, of which one share is fixed, one follows the code and one is set by the cell's
-own CMFB amplifier from two 2 MOhm rhigh sense resistors (Section 4.4).
+own CMFB amplifier from two 2 MOhm rhigh sense resistors (Section 4.4). M2 and the mirror are
+drawn from one PMOS unit of 1.09/0.78 and the trim branches from 1.07/0.78, and every NMOS sink that sits behind a
+cascode has a channel of 2 um, both for their 1/f noise, which made most of the input noise with
+shorter devices (doc/notes/noise.md).
 
 ### Calibration
 
@@ -80,7 +83,7 @@ decision point, so it lands between 1.2% low and 1.0% high of it.
 | iref | input | 10 uA into the pin from vdd; the pin sits at 0.42 V (fast) to 0.62 V (slow), so the source must comply down to 0.52 V below vdd; at most 2 pF |
 | inp, inn | input | common mode at vcm, 300 mVpp differential (75 mV a side); source at most 1 kOhm and 1 pF a side |
 | outp, outn | output | at most 0.5 pF a side and no resistive load; the common mode sits at vcm |
-| vcm | output | input common mode for the driving stage, 0.36 V (slow) to 0.70 V (fast); gate loads of at most 1 pF |
+| vcm | output | input common mode for the driving stage, 0.41 V (slow) to 0.69 V (fast); gate loads of at most 1 pF |
 | refp, refn | input | 125 mV floating reference, at most 2 kOhm and 20 pF a pin, means matched to thp and thn within 200 Ohm (Calibration pins) |
 | thp, thn | input | 396.6 mV floating threshold, common mode set inside; as refp and refn |
 | clk | input | 32 MHz, rail to rail, from 50 Ohm with 1 ns edges |
@@ -186,10 +189,10 @@ unknown outputs (doc/logic.md). The stock OpenROAD flow places and routes sar on
 
 | item | published cell (0.12 um, Section 4.6) | here | reason |
 |---|---|---|---|
-| headroom | 1.5 V supply, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, a 0.27 V level shift between X and the gate bus, vcm from a replica of M1 and M2 referred to vdd (0.36 V at slow to 0.70 V at fast) | the PMOS follower has no body effect, and without the shift the follower window is narrower than the tone needs |
-| mirror ratios | 1:1 | 41/57 at code 0 plus binary branches of 1 to 16 units of 1/57, each through a drain switch | the range holds the crossings between codes 2 and 28, and a switch in the branch drain leaves the gate node's load the same at every code |
+| headroom | 1.5 V supply, NMOS followers | 1.14 V minimum, PMOS followers in their own n-wells, a 0.27 V level shift between X and the gate bus, vcm from a replica of M1 at 6.6 times its current density, 0.18 V of rppd below vdd (0.41 V at slow to 0.69 V at fast) | the PMOS follower has no body effect, and without the shift the follower window is narrower than the tone needs |
+| mirror ratios | 1:1 | 41/57 at code 0 plus binary branches of 1 to 16 units of 0.98/57, each through a drain switch | the range holds the crossings between codes 2 and 28, and a switch in the branch drain leaves the gate node's load the same at every code |
 | resistor type | silicided-blocked p+ poly | rppd, 260 Ohm/sq, 19 squares of 2 um | the kit's linear poly resistor; the width keeps contact resistance under 1% |
-| damping of the follower loop | none | 2 kOhm and 0.22 pF from X to vdd, a clamp of X from below, and a 1.35 pF bypass of the level shift | the gate bus carries M2, the mirror and every trim branch (129 units of 0.7/0.5) at every code, and the level shift adds a pole |
+| damping of the follower loop | none | 2 kOhm and 0.22 pF from X to vdd, a clamp of X from below, and a 1.35 pF bypass of the level shift | the gate bus carries M2, the mirror and every trim branch (98 units of 1.09/0.78 and 31 of 1.07/0.78) at every code, and the level shift adds a pole |
 | output sinks | plain | cascoded, with a wide-swing bias | plain sinks left 20 dB of node gain and a tone gain 1.4 dB low |
 
 ## Calibration pins
@@ -237,17 +240,18 @@ temperature.
 
 | process | calibrated at | code | at -40 C | at 27 C | at 105 C |
 |---|---|---|---|---|---|
-| tt | -40 C | 12 | 0.9861 (+0.00%) | 0.9715 (-1.48%) | 0.9524 (-3.42%) |
-| tt | 27 C | 13 | 1.0051 (+1.50%) | 0.9903 (+0.00%) | 0.9709 (-1.96%) |
-| tt | 105 C | 15 | 1.0428 (+3.50%) | 1.0277 (+2.00%) | 1.0075 (+0.00%) |
-| slow | -40 C | 23 | 0.9869 (+0.00%) | 0.9719 (-1.53%) | 0.9519 (-3.55%) |
-| slow | 27 C | 25 | 1.0180 (+1.53%) | 1.0026 (+0.00%) | 0.9820 (-2.06%) |
-| slow | 105 C | 28 | 1.0649 (+3.62%) | 1.0491 (+2.08%) | 1.0277 (+0.00%) |
+| tt | -40 C | 12 | 0.9827 (+0.00%) | 0.9682 (-1.48%) | 0.9492 (-3.42%) |
+| tt | 27 C | 14 | 1.0199 (+1.47%) | 1.0051 (+0.00%) | 0.9854 (-1.96%) |
+| tt | 105 C | 16 | 1.0563 (+3.49%) | 1.0410 (+1.99%) | 1.0207 (+0.00%) |
+| slow | -40 C | 23 | 0.9811 (+0.00%) | 0.9660 (-1.54%) | 0.9461 (-3.57%) |
+| slow | 27 C | 25 | 1.0118 (+1.53%) | 0.9966 (+0.00%) | 0.9762 (-2.04%) |
+| slow | 105 C | 28 | 1.0579 (+3.61%) | 1.0421 (+2.07%) | 1.0210 (+0.00%) |
 
 The cut-off falls by about 0.025% a degree with the code held (2.0 to 2.1% from 27 to 105 C, 1.5%
 from -40 to 27 C). A part calibrated at one end of the range and run at the other moves by 3.4 to
-3.6%, and calibrated at slow and 105 C and run at -40 C it reaches 1.065 MHz, outside the
-specification's 0.95 to 1.05 MHz. Calibrate at the temperature of use: the 5% of the specification
+3.6%: calibrated at 105 C and run at -40 C it reaches 1.056 MHz (tt) and 1.058 MHz (slow), and
+calibrated at slow and -40 C and run at 105 C it falls to 0.946 MHz, outside the specification's
+0.95 to 1.05 MHz in each case. Calibrate at the temperature of use: the 5% of the specification
 holds at the calibration temperature, and the cut-off error with three sigma of mismatch leaves
 about 2% of it (goal, Specification) for drift. Recalibrate (pull rst_n low and release it) when
 the die temperature has moved by more than about 40 C since the last calibration, which keeps the

@@ -65,3 +65,16 @@ from a small input across a 10 ns step. Rerun on its own, the same sample finish
 most 5 ns and of at most 2 ns, and both gave the windows of the 10 ns run within 3 uV. The bench now
 steps at most 2 ns, which took about the same time as 5 ns, and all 30 samples give a sigma of
 0.40% (extracted gm_cell, comparator on its schematic).
+
+With the second cut of gm_cell drawn and extracted, the whole sign-off run left the
+comparator_offset row without a value: sample 4 at tt stopped in its first window, 1 ns after
+int_rst fell, on a time step too small at a node between two segments of Gr's common-mode sense
+resistor. With steps of at most 1 ns, the next whole run (trim units at 0.98, so other mismatch
+draws) stopped sample 7 at the release of int_rst and sample 8 at the chopper's swap, at the same
+kind of node. Each window was rerun on its own from the netlist of the run, copied: node voltages
+printed up to the failure move smoothly, and the failure stayed with steps of 0.25 ns, the
+trapezoidal method, reltol 1e-5, a larger trtol, vntol 1e-7, chgtol 1e-16 and slower or faster
+edges, so it is not a step in the circuit. It went away with the KLU solver in place of ngspice's
+sparse solver, with abstol at 1e-10 and with a 1e12 Ohm shunt on every node, which points at the
+linear solve of nodes with 0.3 fF on chains of 100 kOhm segments. The loop benches already use KLU,
+and the comparator bench now does too, with steps of at most 2 ns as before.

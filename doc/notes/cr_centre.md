@@ -61,6 +61,7 @@ so Cr was centred again on the extracted second-cut cell. Each row ran the trim 
 |---|---|---|---|---|---|
 | 69.38 | not kept | not kept | not kept | 30, 1.0581 | not run |
 | 68.52 | 13, 0.9903 | 23, 0.9869 | 4, 0.9961 | 28, 1.0277 | 2, 0.9844 |
+| 68.52, trim units at 0.98 (trim-step note) | 14, 1.0051 | 23, 0.9811 | 4, 0.9947 | 28, 1.0210 | 2, 0.9838 |
 
 (code, cut-off in MHz; "not kept" marks runs of that step whose figures were not recorded). At
 69.38 um slow silicon at 105 C settled at code 30 and missed the 1.05 MHz limit. At 68.52 um (1.5% less area) every corner and crossing lies within -1.6% and

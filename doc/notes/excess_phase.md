@@ -53,35 +53,35 @@ the cut-off from gm/C is fully accounted.
 The second cut (noise note, "Second cut: flicker noise") drew M2, the output mirror and the trim
 branches from a PMOS unit of 1.09/0.78 in place of 0.7/0.5, which loads the gate buses gp and gn
 with 2.4 times the gate area. The table comes from `make excess-phase CORNER=C CODE=N` on the
-extracted second-cut cell (build/extracted/gm_cell_merged.spice), with Cr's devices at 68.52 um
-square, at the codes that `signoff sim signoff/modilp.toml trim --corner C` settled at
+extracted second-cut cell (build/extracted/gm_cell_merged.spice), with its trim units at 1.07/0.78
+(trim-step note) and Cr's devices at 68.52 um square, at the codes that `signoff sim signoff/modilp.toml trim --corner C` settled at
 (slow_hot: `--corner slow --at temp=105`; fast_cold: `--corner fast --at temp=-40 --at vdd=1.14`).
 The filter testbench's cut-offs are that bench's.
 
 | figure | tt | slow | fast | slow_hot | fast_cold |
 |---|---:|---:|---:|---:|---:|
-| code | 13 | 23 | 4 | 28 | 2 |
-| gm(0) (uS) | 190.2 | 209.8 | 171.5 | 215.4 | 171.3 |
-| lag of gm at 1 MHz (degrees) | 1.36 | 1.09 | 1.59 | 1.58 | 1.16 |
+| code | 14 | 23 | 4 | 28 | 2 |
+| gm(0) (uS) | 192.9 | 208.6 | 171.2 | 214.0 | 171.2 |
+| lag of gm at 1 MHz (degrees) | 1.37 | 1.09 | 1.60 | 1.60 | 1.17 |
 | cell input capacitance, differential (pF) | 0.071 | 0.065 | 0.077 | 0.069 | 0.073 |
 | cell output capacitance, differential (pF) | 0.178 | 0.185 | 0.171 | 0.188 | 0.170 |
-| cell output conductance (uS) | 0.79 | 0.88 | 0.81 | 1.08 | 0.67 |
+| cell output conductance (uS) | 0.79 | 0.87 | 0.81 | 1.07 | 0.67 |
 | integrating capacitors of a node (pF) | 30.72 | 33.78 | 27.66 | 33.80 | 27.65 |
-| cut-off, filter testbench (MHz) | 0.9903 | 0.9869 | 0.9961 | 1.0277 | 0.9844 |
-| cut-off, model (MHz) | 0.9903 | 0.9869 | 0.9962 | 1.0277 | 0.9844 |
-| gm(0)/(2 pi C) (MHz) | 0.9855 | 0.9886 | 0.9865 | 1.0146 | 0.9861 |
-| excess phase (%) | +3.92 | +3.15 | +4.60 | +4.73 | +3.34 |
-| cell capacitance (%) | -1.37 | -1.28 | -1.49 | -1.31 | -1.48 |
-| output conductance (%) | -0.27 | -0.28 | -0.31 | -0.34 | -0.26 |
-| common-mode capacitors, wires and load (%) | -1.69 | -1.68 | -1.70 | -1.67 | -1.70 |
+| cut-off, filter testbench (MHz) | 1.0051 | 0.9811 | 0.9947 | 1.0210 | 0.9838 |
+| cut-off, model (MHz) | 1.0051 | 0.9810 | 0.9948 | 1.0210 | 0.9837 |
+| gm(0)/(2 pi C) (MHz) | 0.9993 | 0.9826 | 0.9852 | 1.0077 | 0.9854 |
+| excess phase (%) | +4.02 | +3.15 | +4.60 | +4.76 | +3.35 |
+| cell capacitance (%) | -1.39 | -1.28 | -1.49 | -1.30 | -1.48 |
+| output conductance (%) | -0.27 | -0.28 | -0.31 | -0.33 | -0.26 |
+| common-mode capacitors, wires and load (%) | -1.68 | -1.68 | -1.70 | -1.68 | -1.70 |
 | model residual (%) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| filter testbench against gm(0)/(2 pi C) (%) | +0.49 | -0.16 | +0.97 | +1.30 | -0.18 |
+| filter testbench against gm(0)/(2 pi C) (%) | +0.58 | -0.16 | +0.97 | +1.32 | -0.17 |
 
 The model's magnitude lies within 0.02 dB of the filter testbench's up to 4 MHz at every corner
-and crossing. The excess-phase share spreads from +3.15% (slow) to +4.73% (slow_hot), 1.6 points,
+and crossing. The excess-phase share spreads from +3.15% (slow) to +4.76% (slow_hot), 1.6 points,
 against 1.7 points over tt, slow and fast in the first cut, while the capacitive and conductance
 shares move by less than 0.25 points. Against the first cut the lag rose at tt and fast (1.00 to
-1.36 and 1.10 to 1.59 degrees) and fell at slow (1.59 to 1.09 degrees), where the second cut also
+1.37 and 1.10 to 1.60 degrees) and fell at slow (1.59 to 1.09 degrees), where the second cut also
 moved the common mode from about 0.37 V to 0.41 V (vcm's new replica, headroom note, attempt 6).
 The runs made do not separate the two changes at slow. The corners changed places: slow is now the
 lowest and fast and slow_hot the highest.

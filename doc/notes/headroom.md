@@ -125,10 +125,12 @@ silicon and 105 C the nmos output cascodes are 12.3 mV and the X sink cascodes 1
 
 ## Status
 
-The typical corner misses its 50 mV, and slow, fast and slow_hot leave devices in the linear
-region at the tone's extremes. The filter's HD3 stays within its limit at every corner and
-crossing (top testbench), because the devices that leave saturation do so only at the peaks of the
-tone and only by tens of mV. Both rows are listed in signoff/pending with these figures. A wider
-margin needs a lower VSG1 than a PMOS follower of this length gives at -40 C, or one device fewer
-in the output stack (for example a folded output without the nmos cascode), which changes the
-architecture.
+On the extracted second-cut cell the saturation testbench gives least margins of 29.2 mV at tt, 10.0 mV
+at slow and 6.8 mV at fast, each in the X sinks, in the whole sign-off run that the README
+names, so the saturation row is met at every signed-off corner, and 36.2 mV at fast silicon,
+-40 C and 1.14 V. The typical corner misses the project's 50 mV (saturation_typical), and slow
+silicon at 105 C leaves the nmos output cascodes 13.3 mV and the X sinks 13.1 mV in the linear
+region at the tone's extremes (crossings note). The filter's HD3 stays within its limit there
+(-65.5 dBc). Both misses are listed in signoff/pending with these figures. A wider margin at slow
+silicon and 105 C needs a lower VSG1 than attempts 3 to 5 found without costing the fast corner, or
+one device fewer in the output stack, which changes the architecture of the output stage.

@@ -77,24 +77,25 @@ EXTBlock, and rhigh also nSD, both of which the script draws.
 |---|---|---|
 | KLayout DRC, kit deck | `signoff run signoff/gm_cell.toml` | no violation |
 | LVS, Magic and netgen | same | 113 devices and 19 ports match |
-| extraction | same | 3,125 fF of wiring from Magic, 2,910 fF in the merged netlist |
-| least follower phase margin, cell_loop on the drawn cell | same | 79.8 deg at tt, the least of the three corners (at least 45) |
+| extraction | same | 3,476 fF of wiring from Magic, 3,259 fF in the merged netlist |
+| least follower phase margin, cell_loop on the drawn cell | same | 80.9 deg at tt, the least of the three corners (at least 45) |
 | planted layout fault | same | caught by LVS |
 | Magic DRC, full rules | `make drc-magic` | 0 errors |
 | LU.b and wide-metal spacing | `make layout-rules` | 0 violations |
 
-The cell is 157.4 um by 372.7 um (58,663 um², gm_cell.area_um2). The table's figures come from
-`signoff run signoff/gm_cell.toml`, `make drc-magic` and `make layout-rules` in the clean-clone CI
-run of commit 21f5331.
+The cell is 147.3 um by 385.6 um (56,811 um², gm_cell.area_um2), 113 instances in the drawn
+GDS. The table's figures come from `signoff run signoff/gm_cell.toml`, `make drc-magic` and `make
+layout-rules` on the second cut, with the cells and layout script of the clean-clone CI run named in the
+README. The first cut was 157.4 um by 372.7 um.
 
 The planted fault (tests/faults/layout_open_bottom_plate.patch) stops the via stack under each
 capacitor's bottom plate at Metal4, which leaves every bottom plate open.
 
 ## Extraction size and simulation time
 
-Magic's extraction keeps every finger and every resistor segment a device of its own. Of its 685
-instances, 623 are MOS fingers (dummies included), 55 resistor segments and 7 capacitors. It gives
-1,733 wiring capacitors holding 3,343 fF. Each resistor segment also has a body net of its own that
+Magic's extraction keeps every finger and every resistor segment a device of its own. Of its 698
+instances in the second cut, 635 are MOS fingers (dummies included), 56 resistor segments and 7
+capacitors. It gives 1,610 wiring capacitors holding 3,476 fF. Each resistor segment also has a body net of its own that
 only capacitors reach, which ext2spice ties to ground through 1e15 Ohm, and several hundred
 couplings are under 0.1 fF.
 
@@ -105,7 +106,8 @@ to the substrate vanish, because the kit's resistor models carry their own body 
 coupling under 0.1 fF becomes two capacitors of its value, one from each of its nets to vss. Both
 steps remove off-diagonal terms from the circuit matrix, whose factorisation otherwise took most of
 the time. signoff simulates the merged netlist (build/extracted/gm_cell_merged.spice), which matches
-the schematic and holds 2,910 fF, 93% of Magic's capacitance.
+the schematic and holds 3,259 fF, 94% of Magic's capacitance, with its 635 fingers merged into 98
+devices.
 
 `make extract-time` runs one cell at tt with its 10 uA bias, a 1 MHz input and 0.5 pF loads, an
 .op and a 1 us transient, five times in turn, and takes the least analysis time of each netlist.

@@ -112,6 +112,15 @@ noise power, inside output_sinks). Their gate is the CMFB loop's output, and the
 the headroom note tried cut the least CMFB phase margin to 46.6 degrees at fast silicon, -40 C and
 1.14 V, so they stay at 3/0.5.
 
+On the extracted second-cut cell (trim units at 1.07/0.78, trim-step note) the trim testbench gives
+111.2 uVrms at slow and 105 C, with a 1/f share of 48.7%, against 136.3 uVrms in the first cut,
+and 99.7 uVrms at fast silicon, -40 C and 1.14 V (crossings note). The project's target of
+120 uVrms is met. The model bench's dynamic range, from the model's noise at each corner, is
+60.09 dB at tt, 59.95 dB at slow and 59.84 dB at fast in the whole sign-off run that the README
+names: the stretch row's 60 dB is reached at tt and missed by 0.05 and 0.16 dB at slow and fast.
+The unit of attempt 6 would close that gap, at the cost of the cut-off margin at slow silicon and
+105 C that the excess-phase note weighs.
+
 ## ngspice's device totals
 
 In the listing that `print all` gives for the integrated noise, ngspice prints a total for each
