@@ -22,40 +22,39 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 ## Results
 
 The extracted column comes from the whole CI run named under Use, with the drawn and extracted
-gm_cell (build/extracted/gm_cell_merged.spice) in the six filter cells and Gr, and the bias block,
-the comparator and the logic drivers on their schematics, since only gm_cell is drawn. The
-schematic column comes from `signoff sim signoff/modilp.toml trim model gm_match --schematic` on
-commit 4e99e51, whose circuits are those of the CI run; the top and loop benches were not run on
-the schematic. At slow the schematic trim bench stopped at its second calibration, with the sources
-at the limit, because the filter found no operating point at code 25 (doc/notes/schematic_op.md);
-the slow figures of its first calibration (code 24) were read from that run's files. The model column comes from the Verilog-A model with parameters from
-the extracted cell's block simulations at the same corner (model bench, and `make model-spectra`
-for HD3). Each cell gives tt / slow / fast, where tt is 1.2 V and 27 C, slow is ss, 1.14 V, -40 C
-with worst-case passives, and fast is ff, 1.26 V, 105 C with best-case passives.
+second cut of gm_cell (build/extracted/gm_cell_merged.spice) in the six filter cells and Gr, and
+the bias block, the comparator and the logic drivers on their schematics, since only gm_cell is
+drawn. The schematic column comes from `signoff sim signoff/modilp.toml trim model gm_match
+--schematic` on the same circuits (commit 2b7b31c); the top and loop benches were not run on the
+schematic. The model column comes from the Verilog-A model with parameters from the extracted
+cell's block simulations at the same corner (model bench, and `make model-spectra` for HD3 and the
+tone gain, doc/model_records.md). Each cell gives tt / slow / fast, where tt is 1.2 V and 27 C,
+slow is ss, 1.14 V, -40 C with worst-case passives, and fast is ff, 1.26 V, 105 C with best-case
+passives.
 
 | figure | limit | schematic | extracted | model | bench |
 |---|---|---|---|---|---|
-| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.992 / 0.982 / 0.982 | 0.993 / 0.996 / 1.006 | | trim |
-| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | 0.992 / no operating point / 1.004 | 0.993 / 0.996 / 1.006 | | trim |
-| settled code | 1 to 30 | | 14 / 25 / 5 | | top |
-| attenuation at 4 MHz (dB) | at least 30 | 36.5 / 36.6 / 36.8 | 36.5 / 36.3 / 36.2 | | trim |
-| HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | -61.2 / -60.4 / -61.7 | -59.7 / -62.5 / -66.2 | top |
-| tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | -0.17 / -0.19 / -0.20 | -0.19 / -0.19 / -0.21 | top |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.987 / 0.983 / 0.994 | 1.005 / 0.981 / 0.995 | | trim |
+| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | 1.005 / 0.999 / 1.016 | 1.005 / 0.996 / 1.017 | | trim |
+| settled code | 1 to 30 | | 14 / 23 / 4 | | top |
+| attenuation at 4 MHz (dB) | at least 30 | 36.8 / 36.8 / 36.7 | 36.3 / 36.8 / 36.6 | | trim |
+| HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | -58.6 / -57.4 / -74.6 | -57.2 / -56.3 / -73.8 | top |
+| tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | -0.146 / -0.154 / -0.169 | -0.175 / -0.177 / -0.199 | top |
 | code held after done | 1 | | 1 / 1 / 1 | | top |
-| start-up of every common mode (us) | at most 5 | | 2.44 / 2.59 / 2.81 | | top |
-| supply current (mA) | at most 2.5 (tt) | | 1.727 | | top |
-| least super-source-follower phase margin (deg) | at least 45 | | 76.7 / 77.1 / 78.5 | | ssf_loop |
-| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | | 79.8 / 80.6 / 80.0 | | cell_loop |
-| least CMFB phase margin (deg) | at least 45 | | 63.1 / 58.3 / 56.3 | | cmfb_loop |
-| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 | 137.1 | 136.3 | | trim |
-| replica-to-filter gm mismatch, sigma of 30 samples (%) | at most 1.667 | 0.68 | 0.97 | | gm_match |
-| comparator offset of the threshold, sigma of 30 samples (%) | at most 1.667 | | 0.42 | | comparator |
-| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | | 3.90 | | goal |
-| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.41 / 0.44 / 0.46 | | 0.42 / 0.44 / 0.49 | model |
-| smallest cut-off step of the trim sweep (%) | at least 0.1 | 1.42 / 1.40 / 1.41 | | 1.41 / 1.40 / 1.40 | model |
-| largest cut-off step of the trim sweep (%) | at most 2.5 | 2.44 / 2.43 / 2.45 | | 2.46 / 2.44 / 2.47 | model |
-| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 58.4 / 58.0 / 58.5 | | 58.4 / 58.0 / 58.5 | model |
-| least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | 10.8 / -25.3 / -13.1 | | saturation |
+| start-up of every common mode (us) | at most 5 | | 2.45 / 2.50 / 2.81 | | top |
+| supply current (mA) | at most 2.5 (tt); project's target 2.2 | | 1.733 | | top |
+| least super-source-follower phase margin (deg) | at least 45 | | 78.4 / 78.1 / 80.2 | | ssf_loop |
+| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | | 81.3 / 81.6 / 81.5 | | cell_loop |
+| least CMFB phase margin (deg) | at least 45 | | 59.4 / 55.2 / 57.8 | | cmfb_loop |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150; project's target 120 | 111.1 | 111.2 | | trim |
+| replica-to-filter gm mismatch, sigma of 30 samples (%) | at most 1.667 | 0.44 | 0.51 | | gm_match |
+| comparator offset of the threshold, sigma of 30 samples (%) | at most 1.667 | | 0.40 | | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | | 3.82 | | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.41 / 0.36 / 0.48 | | 0.45 / 0.37 / 0.56 | model |
+| smallest cut-off step of the trim sweep (%) | at least 0.1 | 1.42 / 1.42 / 1.44 | | 1.42 / 1.41 / 1.42 | model |
+| largest cut-off step of the trim sweep (%) | at most 2.5 | 2.43 / 2.41 / 2.45 | | 2.44 / 2.43 / 2.47 | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 60.09 / 59.96 / 59.84 | | 60.09 / 59.95 / 59.84 | model |
+| least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | 29.2 / 10.0 / 6.8 | | saturation |
 
 In the schematic column the model rows use a model fitted to the schematic cell. The logic and its
 flow are judged once, on the RTL and the routed design:
@@ -70,13 +69,21 @@ flow are judged once, on the RTL and the routed design:
 
 The four planted faults are caught: the half-size CMFB sense capacitors by cmfb_phase_margin, the
 bit-1 trim branch of three units by trim_step (and trim_monotonic), the open capacitor bottom plates
-by LVS, and the 15-period integration window by logic_bench. The saturation rows are open
-(doc/notes/headroom.md), as are the project's noise target of 130 uVrms and the stretch row on
-dynamic range, and the schematic filter finds no operating point at slow at code 25
-(doc/notes/schematic_op.md). The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and
-1.14 V) are in doc/notes/crossings.md. Every open item stands in `signoff/pending`.
+by LVS, and the 15-period integration window by logic_bench. The project's own saturation row is
+met at tt, slow and fast; its 50 mV target at tt (saturation_typical, 29.2 mV) and the crossing of
+slow silicon and 105 C (-13.3 mV) are open (doc/notes/headroom.md), and so is the stretch row on
+dynamic range, reached at tt and missed by 0.05 and 0.16 dB at slow and fast (doc/notes/noise.md).
+The schematic filter now finds its operating point at slow, where the first cut's found none at code 25 (doc/notes/schematic_op.md). The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V)
+are in doc/notes/crossings.md. Every open item stands in `signoff/pending`.
 
-gm_cell is 157.4 um by 372.7 um, clean in the kit's KLayout deck, in Magic's full rules and in the
+The second cut of gm_cell (doc/design_review.rst, fourth review) lowered the input noise at slow and
+105 C from 136.3 to 111.2 uVrms with longer sinks and a larger PMOS unit on the gate buses, placed
+vcm by a replica at a higher density, and brought every signal-path device into saturation at tt,
+slow and fast. Its cost is a larger excess phase, which Cr's re-centring absorbs
+(doc/notes/excess_phase.md, doc/notes/cr_centre.md). The cut-off drifts by about 0.025% a degree
+once calibrated (datasheet, "Cut-off drift after calibration").
+
+gm_cell is 147.3 um by 385.6 um, clean in the kit's KLayout deck, in Magic's full rules and in the
 project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md). The datasheet is
 doc/datasheet.md.
 
@@ -122,15 +129,19 @@ every failure is an open item in `signoff/pending`.
 
 ## Use
 
-`make sim` builds the logic library and runs the whole circuit at the typical corner, printing its
-figures (`make sim CORNER=slow` for another corner). `make check` runs the project's tests, builds
+`make sim` builds what the top bench reads (the venv, the logic library, the Verilog-A model, and
+gm_cell's layout, Magic's extraction and the merged netlist) and runs the whole circuit at the
+typical corner, printing its figures (`make sim CORNER=slow` for another corner). In a fresh clone
+with an empty HOME it ran through in FRESH_SIM (SIMRUN); tests/test_make_sim.py checks that a fresh
+clone's `make -n sim` builds the extraction before the top bench. `make check` runs the project's tests, builds
 build/gds/gm_cell.gds (`make layout`), runs Magic's DRC on it (`make drc-magic`) and writes the
 merged extraction that signoff simulates (`make extracted`), then runs `signoff run` on every
 configuration in `signoff/`, then `make layout-rules`, which measures LU.b and the wide-metal
 spacing rules on the GDS (doc/notes/layout_rules.md). `make extract-time` compares the simulation
 time of the extracted cell with the schematic, and `make layout-png` draws doc/gm_cell_layout.png.
 `make excess-phase CORNER=C CODE=N` splits the filter's cut-off above gm/(2 pi C) into the cells'
-excess phase and the rest (doc/notes/excess_phase.md).
+excess phase and the rest (doc/notes/excess_phase.md). `make drift` calibrates at -40, 27 and 105 C
+at tt and slow and holds each code over the three temperatures (the datasheet's drift table).
 `make model-sweep` and `make model-spectra` run the Verilog-A model's trim-code sweep and long spectra at
 every corner of scripts/kit.py, with the parameters of the extracted cell at that corner, and write
 doc/model_records.md (the sweep also doc/plots/cutoff_vs_code.png).

@@ -101,28 +101,28 @@ from the extracted cell at the same corner. The corners are tt (1.2 V, 27 C), sl
 
 | figure | limit | tt / slow / fast | from | bench of the run |
 |---|---|---|---|---|
-| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.993 / 0.996 / 1.006 | extracted gm_cell | trim |
-| the same, calibration sources at the limit of the pin table (MHz) | 0.95 to 1.05 | 0.993 / 0.996 / 1.006 | extracted gm_cell | trim |
-| attenuation at 4 MHz below the passband gain (dB) | at least 30 | 36.5 / 36.3 / 36.2 | extracted gm_cell | trim |
-| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 (project target 130) | 136.3 | extracted gm_cell | trim |
-| settled code | 1 to 30 | 14 / 25 / 5 | extracted gm_cell, other blocks schematic | top |
-| HD3, 300 mVpp differential at 200 kHz (dBc) | at most -40 (stretch -50) | -61.2 / -60.4 / -61.7 | extracted gm_cell, other blocks schematic | top |
-| tone gain at 200 kHz after calibration (dB) | within 0.5 at tt, within 1 | -0.17 / -0.19 / -0.20 | extracted gm_cell, other blocks schematic | top |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | 1.005 / 0.981 / 0.995 | extracted gm_cell | trim |
+| the same, calibration sources at the limit of the pin table (MHz) | 0.95 to 1.05 | 1.005 / 0.996 / 1.017 | extracted gm_cell | trim |
+| attenuation at 4 MHz below the passband gain (dB) | at least 30 | 36.3 / 36.8 / 36.6 | extracted gm_cell | trim |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 (project target 120) | 111.2 | extracted gm_cell | trim |
+| settled code | 1 to 30 | 14 / 23 / 4 | extracted gm_cell, other blocks schematic | top |
+| HD3, 300 mVpp differential at 200 kHz (dBc) | at most -40 (stretch -50) | -58.6 / -57.4 / -74.6 | extracted gm_cell, other blocks schematic | top |
+| tone gain at 200 kHz after calibration (dB) | within 0.5 at tt, within 1 | -0.15 / -0.15 / -0.17 | extracted gm_cell, other blocks schematic | top |
 | code held after done | 1 | 1 / 1 / 1 | extracted gm_cell, other blocks schematic | top |
-| start-up of every common-mode node to within 20 mV (us) | at most 5 | 2.44 / 2.59 / 2.81 | extracted gm_cell, other blocks schematic | top |
-| supply current, whole circuit (mA) | at most 2.5 at tt | 1.727 | extracted gm_cell, other blocks schematic | top |
-| least super-source-follower phase margin (deg) | at least 45 | 76.7 / 77.1 / 78.5 | extracted gm_cell | ssf_loop |
-| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | 79.8 / 80.6 / 80.0 | extracted gm_cell | cell_loop (gm_cell configuration) |
-| least CMFB phase margin (deg) | at least 45 | 63.1 / 58.3 / 56.3 | extracted gm_cell | cmfb_loop |
-| replica-to-filter gm mismatch, sigma of 30 samples at tt (%) | at most 1.667 | 0.97 | extracted gm_cell, other blocks schematic | gm_match |
-| comparator offset over the threshold, sigma of 30 samples at tt (%) | at most 1.667 | 0.42 | schematic | comparator |
-| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | 3.90 | from the two rows above | goal |
-| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.42 / 0.44 / 0.49 | model against extracted gm_cell | model |
-| smallest cut-off step over the 32 codes (%) | at least 0.1 | 1.41 / 1.40 / 1.40 | model | model |
-| largest cut-off step over the 32 codes (%) | at most 2.5 | 2.46 / 2.44 / 2.47 | model | model |
-| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 (missed) | 58.4 / 58.0 / 58.5 | model | model |
-| HD3 at 300 mVpp, 200 kHz, code nearest 1 MHz (dBc) | at most -40 | -59.7 / -62.5 / -66.2 | model | `make model-spectra` |
-| least saturation margin in the signal path (mV, project's own row) | at least 0, 50 at tt (missed) | 10.8 / -25.3 / -13.1 | extracted gm_cell | saturation |
+| start-up of every common-mode node to within 20 mV (us) | at most 5 | 2.45 / 2.50 / 2.81 | extracted gm_cell, other blocks schematic | top |
+| supply current, whole circuit (mA) | at most 2.5 at tt | 1.733 | extracted gm_cell, other blocks schematic | top |
+| least super-source-follower phase margin (deg) | at least 45 | 78.4 / 78.1 / 80.2 | extracted gm_cell | ssf_loop |
+| the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | 81.3 / 81.6 / 81.5 | extracted gm_cell | cell_loop (gm_cell configuration) |
+| least CMFB phase margin (deg) | at least 45 | 59.4 / 55.2 / 57.8 | extracted gm_cell | cmfb_loop |
+| replica-to-filter gm mismatch, sigma of 30 samples at tt (%) | at most 1.667 | 0.51 | extracted gm_cell, other blocks schematic | gm_match |
+| comparator offset over the threshold, sigma of 30 samples at tt (%) | at most 1.667 | 0.40 | schematic | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | 3.82 | from the two rows above | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.45 / 0.37 / 0.56 | model against extracted gm_cell | model |
+| smallest cut-off step over the 32 codes (%) | at least 0.1 | 1.42 / 1.41 / 1.42 | model | model |
+| largest cut-off step over the 32 codes (%) | at most 2.5 | 2.44 / 2.43 / 2.47 | model | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 (missed at slow and fast) | 60.09 / 59.95 / 59.84 | model | model |
+| HD3 at 300 mVpp, 200 kHz, code nearest 1 MHz (dBc) | at most -40 | -57.2 / -56.3 / -73.8 | model | `make model-spectra` |
+| least saturation margin in the signal path (mV, project's own row) | at least 0, 50 at tt (missed) | 29.2 / 10.0 / 6.8 | extracted gm_cell | saturation |
 | sequence failures of sar | 0 | 0 | RTL in Icarus | logic |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
 | route violations of sar | 0 | 0 | routed sar | flow |
@@ -278,30 +278,30 @@ flow's GDS (doc/flow.md).
 
 ## Known limits
 
-The open items of signoff/pending apply. At the tone's extremes some devices of the signal path
-leave saturation at slow (nmos output cascodes) and fast (X sinks), and the least margin at tt is
-about 11 mV against the project's own 50 mV target (saturation bench, doc/notes/headroom.md). The
-filter's HD3 meets its row with more than 17 dB to spare over the corners and crossings all the same.
-The input noise at slow and 105 C meets the 150 uVrms row but not the project's 130 uVrms target
-(doc/notes/noise.md), and the dynamic range on the model is about 58 dB against the stretch row's
-60 dB. The largest cut-off step of the trim sweep lies within 0.03 points of the 2.5% row at fast.
-On the schematic, the filter finds no operating point at slow at code 25 (doc/notes/schematic_op.md);
-the extracted cell, which every sign-off bench runs, converges there. Only gm_cell is drawn, so the wiring between the filter's cells carries estimated loads, and the
+The open items of signoff/pending apply. Every device of the signal path is saturated at the
+tone's extremes at tt, slow and fast, but the least margin at tt is 29.2 mV against the project's
+own 50 mV target, and at slow silicon and 105 C the nmos output cascodes and the X sinks leave
+saturation by 13 mV at the tone's extremes (saturation bench, doc/notes/headroom.md,
+doc/notes/crossings.md). The filter's HD3 meets its row with more than 13 dB to spare over the
+corners and crossings all the same. The dynamic range on the model is 60.1 dB at tt and 59.95 and
+59.84 dB at slow and fast, against the stretch row's 60 dB (doc/notes/noise.md). The largest
+cut-off step of the trim sweep lies 0.03 points under the 2.5% row at fast (doc/notes/trim_step.md).
+The cut-off drifts by about 0.025% a degree after calibration (Cut-off drift after calibration).
+Only gm_cell is drawn, so the wiring between the filter's cells carries estimated loads, and the
 bias block, the comparator and the drivers are simulated on their schematics.
 
 ## Runs
 
 | figures | run | commit | date |
 |---|---|---|---|
-| specification table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | 21f5331 | 2026-12-24 |
-| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=21f5331` on that run | 21f5331 | 2026-12-24 |
-| cut-off against code, long spectra, model HD3 | `make model-sweep`, `make model-spectra` (doc/model_records.md) | 928e46f | 2026-12-24 |
-| schematic figures quoted beside the extracted ones (README) | `signoff sim signoff/modilp.toml trim model gm_match --schematic` | 4e99e51 | 2026-12-24 |
+| specification table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | CICOMMIT | 2026-12-25 |
+| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=CICOMMIT` on that run | CICOMMIT | 2026-12-25 |
+| cut-off against code, long spectra, model HD3 | `make model-sweep`, `make model-spectra` (doc/model_records.md) | 2b7b31c | 2026-12-25 |
+| drift after calibration | `make drift` | 2b7b31c | 2026-12-25 |
+| schematic figures quoted beside the extracted ones (README) | `signoff sim signoff/modilp.toml trim model gm_match --schematic` | 2b7b31c | 2026-12-25 |
 | flow details (cell count, area, path slacks) | `make flow` (doc/flow.md) | d515f6c | 2026-12-24 |
-| layout of gm_cell | `make layout-png` on build/gds/gm_cell.gds (doc/notes/layout.md) | b6a5de3 | 2026-12-24 |
+| layout of gm_cell | `make layout-png` on build/gds/gm_cell.gds (doc/notes/layout.md) | 2b7b31c | 2026-12-25 |
 
-Commits 928e46f and b6a5de3 hold the same cells/, layout/, circuit/filter.spice and veriloga/ as
-21f5331 (git diff shows none); 928e46f comes before the replica's Cr was re-centred
-(doc/notes/cr_centre.md), which the model records do not use. d515f6c holds the same rtl/ and flow
-settings, and the whole run of 21f5331 gives the same route violations and slacks. 4e99e51 differs
-from 21f5331 only in the flow script, the Makefile, signoff/pending and the documents.
+Commit 2b7b31c holds the same cells/, circuit/, layout/, benches/ and veriloga/ as CICOMMIT, which
+differs from it only in documents. d515f6c holds the same rtl/ and flow settings, and the whole run
+of CICOMMIT gives the same route violations and slacks.

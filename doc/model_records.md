@@ -18,11 +18,11 @@ The model filter is swept from 1 kHz to 20 MHz at 100 points a decade at every c
 
 | corner | code 0 (MHz) | code 31 (MHz) | least step (%) | at codes | largest step (%) | at codes | every step positive |
 |---|---|---|---|---|---|---|---|
-| tt | 0.7359 | 1.2956 | 1.411 | 29 to 30 | 2.457 | 0 to 1 | yes |
-| slow | 0.6162 | 1.0813 | 1.404 | 30 to 31 | 2.442 | 0 to 1 | yes |
-| fast | 0.8916 | 1.5734 | 1.397 | 30 to 31 | 2.474 | 0 to 1 | yes |
-| slow_hot | 0.5964 | 1.0499 | 1.419 | 29 to 30 | 2.455 | 0 to 1 | yes |
-| fast_cold | 0.9185 | 1.6166 | 1.410 | 30 to 31 | 2.452 | 0 to 1 | yes |
+| tt | 0.7458 | 1.3134 | 1.422 | 30 to 31 | 2.444 | 0 to 1 | yes |
+| slow | 0.6276 | 1.1001 | 1.413 | 29 to 30 | 2.425 | 0 to 1 | yes |
+| fast | 0.9019 | 1.5959 | 1.421 | 29 to 30 | 2.470 | 0 to 1 | yes |
+| slow_hot | 0.6035 | 1.0623 | 1.409 | 30 to 31 | 2.441 | 0 to 1 | yes |
+| fast_cold | 0.9341 | 1.6459 | 1.411 | 30 to 31 | 2.450 | 0 to 1 | yes |
 
 Every corner meets the step limits, and every cut-off range holds 1 MHz.
 
@@ -32,38 +32,38 @@ The cut-off at every code (MHz) is:
 
 | code | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 0 | 0.7359 | 0.6162 | 0.8916 | 0.5964 | 0.9185 |
-| 1 | 0.7540 | 0.6313 | 0.9137 | 0.6110 | 0.9410 |
-| 2 | 0.7720 | 0.6463 | 0.9357 | 0.6256 | 0.9635 |
-| 3 | 0.7900 | 0.6613 | 0.9575 | 0.6402 | 0.9859 |
-| 4 | 0.8080 | 0.6763 | 0.9795 | 0.6548 | 1.0084 |
-| 5 | 0.8261 | 0.6913 | 1.0016 | 0.6694 | 1.0310 |
-| 6 | 0.8440 | 0.7062 | 1.0234 | 0.6840 | 1.0534 |
-| 7 | 0.8620 | 0.7211 | 1.0452 | 0.6986 | 1.0759 |
-| 8 | 0.8804 | 0.7363 | 1.0677 | 0.7134 | 1.0988 |
-| 9 | 0.8985 | 0.7514 | 1.0898 | 0.7282 | 1.1214 |
-| 10 | 0.9166 | 0.7664 | 1.1118 | 0.7429 | 1.1438 |
-| 11 | 0.9347 | 0.7814 | 1.1337 | 0.7574 | 1.1662 |
-| 12 | 0.9526 | 0.7964 | 1.1556 | 0.7719 | 1.1886 |
-| 13 | 0.9706 | 0.8114 | 1.1779 | 0.7866 | 1.2113 |
-| 14 | 0.9886 | 0.8263 | 1.1996 | 0.8011 | 1.2338 |
-| 15 | 1.0067 | 0.8413 | 1.2215 | 0.8158 | 1.2562 |
-| 16 | 1.0243 | 0.8560 | 1.2426 | 0.8300 | 1.2779 |
-| 17 | 1.0423 | 0.8711 | 1.2650 | 0.8446 | 1.3006 |
-| 18 | 1.0604 | 0.8861 | 1.2871 | 0.8593 | 1.3234 |
-| 19 | 1.0785 | 0.9010 | 1.3089 | 0.8740 | 1.3458 |
-| 20 | 1.0967 | 0.9162 | 1.3310 | 0.8887 | 1.3683 |
-| 21 | 1.1148 | 0.9312 | 1.3534 | 0.9033 | 1.3911 |
-| 22 | 1.1328 | 0.9461 | 1.3752 | 0.9180 | 1.4137 |
-| 23 | 1.1510 | 0.9612 | 1.3971 | 0.9326 | 1.4359 |
-| 24 | 1.1689 | 0.9762 | 1.4193 | 0.9472 | 1.4585 |
-| 25 | 1.1871 | 0.9912 | 1.4415 | 0.9620 | 1.4815 |
-| 26 | 1.2054 | 1.0063 | 1.4635 | 0.9768 | 1.5039 |
-| 27 | 1.2233 | 1.0214 | 1.4856 | 0.9913 | 1.5264 |
-| 28 | 1.2413 | 1.0362 | 1.5074 | 1.0059 | 1.5490 |
-| 29 | 1.2597 | 1.0514 | 1.5296 | 1.0207 | 1.5715 |
-| 30 | 1.2775 | 1.0663 | 1.5517 | 1.0351 | 1.5941 |
-| 31 | 1.2956 | 1.0813 | 1.5734 | 1.0499 | 1.6166 |
+| 0 | 0.7458 | 0.6276 | 0.9019 | 0.6035 | 0.9341 |
+| 1 | 0.7640 | 0.6428 | 0.9242 | 0.6182 | 0.9570 |
+| 2 | 0.7822 | 0.6580 | 0.9463 | 0.6329 | 0.9798 |
+| 3 | 0.8003 | 0.6731 | 0.9685 | 0.6476 | 1.0026 |
+| 4 | 0.8185 | 0.6883 | 0.9906 | 0.6623 | 1.0254 |
+| 5 | 0.8368 | 0.7035 | 1.0130 | 0.6771 | 1.0483 |
+| 6 | 0.8550 | 0.7186 | 1.0351 | 0.6918 | 1.0710 |
+| 7 | 0.8732 | 0.7338 | 1.0574 | 0.7064 | 1.0938 |
+| 8 | 0.8919 | 0.7493 | 1.0803 | 0.7215 | 1.1171 |
+| 9 | 0.9102 | 0.7646 | 1.1029 | 0.7363 | 1.1402 |
+| 10 | 0.9284 | 0.7799 | 1.1253 | 0.7511 | 1.1630 |
+| 11 | 0.9467 | 0.7951 | 1.1476 | 0.7659 | 1.1860 |
+| 12 | 0.9648 | 0.8102 | 1.1696 | 0.7806 | 1.2088 |
+| 13 | 0.9833 | 0.8254 | 1.1921 | 0.7955 | 1.2320 |
+| 14 | 1.0016 | 0.8406 | 1.2143 | 0.8101 | 1.2546 |
+| 15 | 1.0197 | 0.8559 | 1.2368 | 0.8249 | 1.2775 |
+| 16 | 1.0371 | 0.8706 | 1.2579 | 0.8390 | 1.2994 |
+| 17 | 1.0557 | 0.8859 | 1.2804 | 0.8541 | 1.3228 |
+| 18 | 1.0742 | 0.9011 | 1.3029 | 0.8689 | 1.3457 |
+| 19 | 1.0924 | 0.9165 | 1.3255 | 0.8837 | 1.3686 |
+| 20 | 1.1107 | 0.9317 | 1.3479 | 0.8985 | 1.3917 |
+| 21 | 1.1293 | 0.9470 | 1.3705 | 0.9136 | 1.4152 |
+| 22 | 1.1477 | 0.9623 | 1.3928 | 0.9282 | 1.4379 |
+| 23 | 1.1659 | 0.9776 | 1.4155 | 0.9431 | 1.4609 |
+| 24 | 1.1843 | 0.9928 | 1.4379 | 0.9581 | 1.4842 |
+| 25 | 1.2031 | 1.0082 | 1.4607 | 0.9730 | 1.5073 |
+| 26 | 1.2213 | 1.0236 | 1.4834 | 0.9879 | 1.5304 |
+| 27 | 1.2398 | 1.0388 | 1.5058 | 1.0029 | 1.5538 |
+| 28 | 1.2581 | 1.0540 | 1.5280 | 1.0175 | 1.5764 |
+| 29 | 1.2766 | 1.0695 | 1.5512 | 1.0326 | 1.5998 |
+| 30 | 1.2950 | 1.0846 | 1.5732 | 1.0475 | 1.6230 |
+| 31 | 1.3134 | 1.1001 | 1.5959 | 1.0623 | 1.6459 |
 
 ## Long spectra
 
@@ -73,51 +73,51 @@ The odd terms a3 and a5 are fitted to the cell over +/- 150 mV differential, so 
 
 | corner | code | cut-off (MHz) | amplitude (mVpp) | HD3 (dBc) | HD5 (dBc) | tone gain (dB) | floor HD3 (dBc) | floor HD5 (dBc) | largest cell input (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.0067 | 75 | -85.0 | -135.8 | -0.189 | under -160 | under -160 | 37.8 |
-| tt | 15 | 1.0067 | 150 | -72.7 | -111.8 | -0.189 | under -160 | under -160 | 75.7 |
-| tt | 15 | 1.0067 | 225 | -65.3 | -97.7 | -0.189 | under -160 | under -160 | 113.5 |
-| tt | 15 | 1.0067 | 300 | -59.7 | -87.8 | -0.188 | under -160 | under -160 | 151.3 |
-| slow | 26 | 1.0063 | 75 | -87.3 | -142.1 | -0.191 | under -160 | under -160 | 37.8 |
-| slow | 26 | 1.0063 | 150 | -75.1 | -118.0 | -0.190 | under -160 | under -160 | 75.6 |
-| slow | 26 | 1.0063 | 225 | -67.8 | -103.9 | -0.190 | under -160 | under -160 | 113.4 |
-| slow | 26 | 1.0063 | 300 | -62.5 | -94.0 | -0.190 | under -160 | under -160 | 151.3 |
-| fast | 5 | 1.0016 | 75 | -84.7 | -125.3 | -0.211 | under -160 | under -160 | 37.8 |
-| fast | 5 | 1.0016 | 150 | -73.6 | -101.2 | -0.211 | under -160 | under -160 | 75.6 |
-| fast | 5 | 1.0016 | 225 | -68.2 | -87.2 | -0.210 | under -160 | under -160 | 113.4 |
-| fast | 5 | 1.0016 | 300 | -66.2 | -77.2 | -0.210 | under -160 | under -160 | 151.2 |
-| slow_hot | 28 | 1.0059 | 75 | -93.5 | -140.1 | -0.228 | under -160 | under -160 | 37.7 |
-| slow_hot | 28 | 1.0059 | 150 | -81.1 | -116.1 | -0.228 | under -160 | under -160 | 75.5 |
-| slow_hot | 28 | 1.0059 | 225 | -73.4 | -102.0 | -0.228 | under -160 | under -160 | 113.2 |
-| slow_hot | 28 | 1.0059 | 300 | -67.6 | -92.0 | -0.228 | under -160 | under -160 | 151.0 |
-| fast_cold | 4 | 1.0084 | 75 | -81.8 | -133.1 | -0.184 | under -160 | under -160 | 37.8 |
-| fast_cold | 4 | 1.0084 | 150 | -69.5 | -109.1 | -0.183 | under -160 | under -160 | 75.7 |
-| fast_cold | 4 | 1.0084 | 225 | -62.1 | -95.0 | -0.183 | under -160 | under -160 | 113.5 |
-| fast_cold | 4 | 1.0084 | 300 | -56.6 | -85.1 | -0.182 | under -160 | under -160 | 151.3 |
+| tt | 14 | 1.0016 | 75 | -83.2 | -129.3 | -0.175 | under -160 | under -160 | 37.9 |
+| tt | 14 | 1.0016 | 150 | -70.8 | -105.2 | -0.175 | under -160 | under -160 | 75.8 |
+| tt | 14 | 1.0016 | 225 | -63.1 | -91.2 | -0.174 | under -160 | under -160 | 113.7 |
+| tt | 14 | 1.0016 | 300 | -57.2 | -81.2 | -0.174 | under -160 | under -160 | 151.5 |
+| slow | 24 | 0.9928 | 75 | -81.7 | -131.1 | -0.177 | under -160 | under -160 | 37.9 |
+| slow | 24 | 0.9928 | 150 | -69.4 | -107.0 | -0.177 | under -160 | under -160 | 75.8 |
+| slow | 24 | 0.9928 | 225 | -61.9 | -93.0 | -0.176 | under -160 | under -160 | 113.6 |
+| slow | 24 | 0.9928 | 300 | -56.3 | -83.1 | -0.175 | under -160 | under -160 | 151.5 |
+| fast | 4 | 0.9906 | 75 | -88.1 | -125.7 | -0.199 | under -160 | under -160 | 37.9 |
+| fast | 4 | 0.9906 | 150 | -77.3 | -101.7 | -0.199 | under -160 | under -160 | 75.7 |
+| fast | 4 | 0.9906 | 225 | -72.9 | -87.6 | -0.198 | under -160 | under -160 | 113.6 |
+| fast | 4 | 0.9906 | 300 | -73.8 | -77.6 | -0.199 | under -160 | under -160 | 151.4 |
+| slow_hot | 27 | 1.0029 | 75 | -89.0 | -134.3 | -0.200 | under -160 | under -160 | 37.8 |
+| slow_hot | 27 | 1.0029 | 150 | -76.5 | -110.2 | -0.200 | under -160 | under -160 | 75.7 |
+| slow_hot | 27 | 1.0029 | 225 | -68.8 | -96.2 | -0.200 | under -160 | under -160 | 113.5 |
+| slow_hot | 27 | 1.0029 | 300 | -62.8 | -86.2 | -0.199 | under -160 | under -160 | 151.3 |
+| fast_cold | 3 | 1.0026 | 75 | -79.5 | -124.6 | -0.174 | under -160 | under -160 | 37.9 |
+| fast_cold | 3 | 1.0026 | 150 | -67.0 | -100.6 | -0.174 | under -160 | under -160 | 75.8 |
+| fast_cold | 3 | 1.0026 | 225 | -59.2 | -86.6 | -0.173 | under -160 | under -160 | 113.6 |
+| fast_cold | 3 | 1.0026 | 300 | -53.3 | -76.7 | -0.172 | under -160 | under -160 | 151.5 |
 
 Every run meets HD3 of at most -40 dBc and the tone gain rows.
 
-At 300 mVpp node v2 reaches up to 151.3 mV (tt, slow, fast, slow_hot, fast_cold), 0.9% beyond the fitted 150 mV, so the polynomial is extrapolated over the top of that swing.
+At 300 mVpp node v2 reaches up to 151.5 mV (tt, slow, fast, slow_hot, fast_cold), 1.0% beyond the fitted 150 mV, so the polynomial is extrapolated over the top of that swing.
 
-The worst HD3 at 300 mVpp is -56.6 dBc, which meets the stretch goal of -50 dBc. The model is no substitute for the top testbench, whose HD3 on the extracted cells is the signed-off figure.
+The worst HD3 at 300 mVpp is -53.3 dBc, which meets the stretch goal of -50 dBc. The model is no substitute for the top testbench, whose HD3 on the extracted cells is the signed-off figure.
 
 ## Runs
 
 | part | command | corner | netlist | date | wall time (s) |
 |---|---|---|---|---|---|
-| sweep | `build/venv/bin/python scripts/model_records.py sweep` | tt | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:33 UTC | 101 |
-| sweep | `build/venv/bin/python scripts/model_records.py sweep` | slow | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:33 UTC | 83 |
-| sweep | `build/venv/bin/python scripts/model_records.py sweep` | fast | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:33 UTC | 83 |
-| sweep | `build/venv/bin/python scripts/model_records.py sweep` | slow_hot | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:33 UTC | 84 |
-| sweep | `build/venv/bin/python scripts/model_records.py sweep` | fast_cold | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:33 UTC | 111 |
-| spectra | `build/venv/bin/python scripts/model_records.py spectra` | tt | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:38 UTC | 104 |
-| spectra | `build/venv/bin/python scripts/model_records.py spectra` | slow | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:38 UTC | 87 |
-| spectra | `build/venv/bin/python scripts/model_records.py spectra` | fast | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:38 UTC | 90 |
-| spectra | `build/venv/bin/python scripts/model_records.py spectra` | slow_hot | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:38 UTC | 94 |
-| spectra | `build/venv/bin/python scripts/model_records.py spectra` | fast_cold | build/extracted/gm_cell_merged.spice (sha256 8d95c2020def) | 2026-12-24 08:38 UTC | 123 |
+| sweep | `build/venv/bin/python scripts/model_records.py sweep` | tt | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:34 UTC | 128 |
+| sweep | `build/venv/bin/python scripts/model_records.py sweep` | slow | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:34 UTC | 122 |
+| sweep | `build/venv/bin/python scripts/model_records.py sweep` | fast | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:34 UTC | 129 |
+| sweep | `build/venv/bin/python scripts/model_records.py sweep` | slow_hot | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:34 UTC | 123 |
+| sweep | `build/venv/bin/python scripts/model_records.py sweep` | fast_cold | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:34 UTC | 145 |
+| spectra | `build/venv/bin/python scripts/model_records.py spectra` | tt | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:41 UTC | 129 |
+| spectra | `build/venv/bin/python scripts/model_records.py spectra` | slow | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:41 UTC | 124 |
+| spectra | `build/venv/bin/python scripts/model_records.py spectra` | fast | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:41 UTC | 142 |
+| spectra | `build/venv/bin/python scripts/model_records.py spectra` | slow_hot | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:41 UTC | 137 |
+| spectra | `build/venv/bin/python scripts/model_records.py spectra` | fast_cold | build/extracted/gm_cell_merged.spice (sha256 fb7b333be257) | 2026-12-25 00:41 UTC | 165 |
 
 Each target runs the block simulations of the cell at every corner itself, and these take most of its time. The wall time runs from the start of the script to its end.
 
 | target | corners | ngspice runs at once | wall time |
 |---|---|---|---|
-| `make model-sweep` | tt, slow, fast, slow_hot, fast_cold | 2 | 278 s (4 min 38 s) |
-| `make model-spectra` | tt, slow, fast, slow_hot, fast_cold | 2 | 300 s (5 min 0 s) |
+| `make model-sweep` | tt, slow, fast, slow_hot, fast_cold | 2 | 397 s (6 min 37 s) |
+| `make model-spectra` | tt, slow, fast, slow_hot, fast_cold | 2 | 430 s (7 min 10 s) |

@@ -64,7 +64,8 @@ so Cr was centred again on the extracted second-cut cell. Each row ran the trim 
 | 68.52, trim units at 0.98 (trim-step note) | 14, 1.0051 | 23, 0.9811 | 4, 0.9947 | 28, 1.0210 | 2, 0.9838 |
 
 (code, cut-off in MHz; "not kept" marks runs of that step whose figures were not recorded). At
-69.38 um slow silicon at 105 C settled at code 30 and missed the 1.05 MHz limit. At 68.52 um (1.5% less area) every corner and crossing lies within -1.6% and
-+2.8%, and the worst of tt, slow and fast is -1.31% at slow. gm_match at tt gave a sigma of 0.35%
-over 30 samples with the second cut's larger gate area, so the goal becomes
-1.31 + 3 x (0.35^2 + 0.42^2)^0.5 = 2.95%.
+69.38 um slow silicon at 105 C settled at code 30 and missed the 1.05 MHz limit. At 68.52 um (1.5%
+less area) every corner and crossing lies within -1.6% and +2.8%. With the trim units at 0.98 the
+worst of tt, slow and fast is -1.89% at slow, and the whole sign-off run that the README names
+gives sigmas of 0.51% (gm mismatch) and 0.40% (comparator offset) over 30 samples, so the goal
+cutoff_error_with_mismatch_pct is 1.89 + 3 x (0.51^2 + 0.40^2)^0.5 = 3.82%, against 5%.

@@ -99,16 +99,17 @@ offset. A larger unit on gp and gn trades in two directions at once:
   unit at 1.73 times 0.7/0.5 came within 0.4% of the 1.05 MHz limit (noise note, attempt 6), and
   the first cut's 1.4/1 trial unit moved it to 1.09 MHz;
 - the gm mismatch falls with gate area: gm_match at tt gave a sigma of 0.35% over 30 samples on the
-  second cut (`signoff sim signoff/modilp.toml gm_match --corner tt`), against 0.97% in the first
-  cut's CI run.
+  second cut before its trim units went to 0.98 (`signoff sim signoff/modilp.toml gm_match --corner
+  tt`) and 0.51% in the whole sign-off run that the README names, whose changed netlist draws other
+  samples from the same seeds, against 0.97% in the first cut's CI run.
 
 The second cut chose the unit at 1.56 times 0.7/0.5 (1.09/0.78): it is the smallest step that
 reached the dynamic-range figure at tt on the schematic, and it leaves slow silicon at 105 C at
-1.028 MHz on the extracted cell, 2.2% under the limit, where 1.73 times left 0.4%. With Cr
-re-centred (cr_centre note, "Second cut") the goal cutoff_error_with_mismatch_pct becomes, from the
-runs above, 1.31 (slow, 0.9869 MHz) + 3 x (0.35^2 + 0.42^2)^0.5 = 2.95%, against 5%. The
-crossings lie further out, -1.56% (fast_cold) and +2.77% (slow_hot), and the goal is judged at tt,
-slow and fast only.
+1.021 MHz on the extracted cell, 2.8% under the limit, where 1.73 times left 0.4% on the
+schematic. With Cr re-centred (cr_centre note, "Second cut") the whole sign-off run gives the goal
+cutoff_error_with_mismatch_pct as 1.89 (slow, 0.9811 MHz) + 3 x (0.51^2 + 0.40^2)^0.5 = 3.82%,
+against 5%. The crossings lie at -1.62% (fast_cold) and +2.10% (slow_hot); the goal is judged at
+tt, slow and fast only.
 
 ## Results, first cut
 

@@ -78,7 +78,7 @@ EXTBlock, and rhigh also nSD, both of which the script draws.
 | KLayout DRC, kit deck | `signoff run signoff/gm_cell.toml` | no violation |
 | LVS, Magic and netgen | same | 113 devices and 19 ports match |
 | extraction | same | 3,476 fF of wiring from Magic, 3,259 fF in the merged netlist |
-| least follower phase margin, cell_loop on the drawn cell | same | 80.9 deg at tt, the least of the three corners (at least 45) |
+| least follower phase margin, cell_loop on the drawn cell | same | 81.3 deg at tt, the least of the three corners (at least 45) |
 | planted layout fault | same | caught by LVS |
 | Magic DRC, full rules | `make drc-magic` | 0 errors |
 | LU.b and wide-metal spacing | `make layout-rules` | 0 violations |

@@ -47,3 +47,10 @@ one code hides whatever a designer would read there. Three recorded attempts at 
 (gmin, rshunt, a real reference source) did not help. The next steps are a .nodeset of the cells'
 common modes from the code-24 solution, and a scan of every code at slow on the schematic to see
 whether code 25 stands alone.
+
+## Second cut
+
+With the second cut of gm_cell the schematic trim testbench at slow settled at code 23 (0.9832 MHz)
+and found the source-limit calibration's operating point too (0.9986 MHz), in `signoff sim
+signoff/modilp.toml trim model gm_match --schematic`. The first cut's failure at code 25 was not
+reproduced on it again, and its cause was not isolated.
