@@ -16,7 +16,7 @@ def test_netlist_read_with_sizes():
     assert ports[:2] == ["vdd", "vss"] and len(ports) == 19
     m2 = devices["xm2p"]
     assert (m2.model, m2.nets, m2.ng) == ("sg13_lv_pmos", ["sp", "gp", "vdd", "vdd"], 57)
-    assert m2.w == pytest.approx(39.9) and m2.l == pytest.approx(0.5)
+    assert m2.w == pytest.approx(62.13) and m2.l == pytest.approx(0.78)
     assert devices["xrsp"].model == "rhigh" and devices["xrsp"].l == pytest.approx(735)
 
 
