@@ -40,7 +40,7 @@ def cell_circuit(vdd, code, cell):
     drivers_line = loops.instance("xdrv", loops.DRIVERS, "sar_drivers", {"vss": "0"})
     loads = "\n".join(f"cw{line} {line} 0 100f" for line in code_nets.values())
     return f"""xsupply vdd iref supply
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 cwvcm vcm 0 100f
 cwvcmr vcmr 0 30f
 

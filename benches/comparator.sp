@@ -2,6 +2,7 @@ MODILP comparator offset: replica, its CMFB and threshold buffer, and the strong
 
 .include $ROOT/circuit/drivers.spice
 .include $ROOT/circuit/replica.spice
+.include $ROOT/benches/stimulus.spice
 
 .param window=500n first=50n half=250n
 
@@ -9,7 +10,10 @@ vdd vdd 0 {vdd}
 
 * bias, with the filter cells' bias inputs stood in by resistors at their 0.6 V
 iiref vdd iref 10u
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+* mode pins low: powered, 1 MHz
+xmodepins mode_pd mode_bw mode_pins
+xmodes vdd 0 mode_pd mode_bw sleep sleep_n wide wide_n mode_drivers
+xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 rib1 ib1 0 60k
 rib2 ib2 0 60k
 rib3 ib3 0 60k

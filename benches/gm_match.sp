@@ -2,10 +2,14 @@ MODILP gm match: replica Gr against the six filter cells at code 16
 
 .include $ROOT/circuit/drivers.spice
 .include $ROOT/circuit/replica.spice
+.include $ROOT/benches/stimulus.spice
 
 vdd vdd 0 {vdd}
 iiref vdd iref 10u
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+* mode pins low: powered, 1 MHz
+xmodepins mode_pd mode_bw mode_pins
+xmodes vdd 0 mode_pd mode_bw sleep sleep_n wide wide_n mode_drivers
+xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 
 * code 16 through the drivers, int_rst low and chop low as in the first half of a window
 vcode4 d_code4 0 {vdd}

@@ -27,6 +27,9 @@ SETTLE_STEP = 10e-9
 SETTLE_TIME = 6e-6
 STATIC_SUPPLY = "xsupply vdd iref supply\n"
 RAMPED_SUPPLY = "xsupply vdd iref supply_ramp\n"
+# mode pins low (powered, 1 MHz) through the kit drivers of the mode pins
+MODES = ("xmodepins mode_pd mode_bw mode_pins\n"
+         "xmodes vdd 0 mode_pd mode_bw sleep sleep_n wide wide_n mode_drivers\n")
 
 CELLS = {
     "ga": "xfilter.xga", "gb": "xfilter.xgb", "gc": "xfilter.xgc",
@@ -202,12 +205,12 @@ def bench_circuit(vdd, code, replica, done=True):
     drivers_line = instance("xdrv", DRIVERS, "sar_drivers", {"vss": "0"})
     loads = "\n".join(f"cw{line} {line} 0 100f" for line in code_lines.split())
     return f"""xsupply vdd iref supply
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 cwvcm vcm 0 100f
 cwvcmr vcmr 0 30f
 
 * filter, driven at vcm, with the next stage on its outputs
-xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 {code_lines} filter
+xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 {code_lines} wide wide_n sleep sleep_n filter
 xsource inp inn vcm signal_source
 xload outp outn output_load
 
@@ -428,9 +431,11 @@ def bias_point(header, folder):
     text = f"""* bias alone
 .include {header}
 .include {ROOT / "cells" / "bias.spice"}
+.include {STDCELLS}
+.include {DRIVERS}
 .include {STIMULUS}
 xsupply vdd iref supply
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 """ + "\n".join(f"vib{k} ib{k} 0 0.5" for k in range(1, 9)) + """
 .control
 op

@@ -91,7 +91,7 @@ def cell_deck(header, netlist, vdd):
 .options reltol=1e-5
 
 xsupply vdd iref supply
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 {spare}
 cwvcm vcm 0 100f
 
@@ -215,6 +215,7 @@ def model_deck(header, cards, ports, vdd, vcm, codes, control, extra="", source=
     for code in codes:
         nets = {"vss": "0", "inp": f"inp{code}", "inn": f"inn{code}", "outp": f"outp{code}", "outn": f"outn{code}"}
         nets.update({port: "0" for port in filter_ports if port.startswith("ib") or port in CODE_NETS})
+        nets.update({"wide": "0", "wide_n": "vdd", "sleep": "0", "sleep_n": "vdd"})
         lines += [f"xsource{code} inp{code} inn{code} vcm signal_source {source}",
                   f"xfilter{code} " + " ".join(nets.get(port, port) for port in filter_ports) + f" filter_code{code}",
                   f"xload{code} outp{code} outn{code} output_load"]

@@ -108,10 +108,12 @@ def deck(header, netlist, vdd, devices):
 .include {header}
 .include {netlist}
 .include {ROOT / "cells" / "bias.spice"}
+.include {loops.STDCELLS}
+.include {loops.DRIVERS}
 .include {loops.STIMULUS}
 
 xsupply vdd iref supply
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 {spare}
 
 xdut vdd 0 inp inn outp outn ib1 vcm cms c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell

@@ -58,3 +58,13 @@ cpinn inn 0 1p
 clop outp 0 0.5p
 clon outn 0 0.5p
 .ends output_load
+
+* mode pins, static, from 1 kOhm
+.subckt mode_pins pd bw params: pd_level=0 bw_level=0
+vpd pd_s 0 {pd_level}
+rpd pd_s pd 1k
+cppd pd 0 1p
+vbw bw_s 0 {bw_level}
+rbw bw_s bw 1k
+cpbw bw 0 1p
+.ends mode_pins

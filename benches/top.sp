@@ -7,12 +7,13 @@ MODILP whole circuit: supply ramp, calibration, hold and a 200 kHz tone
 .include $ROOT/circuit/modilp.spice
 .include $ROOT/benches/stimulus.spice
 
-xdut vdd 0 inp inn outp outn vcm iref refp refn thp thn clk rst_n
+xdut vdd 0 inp inn outp outn vcm iref refp refn thp thn clk rst_n pd bw
 + code4 code3 code2 code1 code0 done modilp
 
 xsupply vdd iref supply_ramp ramp=1u
 xpins refp refn thp thn calibration_pins
 xlogic clk rst_n done logic_pins reset=1u
+xmodepins pd bw mode_pins
 
 * tone around the vcm that the circuit returns, 300 mVpp differential
 xsource inp inn vcm signal_source amplitude=75m frequency=200k

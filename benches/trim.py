@@ -73,10 +73,10 @@ def calibration_deck(header, netlist, folder, name="calibration", reference=1e3,
     saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
     return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources
 {includes(cells)}
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 * ib1 to ib6 feed the filter, which this run leaves out
 
-xcal vdd 0 refp refn thp thn vcm vcmr ib7 ib8 clk rst_n
+xcal vdd 0 refp refn thp thn vcm vcmr ib7 ib8 clk rst_n sleep sleep_n
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n done calibration
 
 xsupply vdd iref supply_ramp ramp={RAMP:.6g}
@@ -110,7 +110,8 @@ wrdata {name}.txt {saved}
 
 
 def filter_deck(header, netlist, folder, code, vcm, name="filter", noise=True):
-    cells = [header, netlist, ROOT / "cells" / "bias.spice", STANDARD_CELLS, level(folder, "filter"), STIMULUS]
+    cells = [header, netlist, ROOT / "cells" / "bias.spice", STANDARD_CELLS, level(folder, "drivers"), level(folder, "filter"),
+             STIMULUS]
     drivers = []
     for bit in range(4, -1, -1):
         drive = "{vdd}" if code >> bit & 1 else "0"
@@ -135,10 +136,10 @@ print all
 """
     return f"""MODILP trim bench: filter response{" and noise" if noise else ""} at code {code}
 {includes(cells)}
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 
 xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6
-+ code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n filter
++ code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n wide wide_n sleep sleep_n filter
 
 xsupply vdd iref supply
 

@@ -1,6 +1,6 @@
 * cascode bias distribution, follower common mode and replica common mode
 
-.subckt bias vdd vss iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr
+.subckt bias vdd vss iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n
 
 * nmos reference, wide-swing cascode from the bench current
 xrn iref nb vss rppd w=0.5u l=38u

@@ -1,6 +1,6 @@
 * power-up calibration: replica integrator, comparator, search logic and its drivers
 
-.subckt calibration vdd vss refp refn thp thn vcm vcmr ibr ibt clk rst_n
+.subckt calibration vdd vss refp refn thp thn vcm vcmr ibr ibt clk rst_n sleep sleep_n
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n done
 
 xreplica vdd vss refp refn intp intn thp thn vcm vcmr ibr ibt int_rst int_rst_n chop chop_n

@@ -31,3 +31,11 @@ xsb strobe strobe_n vdd vss sg13g2_inv_2
 xda done_n d_done vdd vss sg13g2_inv_2
 xdb done done_n vdd vss sg13g2_inv_8
 .ends sar_drivers
+
+* mode pins to the analog blocks
+.subckt mode_drivers vdd vss pd bw sleep sleep_n wide wide_n
+xpa sleep_n pd vdd vss sg13g2_inv_1
+xpb sleep sleep_n vdd vss sg13g2_inv_2
+xwa wide_n bw vdd vss sg13g2_inv_2
+xwb wide wide_n vdd vss sg13g2_inv_4
+.ends mode_drivers

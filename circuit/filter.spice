@@ -1,7 +1,7 @@
 * third-order Butterworth gm-C low-pass: lossy integrator and a two-integrator biquad
 
 .subckt filter vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6
-+ c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n
++ c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n wide wide_n sleep sleep_n
 
 * node 1: C dv1/dt = Ga vin - Gb v1
 xga vdd vss inp inn v1p v1n ib1 vcm cm_a c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell

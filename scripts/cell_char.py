@@ -136,7 +136,8 @@ def deck(c):
 
 vdd vdd 0 {vdd}
 iiref vdd iref dc 10u
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr 0 vdd bias
+* powered: sleep low, sleep_n high
 {spare}
 
 xdut vdd 0 inp inn outp outn ib1 vcm cms c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 c0_n gm_cell

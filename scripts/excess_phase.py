@@ -132,7 +132,7 @@ def cell_deck(c, header, netlist, code, level):
 .include {loops.STIMULUS}
 
 xsupply vdd iref supply
-xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr bias
+{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 {spare}
 cwvcm vcm 0 100f
 
