@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # testbench, summary line, least count of checks of a whole run
-SEQUENCE = ("logic_tb", re.compile(r"logic_tb: (\d+) checks, (\d+) failures"), 30000)
-RESET = ("logic_reset_tb", re.compile(r"logic_reset_tb: (\d+) checks, (\d+) failures, (\d+) unknowns"), 500000)
+SEQUENCE = ("logic_tb", re.compile(r"logic_tb: (\d+) checks, (\d+) failures"), 80000)
+RESET = ("logic_reset_tb", re.compile(r"logic_reset_tb: (\d+) checks, (\d+) failures, (\d+) unknowns"), 1500000)
 RUN_SECONDS = 300
 
 

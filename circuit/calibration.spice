@@ -15,9 +15,10 @@ xrsta rst_n_n rst_n vdd vss sg13g2_inv_1
 xrstb rst_n_l rst_n_n vdd vss sg13g2_inv_1
 xcmpa cmp_l cmp_n vdd vss sg13g2_inv_1
 
+* sleep is pd after the kit inverter pair of mode_drivers, so it enters the bridge as it is
 * search logic, cosimulated
-aadc [clk rst_n_l cmp_l] [d_clk d_rst_n d_cmp] sar_a2d
-asar [d_cmp d_rst_n d_clk] [d_chop d_done d_strobe d_int_rst d_code4 d_code3 d_code2 d_code1 d_code0] sar_logic
+aadc [clk rst_n_l sleep cmp_l] [d_clk d_rst_n d_pd d_cmp] sar_a2d
+asar [d_pd d_cmp d_rst_n d_clk] [d_chop d_done d_strobe d_int_rst d_code4 d_code3 d_code2 d_code1 d_code0] sar_logic
 adac [d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_chop d_done]
 + [a_code4 a_code3 a_code2 a_code1 a_code0 a_int_rst a_strobe a_chop a_done] sar_d2a
 .model sar_a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p

@@ -65,6 +65,31 @@ def test_every_answer_searched(tmp_path):
     assert 0.97 < typical[0] < 1.03
 
 
+def test_pd_in_every_state(tmp_path):
+    """pd raised from the synchroniser's periods to done: restarted before done, kept after it."""
+    failures, unknowns, _, _ = logic.run_bench(ROOT / "rtl" / "sar.sv", tmp_path)
+    assert (failures, unknowns) == (0, 0)
+    cuts = []
+    for line in (tmp_path / "logic_tb.log").read_text().splitlines():
+        if line.startswith("pd: from edge"):
+            words = line.replace(",", "").split()
+            cuts.append((int(words[3]), "clock stopped" in line, words[-5], int(words[-3]), int(words[-1])))
+    assert len(cuts) >= 39
+    assert all(answer == code for _, _, _, answer, code in cuts)
+    # pd that rises before edge 304 after release (the last decision's edge, 302, and the synchroniser's
+    # two) restarts the search; from there on the code is kept
+    assert all((verdict == "kept") == (edge >= 304) for edge, _, verdict, _, _ in cuts)
+    # search edges: the synchroniser, wait, settle, window, strobe, final, done
+    searched = {edge - 2 for edge, _, _, _, _ in cuts}
+    for first, last in [(-2, -1), (0, 191), (192, 196), (197, 212), (213, 213), (292, 301), (302, 303), (304, 400)]:
+        assert any(first <= n <= last for n in searched), (first, last)
+    assert any(stopped and verdict == "kept" for _, stopped, verdict, _, _ in cuts)
+    assert any(stopped and verdict == "restarted" for _, stopped, verdict, _, _ in cuts)
+    text = (tmp_path / "logic_tb.log").read_text()
+    for case in ("pd with rst_n before done", "pd with rst_n after done", "released in pd"):
+        assert case in text
+
+
 def test_signoff_folder_used(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     run = run_script(env=env)

@@ -22,10 +22,12 @@ STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" 
 DRIVERS = ROOT / "circuit" / "drivers.spice"
 
 PERIOD = 31.25e-9  # 32 MHz bench clock
-DONE_EDGE = 302
-STROBE_EDGES = [213, 235, 257, 279, 301]   # edges where strobe rises (192 + 22*i + 21)
-INT_FALL_EDGES = [197, 219, 241, 263, 285]  # edges where int_rst falls (192 + 22*i + 5)
-CHOP_RISE_EDGES = [205, 227, 249, 271, 293]  # edges where chop rises (192 + 22*i + 13)
+# clock edges after rst_n rises: two for the synchroniser, then the search's own counts
+LATENCY = 2
+DONE_EDGE = 304 + LATENCY
+STROBE_EDGES = [192 + 22 * i + 21 + LATENCY for i in range(5)]
+INT_FALL_EDGES = [192 + 22 * i + 5 + LATENCY for i in range(5)]
+CHOP_RISE_EDGES = [192 + 22 * i + 13 + LATENCY for i in range(5)]
 BRIDGE_DELAY = "100p"                       # adc_bridge, d_cosim and dac_bridge, set on purpose
 
 # sar_drivers outputs and the loads they are sized for (pF), as listed in circuit/drivers.spice
@@ -60,31 +62,54 @@ def cosim_lib():
     return LIB
 
 
-def cosim_deck(lib, cmp_high, stop):
+def level(vdd, high):
+    return f"dc {vdd if high else 0}"
+
+
+def steps(vdd, start_high, times):
+    """pwl text of a line that starts high or low and swaps at each of `times` (s), with 0.5 ns edges."""
+    points = [(0.0, start_high)]
+    state = start_high
+    for when in times:
+        points += [(when, state), (when + 0.5e-9, not state)]
+        state = not state
+    return "pwl(" + " ".join(f"{t * 1e9:.4g}n {vdd if high else 0}" for t, high in points) + ")"
+
+
+def cosim_deck(lib, cmp_high, stop, pd_times=(), cmp_times=(), clock_stop=None):
+    """pd and cmp swap at the given times (s); clock_stop is a (start, end) of a stopped clock, held high."""
     c = kit.corner("tt")
     vdd = c.vdd
     half = vdd / 2
     loads = "\n".join(f"cl_{name} {name} 0 {cl}p" for name, cl in LOADS.items())
-    probes = " ".join(f"v({n})" for n in ["clk_a", "rst_a"] + TRUE_OUTPUTS)
+    probes = " ".join(f"v({n})" for n in ["clk_a", "rst_a", "pd_a"] + TRUE_OUTPUTS)
+    pd_source = steps(vdd, True, pd_times) if pd_times else level(vdd, True)
+    cmp_source = steps(vdd, not cmp_high, cmp_times) if cmp_times else level(vdd, not cmp_high)
+    run_source = steps(vdd, True, clock_stop) if clock_stop else level(vdd, True)
     return f"""* sar through d_cosim: adc_bridge -> d_cosim -> dac_bridge -> sar_drivers
 {kit.header(c)}.include {STDCELL}
 .include {DRIVERS}
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clk: pulse source through 1 kOhm, 0.5 ns edges, into a kit inverter (logic clk rises when the source falls)
+* clk: pulse source through 1 kOhm, 0.5 ns edges, into a kit nand2 (logic clk rises when the source falls);
+* run low stops the clock high
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
 rclk clk_src clk_in 1k
-xclk clk_a clk_in vdd vss sg13g2_inv_1
+vrun run 0 {run_source}
+xclk clk_a clk_in run vdd vss sg13g2_nand2_1
 * rst_n: through a kit inverter, rises at 190 ns (between clock edges)
 vrst rst_src 0 pwl(0 {vdd} 190n {vdd} 190.5n 0)
 xrst rst_a rst_src vdd vss sg13g2_inv_1
-* cmp held {'high' if cmp_high else 'low'} through a kit inverter
-xcmp cmp_a {'vss' if cmp_high else 'vdd'} vdd vss sg13g2_inv_1
+* pd and cmp through kit inverters
+vpd pd_src 0 {pd_source}
+xpd pd_a pd_src vdd vss sg13g2_inv_1
+vcmp cmp_src 0 {cmp_source}
+xcmp cmp_a cmp_src vdd vss sg13g2_inv_1
 
-aadc [clk_a rst_a cmp_a] [clk rst_n cmp] sar_a2d
+aadc [clk_a rst_a pd_a cmp_a] [clk rst_n pd cmp] sar_a2d
 .model sar_a2d adc_bridge in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}
-asar [cmp rst_n clk] [chop_d done_d strobe_d int_rst_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+asar [pd cmp rst_n clk] [chop_d done_d strobe_d int_rst_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 .model sar_logic d_cosim simulation="{lib}" delay={BRIDGE_DELAY}
 adac [code4_d code3_d code2_d code1_d code0_d int_rst_d strobe_d chop_d done_d]
 + [d_code4 d_code3 d_code2 d_code1 d_code0 d_int_rst d_strobe d_chop d_done] sar_d2a
@@ -102,14 +127,14 @@ wrdata sar_cosim.dat {probes}
 """
 
 
-def run_cosim(lib, cmp_high, name, stop="9.9u", check_exists=True):
+def run_cosim(lib, cmp_high, name, stop="9.9u", check_exists=True, **changes):
     """Run the deck; returns {signal: (time, voltage)}. A missing or unloadable library raises CosimError."""
     lib = Path(lib).resolve()
     if check_exists and not lib.is_file():
         raise CosimError(f"cosim library {lib} is missing: build it with `make logic`")
     folder = BUILD / "cosim" / name
     try:
-        log = kit.ngspice(cosim_deck(lib, cmp_high, stop), folder, name, minutes=10)
+        log = kit.ngspice(cosim_deck(lib, cmp_high, stop, **changes), folder, name, minutes=10)
     except RuntimeError as failed:
         raise CosimError(f"ngspice failed with library {lib}: {failed}") from failed
     # d_cosim only complains when it cannot load the library, and the run goes on with its outputs at 0
@@ -117,13 +142,19 @@ def run_cosim(lib, cmp_high, name, stop="9.9u", check_exists=True):
         if sign in log:
             raise CosimError(f"d_cosim failed to load {lib}: see {folder / name}.log")
     data = np.loadtxt(folder / "sar_cosim.dat", skiprows=1)
-    names = ["time", "clk_a", "rst_a"] + TRUE_OUTPUTS
+    names = ["time", "clk_a", "rst_a", "pd_a"] + TRUE_OUTPUTS
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
 def edge_of(edges, when):
     """1-based index of the last clock edge at or before `when`."""
     return int(np.searchsorted(edges, when, side="right"))
+
+
+def before(w, end):
+    """The waveforms up to `end` (s)."""
+    keep = w["time"] <= end
+    return {name: wave[keep] for name, wave in w.items()}
 
 
 def check_search(w, want_code):
@@ -177,6 +208,31 @@ def test_cosim_cmp_low_ends_at_31(cosim_lib):
 
 def test_cosim_cmp_high_ends_at_0(cosim_lib):
     check_search(run_cosim(cosim_lib, cmp_high=True, name="cmp_high"), 0)
+
+
+def test_cosim_pd_after_done_holds_code(cosim_lib):
+    """pd high after done, cmp turned over and the clock stopped meanwhile: code and done stay, no new search."""
+    pd_rise, pd_fall, stop = 10.0e-6, 11.0e-6, 12.0e-6
+    w = run_cosim(cosim_lib, cmp_high=False, name="pd_after_done", stop=f"{stop * 1e9:.0f}n",
+                  pd_times=(pd_rise, pd_fall), cmp_times=(10.1e-6,), clock_stop=(10.3e-6, 10.8e-6))
+    check_search(before(w, pd_rise), 31)
+
+    half = kit.corner("tt").vdd / 2
+    t = w["time"]
+    assert list(crossings(t, w["pd_a"], half, 1)) == pytest.approx([pd_rise], abs=1e-9)
+    assert list(crossings(t, w["pd_a"], half, -1)) == pytest.approx([pd_fall], abs=1e-9)
+    # the clock stopped and came back
+    edges = crossings(t, w["clk_a"], half, 1)
+    assert not np.any((edges > 10.32e-6) & (edges < 10.8e-6)) and np.sum(edges > pd_fall) > 25
+
+    # a restart would drop done and return the code to 16 within three edges of pd's fall
+    late = t > pd_rise - 0.2e-6
+    assert w["done"][late].min() > 0.9 * 2 * half, "done fell"
+    assert w["int_rst"][late].min() > 0.9 * 2 * half, "a window opened"
+    assert w["strobe"][late].max() < 0.1 * 2 * half and w["chop"][late].max() < 0.1 * 2 * half
+    for b in range(5):
+        line = w[f"code{b}"][late]
+        assert line.min() > 0.9 * 2 * half, f"code{b} left 1 while code 31 was held"
 
 
 def test_cosim_missing_library_fails_cleanly():
