@@ -13,7 +13,7 @@ RUN ?= build/signoff/modilp
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: drift all venv tables headroom sim test check clean layout drc-magic layout-png extracted extract-time layout-rules \
-  excess-phase model model-sweep model-spectra flow plots
+  excess-phase model model-sweep model-spectra flow plots modes
 
 all: venv tables logic model
 
@@ -99,6 +99,10 @@ model-spectra: venv model extracted
 # the cut-off's drift after calibration: each code found at -40, 27 and 105 C, held at the other two, at tt and slow
 drift: venv logic model extracted
 	$(PY) scripts/drift.py
+
+# pd in mid-search, rst_n pulsed in power-down, pd from power-up, on the whole circuit
+modes: venv logic extracted
+	$(PY) scripts/modes.py
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gm_cell_layout.png --width 700

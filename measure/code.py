@@ -102,3 +102,21 @@ def held(t, bits, done, vdd, settle=5e-9, strict=False):
         raise MeasureError(f"code{changed} is not at a rail steadily after done: it changes at {when:.4g} s, "
                            f"{when - t_done:.3g} s after done")
     return final, int(not falls.size and not moves.size), t_done
+
+
+def done_events(t, bits, done, vdd, settle=5e-9):
+    """([(t_rise, code)], [t_fall]) of done: each rise with the code decoded settle after it.
+
+    A rise too close to the end of the record to read its code fails.
+    """
+    codes = decode(t, bits, vdd, settle)
+    t = ascending(t, "time")
+    done = _wave(t, done, positive(vdd, "vdd"), settle, "done")
+    rises = crossings(t, done, vdd / 2, 1)
+    falls = crossings(t, done, vdd / 2, -1)
+    events = []
+    for rise in rises:
+        if rise + settle > t[-1]:
+            raise MeasureError(f"done rises at {rise:.4g} s, within {settle:.3g} s of the end of the record")
+        events.append((float(rise), int(codes[np.searchsorted(t, rise + settle)])))
+    return events, [float(fall) for fall in falls]

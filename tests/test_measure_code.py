@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, decode, held  # noqa: E402
+from measure import MeasureError, decode, done_events, held  # noqa: E402
 
 VDD = 1.2
 PERIOD = 31.25e-9
@@ -180,3 +180,27 @@ def test_strict_bit_moves_after_done():
 def test_strict_too_few_bits():
     with pytest.raises(MeasureError, match="five bit waves"):
         held(SHORT, code_waves(16, 13)[:4], ramp(0, VDD, 60e-9), VDD, strict=True)
+
+
+def test_done_events_reads_each_rise_with_its_code():
+    # search to 13, done at 200 ns, reset at 250 ns back to 16, second search to 18 with done at 350 ns
+    changes = [31.25e-9, 62.5e-9, 93.75e-9, 125e-9, 250e-9, 281.25e-9, 300e-9, 312.5e-9, 330e-9]
+    codes = [16, 8, 12, 14, 13, 16, 24, 20, 18, 18]
+    events, falls = done_events(T, bits(codes, changes), done(200e-9, 250e-9, 350e-9), VDD)
+    assert [round(rise * 1e9, 1) for rise, _ in events] == [200.2, 350.2]
+    assert [code for _, code in events] == [13, 18]
+    assert [round(fall * 1e9, 1) for fall in falls] == [250.2]
+
+
+def test_done_events_without_a_rise_and_with_a_late_rise():
+    events, falls = done_events(T, bits(TO_13), np.zeros(T.size), VDD)
+    assert events == [] and falls == []
+    with pytest.raises(MeasureError, match="within"):
+        done_events(T, bits(TO_13), done(T[-1] - 2e-9), VDD)
+
+
+def test_done_events_refuses_a_stuck_or_short_wave():
+    with pytest.raises(MeasureError, match="not at a rail"):
+        done_events(T, bits(TO_13), np.full(T.size, VDD / 2), VDD)
+    with pytest.raises(MeasureError, match="points"):
+        done_events(T, bits(TO_13), done(200e-9)[:-3], VDD)
