@@ -132,7 +132,7 @@ every failure is an open item in `signoff/pending`.
 `make sim` builds what the top bench reads (the venv, the logic library, the Verilog-A model, and
 gm_cell's layout, Magic's extraction and the merged netlist) and runs the whole circuit at the
 typical corner, printing its figures (`make sim CORNER=slow` for another corner). In a fresh clone
-with an empty HOME it ran through in FRESH_SIM (SIMRUN); tests/test_make_sim.py checks that a fresh
+with an empty HOME it ran through in 7.3 minutes (commit d31560c); tests/test_make_sim.py checks that a fresh
 clone's `make -n sim` builds the extraction before the top bench. `make check` runs the project's tests, builds
 build/gds/gm_cell.gds (`make layout`), runs Magic's DRC on it (`make drc-magic`) and writes the
 merged extraction that signoff simulates (`make extracted`), then runs `signoff run` on every
@@ -154,19 +154,17 @@ the stack margins from the gm/ID tables.
 bench alone.
 
 .ci/run installs what it uses, builds everything from source with an empty HOME, runs `make check`
-and prints signoff/pending. Its last run on a clean clone, of commit 21f5331 on 8 cores, took
-19.6 minutes: 397 passed and 3 listed misses (expected failures) in the project's tests, SIGNOFF PASS for gm_cell (with its layout
-fault caught by LVS), SIGNOFF OPEN for modilp with every failure an open item of signoff/pending
-(the two saturation rows; the stretch row on dynamic range is printed as missed), its three planted
-faults caught, and 0 violations of LU.b and the wide-metal spacing from `make layout-rules`.
+and prints signoff/pending. Its last run on a clean clone, of commit d31560c on 8 cores, took
+22.9 minutes: 408 passed and 3 listed misses (expected failures) in the project's tests, SIGNOFF PASS
+for gm_cell (with its layout fault caught by LVS), SIGNOFF OPEN for modilp with every failure an open
+item of signoff/pending (saturation_typical; the stretch row on dynamic range is printed as missed),
+its three planted faults caught, the goal at 3.82%, and 0 violations of LU.b and the wide-metal
+spacing from `make layout-rules`. An earlier clean-clone run of ce3132b failed in the project's tests,
+because tests/test_layout_script.py still read the first cut's M2 size; d31560c corrects the test.
 
 ## Release
 
-`signoff run --release` was run on both configurations in the clean clone of commit 21f5331 after
-its CI run. `signoff run --release signoff/gm_cell.toml` ends SIGNOFF PASS. `signoff run --release
-signoff/modilp.toml` ends SIGNOFF FAIL, since a release admits no open item: it refuses the two
-saturation rows, saturation (-25.3 mV at slow, -13.1 mV at fast, at least 0) and saturation_typical
-(10.8 mV at tt, at least 50), with every other row met, the goal at 3.90% and the three planted
-faults caught. It prints the stretch row on dynamic range (58.0 dB at slow against 60) as missed
-without refusing it. The project's own open items (the noise target, the gm/ID headroom misses and
-the schematic's operating point at slow) are not judged by signoff and stand in signoff/pending.
+`signoff run --release` was last run on the first cut (commit 21f5331), where gm_cell ended SIGNOFF
+PASS and modilp SIGNOFF FAIL on its two saturation rows. It was not rerun on the second cut. A release
+admits no open item, so modilp cannot pass it while saturation_typical (29.2 mV at tt against 50)
+stands in signoff/pending; the saturation row itself is now met at every corner.

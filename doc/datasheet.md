@@ -294,14 +294,14 @@ bias block, the comparator and the drivers are simulated on their schematics.
 
 | figures | run | commit | date |
 |---|---|---|---|
-| specification table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | CICOMMIT | 2026-12-25 |
-| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=CICOMMIT` on that run | CICOMMIT | 2026-12-25 |
+| specification table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | d31560c | 2026-12-25 |
+| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=d31560c` on that run | d31560c | 2026-12-25 |
 | cut-off against code, long spectra, model HD3 | `make model-sweep`, `make model-spectra` (doc/model_records.md) | 2b7b31c | 2026-12-25 |
 | drift after calibration | `make drift` | 2b7b31c | 2026-12-25 |
 | schematic figures quoted beside the extracted ones (README) | `signoff sim signoff/modilp.toml trim model gm_match --schematic` | 2b7b31c | 2026-12-25 |
 | flow details (cell count, area, path slacks) | `make flow` (doc/flow.md) | d515f6c | 2026-12-24 |
 | layout of gm_cell | `make layout-png` on build/gds/gm_cell.gds (doc/notes/layout.md) | 2b7b31c | 2026-12-25 |
 
-Commit 2b7b31c holds the same cells/, circuit/, layout/, benches/ and veriloga/ as CICOMMIT, which
-differs from it only in documents. d515f6c holds the same rtl/ and flow settings, and the whole run
-of CICOMMIT gives the same route violations and slacks.
+Commit 2b7b31c holds the same cells/, circuit/, layout/, benches/ and veriloga/ as d31560c, which
+differs from it only in documents and one test of the layout script. d515f6c holds the same rtl/ and flow settings, and the whole run
+of d31560c gives the same route violations and slacks.
