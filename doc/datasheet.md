@@ -60,11 +60,12 @@ replica output has passed the 396.6 mV threshold at the end of a window of 16 cl
 1.010 MHz. Gr is chopped in the middle of each window, so its own offset integrates with both signs
 and cancels.
 
-After rst_n rises, sar waits 192 clock periods for the bias and the common-mode loops to settle.
-For each bit from the MSB it sets the bit, resets the replica for 5 periods, integrates for 16,
-strobes the comparator for one period and clears the bit at the next edge when the comparator
-reads 1. After 302 periods (9.4 us) done is asserted and the code is held, with int_rst high and the
-strobe low, until the next reset. The search keeps the largest code whose cut-off lies below the
+rst_n is asserted at once and released on the clock through two flip-flops, so it may change at
+any time. After the release, sar waits 192 clock periods for the bias and the common-mode loops to
+settle. For each bit from the MSB it sets the bit, resets the replica for 5 periods, integrates for
+16, strobes the comparator for one period and clears the bit at the next edge when the comparator
+reads 1. Two periods after the last decision (306 rising edges after rst_n rises, 9.56 us) done is
+asserted and the code is held, with int_rst high and the strobe low, until the next reset. The search keeps the largest code whose cut-off lies below the
 decision point, so it lands between 1.2% low and 1.0% high of it.
 
 | output | reset value | function |
@@ -87,7 +88,7 @@ decision point, so it lands between 1.2% low and 1.0% high of it.
 | refp, refn | input | 125 mV floating reference, at most 2 kOhm and 20 pF a pin, means matched to thp and thn within 200 Ohm (Calibration pins) |
 | thp, thn | input | 396.6 mV floating threshold, common mode set inside; as refp and refn |
 | clk | input | 32 MHz, rail to rail, from 50 Ohm with 1 ns edges |
-| rst_n | input | low resets; a calibration starts when it rises. It must rise within 0 to 6.25 ns after a rising clock edge (sar has no reset synchroniser); through at most 1 kOhm and 1 pF |
+| rst_n | input | low resets at once; a calibration starts when it rises, at any phase of clk (two-flop synchroniser); through at most 1 kOhm and 1 pF |
 | code[4:0], done | output | kit inverter outputs; done may drive 0.5 pF, each code line carries the trim switches of the seven cells |
 
 ## Specification

@@ -13,11 +13,11 @@ layer adjustment of 0.3. Filler cells carry no decap.
 |---|---|---|---|
 | clk | sg13g2_buf_4 | | uncertainty 0.2 ns for setup, 0.05 ns for hold |
 | cmp | sg13g2_nand2_1 | 0.3 to 15.625 ns | the comparator's NAND latch follows strobe and is read one period after strobe rises |
-| rst_n | sg13g2_buf_4 | 0 to 6.25 ns | taken as released in step with clk |
+| rst_n | sg13g2_buf_4 | any time | false path; enters through two flops, whose release of the search flops is timed as recovery and removal |
+| pd | sg13g2_inv_2 | any time | false path; enters through two flops |
 | code[4:0], int_rst, strobe, chop, done | 20 fF | settled within 2 ns | each drives a kit inverter pair, and the 500 ns window must keep its length within 0.4% |
 
-Note that sar has no reset synchroniser, so an rst_n from an asynchronous source needs one ahead of
-the pin.
+At slow the removal check of the synchronised reset keeps 0.51 ns of slack.
 
 The figures below come from `make flow` (the same script as the bench `signoff sim
 signoff/modilp.toml flow`) on the routed design. OpenSTA reads the final database with the
@@ -26,16 +26,15 @@ propagated, and the bench reports the least slack over both corners.
 
 | figure | slow | fast | bench |
 |---|---|---|---|
-| setup slack | 0.648 ns | 1.318 ns | 0.648 ns |
-| hold slack | 0.249 ns | 0.135 ns | 0.135 ns |
+| setup slack | 0.733 ns | 1.355 ns | 0.733 ns |
+| hold slack | 0.270 ns | 0.139 ns | 0.139 ns |
 | route violations | | | 0 |
 
-The setup slack is that of the output budget. At slow, int_rst arrives 1.15 ns after the edge against
-1.80 ns, while register-to-register paths keep 29.1 ns and the cmp input 14.8 ns. The flow's own
-two-corner session ended 4 ps from these slacks (0.647 ns setup, 0.131 ns hold). The design holds
-145 cells (21 flip-flops, 8 clock tree cells, 18 buffers that the flow added at the ports and in its repairs) with 2,172 um² of
-cell area in a core of 80 by 80 um (34% used), inside a die of 115.9 by 115.9 um that includes the
-power rings. The run took 48 s of wall time with 2 cores. The flow's temporary files go to a short folder of
+The setup slack is that of the output budget. At slow, int_rst arrives 1.07 ns after the edge against
+1.80 ns, while the recovery check of the synchronised reset keeps 29.6 ns. The design holds 189 cells
+(26 flip-flops, 7 clock tree cells, 21 buffers that the flow added in its repairs) with 2,820 um² of
+cell area in a core of 8,361 um² (34% used), inside a die of 127.8 by 127.8 um that includes the
+power rings. The run took 81 s of wall time with 2 cores. The flow's temporary files go to a short folder of
 their own under /tmp, because Yosys's ABC step hangs when TMPDIR is 36 characters or longer
 (doc/notes/flow_hang.md).
 

@@ -21,28 +21,33 @@ Two more searches put the decision point beyond both ends of the range, where ev
 (answer 0) or every decision is 0 (answer 31).
 
 The answer is computed from k alone, and the expected value of every output follows from it and
-from the count of rising edges since rst_n rose. All outputs are compared 2 ns after every rising
-and falling clock edge, and an X or Z is a failure. Each bit b, from 4 down to 0, takes 22 periods.
+from the count of rising edges since rst_n rose, through the model's own copies of the reset and
+pd synchronisers. All outputs are compared 2 ns after every rising and falling clock edge, and an X
+or Z is a failure. The search moves from the third rising edge after rst_n rises (two for the
+synchroniser), and each bit b, from 4 down to 0, takes 22 periods.
 
-| periods after rst_n rises | code | int_rst | chop | strobe | done |
+| periods after the synchroniser | code | int_rst | chop | strobe | done |
 |---|---|---|---|---|---|
 | 1 to 192 | 16 | 1 | 0 | 0 | 0 |
 | bit b, periods 1 to 5 | decided bits, bit b set | 1 | 0 | 0 | 0 |
 | bit b, periods 6 to 13 | as above | 0 | 0 | 0 | 0 |
 | bit b, periods 14 to 21 | as above | 0 | 1 | 0 | 0 |
 | bit b, period 22 | as above | 0 | 1 | 1 | 0 |
-| 303 on | answer | 1 | 0 | 0 | 1 |
+| final, 2 periods | answer | 1 | 0 | 0 | 0 |
+| then on | answer | 1 | 0 | 0 | 1 |
 
 cmp is read at the edge that ends the strobe period, and bit b is cleared there when cmp is 1. Each
-search must also raise done at the 302nd edge and show 5 strobe periods, 85 periods with int_rst
-low and 45 with chop high. After done, cmp is driven at random for 3 to 53 periods and the held
+search must also raise done at the 306th edge after rst_n rises and show 5 strobe periods, 85
+periods with int_rst low and 45 with chop high. After done, cmp is driven at random for 3 to 53 periods and the held
 code must not move. The testbench also asserts rst_n at ten points of a search (wait, settle,
 window, strobe, the edge that ends it, later bits and the last strobe), each followed by a fresh
-search, and applies one reset pulse shorter than a clock period.
+search, and applies one reset pulse shorter than a clock period. pd is raised in every state of sar,
+with the clock stopped in some cases, and rst_n is pulsed while pd is high; the cases and the pd
+behaviour they check are listed in doc/notes/logic_modes.md. The bench makes 82,608 checks.
 
 ## Reset test
 
-benches/logic_reset_tb.sv runs four copies of sar from power-up with cmp changing at random between
+benches/logic_reset_tb.sv runs six copies of sar from power-up with cmp changing at random between
 edges. rst_n is asserted in these cases:
 
 | copy | assertion |
@@ -50,12 +55,16 @@ edges. rst_n is asserted in these cases:
 | 0 | rst_n unknown at power-up, asserted at 1 ns |
 | 1 | rst_n high at power-up, asserted at 9 ns, before the first clock edge |
 | 2 | rst_n high at power-up, asserted at the first clock edge |
-| 3 | at power-up, then after 28 edge counts of a search at 5 delays from the edge (0, 0.5, 7.8, 15.625 and 24 ns) |
+| 3 | at power-up, then after 32 edge counts of a search at 7 delays from the edge (0, 2 ps, 0.5 ns, 7.8 ns, the falling edge, 24 ns and 2 ps before the next edge) |
+| 4 | 26 releases at -5 to +5 ps from a rising edge, within 3 ps of the falling edge and across the period, each followed by a whole search |
+| 5 | pd high from power-up through the reset and 40 edges beyond it |
 
-The edge counts of copy 3 cover the wait (0 to 191 edges), the settle, window and strobe periods of
-bits 4 and 3, the later bits, the last strobe and done, with counts on both sides of the rise of
-chop, so 140 resets fall at a clock edge, just after one, in the middle of a period and at a
-falling edge. Every reset is held over two rising edges and released between edges.
+Copy 4 checks that each release shows the reset values through the synchroniser's two periods,
+int_rst falling at edges 199, 221, 243, 265 and 287 after release, strobe rising at 215 to 303,
+done rising once at 306 and the code ending at its answer. A release at the edge itself may be taken
+at that edge, so the sequence may come one edge early there. RTL simulation shows no metastability,
+so the two flops of the synchroniser, not the test, answer a release that violates the flops'
+setup or hold.
 
 The outputs are sampled 1 ns after each assertion, 2 ns after every clock edge while rst_n is low,
 and 2 ns after every rising edge from a copy's first reset on. Every output (code, int_rst,
@@ -82,8 +91,8 @@ and, for the product, also with `signoff sim signoff/modilp.toml logic`, which g
 
 | RTL | failures | reset_unknowns | checks (sequence, reset) | time |
 |---|---|---|---|---|
-| rtl/sar.sv | 0 | 0 | 34,695 and 589,850 | 3 s |
-| planted fault sar_window_15_periods (window of 15 periods) | 8,500 | 0 | 34,695 and 589,850 | 3 s |
+| rtl/sar.sv | 0 | 0 | 82,608 and 1,570,447 | 7 s |
+| planted fault sar_window_15_periods (window of 15 periods) | 19,833 | 0 | 82,608 and 1,570,447 | 7 s |
 
 The planted fault (tests/faults/sar_window_15_periods.patch) ends the window one count early, so
 the comparator is strobed after 15 periods of integration. Every search whose answer is below 31
