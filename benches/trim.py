@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -11,8 +12,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "scripts"), str(ROOT / "benches")]
 
 import kit  # noqa: E402
 import loops  # noqa: E402
-from measure import (MeasureError, attenuation_db, crossings, cutoff, held, integrated_noise,  # noqa: E402
-                     read_wrdata, sample)
+from measure import (MeasureError, attenuation_db, crossings, cutoff, gain_db, hd3_dbc, held,  # noqa: E402
+                     integrated_noise, read_wrdata, sample, settle_time, worst_error_pct)
 from measure.noise import device_noise, flicker_share, shares  # noqa: E402
 
 CLOCK = 32e6
@@ -25,7 +26,35 @@ WINDOW_CLOCKS = 16
 
 NOISE_LOW = 10e3
 NOISE_HIGH = 1e6
+NOISE_POINTS = 50
 STOPBAND = 4e6
+
+# 2 MHz mode: noise band, stopband, and a 300 mVpp differential tone at 400 kHz, whose last two cycles
+# start after the filter has settled from the operating point
+WIDE_CUTOFF = 2e6
+NARROW_CUTOFF = 1e6
+WIDE_NOISE_HIGH = 2e6
+# ngspice's own total drifts 2% from the integral of the density over 50 points a decade where the density
+# peaks near a 2 MHz cut-off, so the 2 MHz run takes twice as many
+WIDE_NOISE_POINTS = 100
+WIDE_STOPBAND = 8e6
+TONE = 400e3
+TONE_AMPLITUDE = 75e-3
+TONE_CYCLES = 2
+TONE_STOP = 7.5e-6
+
+# bw toggle, run by hand (argument toggle): bw is switched twice from each mode's operating point with no input
+# signal, and every node must settle within 1 mV
+TOGGLE_EDGES = (3e-6, 13e-6)
+TOGGLE_STOP = 23e-6
+TOGGLE_BAND = 1e-3
+TOGGLE_PAIRS = {"node1": ("xfilter.v1p", "xfilter.v1n"), "node2": ("xfilter.v2p", "xfilter.v2n"),
+                "out": ("outp", "outn")}
+# each opened plate and the node that its switch joins it to
+TOGGLE_PLATES = {"o1b": "xfilter.v1n", "o1d": "xfilter.v1p", "o2b": "xfilter.v2n", "o2d": "xfilter.v2p",
+                 "o3b": "outn", "o3d": "outp"}
+TOGGLE_NODES = ["xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "outp", "outn", "vcm", "wide_n",
+                "mode_bw"] + [f"xfilter.{plate}" for plate in TOGGLE_PLATES]
 
 # filter nodes must sit this close to vcm at the operating point, or the filter has latched
 COMMON_MODE_TOLERANCE = 0.1
@@ -67,13 +96,21 @@ def includes(paths):
     return "".join(f".include {path}\n" for path in paths)
 
 
-def calibration_deck(header, netlist, folder, name="calibration", reference=1e3, threshold=1e3):
+def modes(wide):
+    """Mode pins and their drivers, powered, with bw high for 2 MHz."""
+    if not wide:
+        return loops.MODES
+    first, rest = loops.MODES.split("\n", 1)
+    return f"{first} bw_level={{vdd}}\n{rest}"
+
+
+def calibration_deck(header, netlist, folder, name="calibration", reference=1e3, threshold=1e3, wide=False):
     cells = [header, netlist, ROOT / "cells" / "bias.spice", ROOT / "cells" / "strongarm.spice", STANDARD_CELLS,
              level(folder, "drivers"), level(folder, "replica"), level(folder, "calibration"), STIMULUS]
     saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
-    return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources
+    return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources{", bw high" if wide else ""}
 {includes(cells)}
-{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
+{modes(wide)}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 * ib1 to ib6 feed the filter, which this run leaves out
 
 xcal vdd 0 refp refn thp thn vcm vcmr ib7 ib8 clk rst_n sleep sleep_n
@@ -109,7 +146,11 @@ wrdata {name}.txt {saved}
 """
 
 
-def filter_deck(header, netlist, folder, code, vcm, name="filter", noise=True):
+FILTER_NODES = ["xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "outp", "outn"]
+
+
+def filter_circuit(header, netlist, folder, code, vcm, mode_lines, source):
+    """The filter at a held code with its bias, mode drivers, source and load, for the filter decks."""
     cells = [header, netlist, ROOT / "cells" / "bias.spice", STANDARD_CELLS, level(folder, "drivers"), level(folder, "filter"),
              STIMULUS]
     drivers = []
@@ -120,23 +161,10 @@ def filter_deck(header, netlist, folder, code, vcm, name="filter", noise=True):
                     f"xc{bit}b code{bit} code{bit}_n vdd 0 sg13g2_inv_4",
                     f"cwc{bit} code{bit} 0 100f",
                     f"cwc{bit}n code{bit}_n 0 100f"]
-    nodes = ["xfilter.v1p", "xfilter.v1n", "xfilter.v2p", "xfilter.v2n", "outp", "outn"]
-    nodeset = " ".join(f"v({node})={vcm:.4f}" for node in nodes)
-    operating = "\n".join(f"let op_{node.split('.')[-1]} = v({node})" for node in nodes + ["vcm"])
-    printed = " ".join(f"op_{node.split('.')[-1]}" for node in nodes + ["vcm"])
-    saved = " ".join(f"v({node})" for node in nodes + ["vcm", "xsource.inp_s", "xsource.inn_s"])
+    nodeset = " ".join(f"v({node})={vcm:.4f}" for node in FILTER_NODES)
     drivers = "\n".join(drivers)
-    noise_control = f"""* .noise keeps only what the save list names, so the list goes
-delete all
-noise v(outp, outn) v.xsource.vin dec 50 {NOISE_LOW:.6g} {NOISE_HIGH:.6g} 1
-setplot noise1
-wrdata {name}_noise.txt inoise_spectrum
-setplot noise2
-print all
-"""
-    return f"""MODILP trim bench: filter response{" and noise" if noise else ""} at code {code}
-{includes(cells)}
-{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
+    return f"""{includes(cells)}
+{mode_lines}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 
 xfilter vdd 0 inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n wide wide_n sleep sleep_n filter
@@ -147,11 +175,36 @@ xsupply vdd iref supply
 {drivers}
 cwvcm vcm 0 100f
 
-xsource inp inn vcm signal_source ac_magnitude=1
+xsource inp inn vcm signal_source {source}
 xload outp outn output_load
 
 .nodeset {nodeset}
+"""
 
+
+def noise_start(high, per_decade):
+    """Start of the .noise sweep at or just below NOISE_LOW, so that the decade grid lands on `high`, where
+    ngspice would otherwise stop a point short of it."""
+    points = math.ceil(per_decade * math.log10(high / NOISE_LOW) - 1e-9)
+    return high / 10 ** (points / per_decade)
+
+
+def filter_deck(header, netlist, folder, code, vcm, name="filter", noise=True, wide=False):
+    nodes = FILTER_NODES
+    high, per_decade = (WIDE_NOISE_HIGH, WIDE_NOISE_POINTS) if wide else (NOISE_HIGH, NOISE_POINTS)
+    operating = "\n".join(f"let op_{node.split('.')[-1]} = v({node})" for node in nodes + ["vcm"])
+    printed = " ".join(f"op_{node.split('.')[-1]}" for node in nodes + ["vcm"])
+    saved = " ".join(f"v({node})" for node in nodes + ["vcm", "xsource.inp_s", "xsource.inn_s"])
+    noise_control = f"""* .noise keeps only what the save list names, so the list goes
+delete all
+noise v(outp, outn) v.xsource.vin dec {per_decade} {noise_start(high, per_decade):.12g} {high:.6g} 1
+setplot noise1
+wrdata {name}_noise.txt inoise_spectrum
+setplot noise2
+print all
+"""
+    return f"""MODILP trim bench: filter response{" and noise" if noise else ""} at code {code}{", bw high" if wide else ""}
+{filter_circuit(header, netlist, folder, code, vcm, modes(wide), "ac_magnitude=1")}
 .control
 * KLU gives wrong .noise results
 option sparse
@@ -166,6 +219,89 @@ wrdata {name}_ac.txt h
 .endc
 .end
 """
+
+
+def tone_deck(header, netlist, folder, code, vcm, name="tone_2mhz", wide=True):
+    source = f"amplitude={TONE_AMPLITUDE:.6g} frequency={TONE:.6g}"
+    return f"""MODILP trim bench: {TONE / 1e3:g} kHz tone at code {code}{", bw high" if wide else ""}
+{filter_circuit(header, netlist, folder, code, vcm, modes(wide), source)}
+.control
+save v(inp) v(inn) v(outp) v(outn)
+tran 5n {TONE_STOP:.6g} 0 10n
+rusage all
+wrdata {name}.txt v(inp) v(inn) v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def toggle_deck(header, netlist, folder, code, vcm, wide_first, name="toggle"):
+    """bw switched twice with the code held and no input signal, from the operating point of 2 MHz mode with
+    wide_first, else of 1 MHz mode."""
+    first, second = ("{vdd}", "0") if wide_first else ("0", "{vdd}")
+    rise, fall = TOGGLE_EDGES
+    mode_lines = f"""vpd pd_s 0 0
+rpd pd_s mode_pd 1k
+cppd mode_pd 0 1p
+vbw bw_s 0 pwl(0 {first} {rise:.6g} {first} {rise + 2e-9:.6g} {second} {fall:.6g} {second} {fall + 2e-9:.6g} {first})
+rbw bw_s mode_bw 1k
+cpbw mode_bw 0 1p
+xmodes vdd 0 mode_pd mode_bw sleep sleep_n wide wide_n mode_drivers
+"""
+    saved = " ".join(f"v({node})" for node in TOGGLE_NODES)
+    return f"""MODILP trim bench: bw switched twice at code {code}, from {"2" if wide_first else "1"} MHz mode
+{filter_circuit(header, netlist, folder, code, vcm, mode_lines, "")}
+.control
+save {saved}
+tran 1n {TOGGLE_STOP:.6g} 0 5n
+rusage all
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
+
+
+def toggled(t, waves, vdd, wide_first):
+    """Figures of a bw toggle run: at each change, the peak differential and common-mode excursion of every
+    node and the time for all of them to settle, and where the opened plates sit before the first change."""
+    found = {}
+    rise, fall = TOGGLE_EDGES
+    vcm = waves["v(vcm)"]
+    changes = [("first_to_1mhz", rise, fall), ("second_to_2mhz", fall, t[-1])]
+    if not wide_first:
+        changes = [("first_to_2mhz", rise, fall), ("second_to_1mhz", fall, t[-1])]
+    for change, start, stop in changes:
+        # from the last time point at or before the change, so that the record holds its start
+        inside = t <= stop
+        inside[:max(int(np.searchsorted(t, start, side="right")) - 1, 0)] = False
+        settling = {}
+        for node, (plus, minus) in TOGGLE_PAIRS.items():
+            differential = waves[f"v({plus})"] - waves[f"v({minus})"]
+            common = (waves[f"v({plus})"] + waves[f"v({minus})"]) / 2 - vcm
+            found[f"{change}_{node}_differential_mv"] = float(np.max(np.abs(differential[inside]))) * 1e3
+            found[f"{change}_{node}_common_mv"] = float(np.max(np.abs(common[inside] - common[inside][-1]))) * 1e3
+            settling[f"{node} differential"] = differential[inside]
+            settling[f"{node} common mode"] = common[inside]
+        gate = waves["v(wide_n)"][inside][-1]
+        if abs(gate - (0 if change.endswith("2mhz") else vdd)) > 0.05 * vdd:
+            raise MeasureError(f"wide_n ends at {gate:.3f} V after the {change.replace('_', ' ')} change")
+        seconds, slowest = settle_time(t[inside], settling, TOGGLE_BAND, start)
+        found[f"{change}_settle_us"] = seconds * 1e6
+        found[f"{change}_slowest"] = slowest
+    before = t < rise
+    for plate, node in TOGGLE_PLATES.items():
+        gap = (waves[f"v(xfilter.{plate})"] - waves[f"v({node})"])[before]
+        found[f"plate_{plate}_below_node_mv"] = -float(np.mean(gap)) * 1e3
+    return found
+
+
+def toggle(folder, header, netlist, vdd, code, vcm):
+    found = {}
+    for wide_first, name in ((False, "toggle_from_1mhz"), (True, "toggle_from_2mhz")):
+        kit.ngspice(toggle_deck(header, netlist, folder, code, vcm, wide_first, name), folder, name, minutes=10)
+        t, waves = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in TOGGLE_NODES])
+        found.update({f"{name.split('_', 1)[1]}_{key}": value for key, value in toggled(t, waves, vdd, wide_first).items()})
+    return found
 
 
 def child_seconds():
@@ -183,8 +319,9 @@ def rppd_instances():
     return names
 
 
-def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3):
-    deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance)
+def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3,
+              wide=False):
+    deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance, wide)
     kit.ngspice(deck, folder, name, minutes=3)
     t, waves = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in CALIBRATION_NODES])
 
@@ -284,10 +421,10 @@ def grouping(devices):
     return group_of
 
 
-def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
+def respond(folder, header, netlist, code, vcm, name="filter", noise=True, wide=False):
     """Figures of the filter at one code: fc, attenuation and the nodes' operating point, and with noise
-    the noise figures."""
-    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm, name, noise), folder, name, minutes=3)
+    the noise figures. With wide, in 2 MHz mode, over its own stopband and noise band."""
+    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm, name, noise, wide), folder, name, minutes=3)
     values = kit.printed(log)
 
     operating = {node: values.get(f"op_{node}") for node in ["v1p", "v1n", "v2p", "v2n", "outp", "outn", "vcm"]}
@@ -301,13 +438,13 @@ def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
 
     f, response = read_wrdata(folder / f"{name}_ac.txt", "h", complex=True)
     response = response["h"]
-    found = {"fc": cutoff(f, response), "attenuation": attenuation_db(f, response, STOPBAND),
+    found = {"fc": cutoff(f, response), "attenuation": attenuation_db(f, response, WIDE_STOPBAND if wide else STOPBAND),
              "gain": 20 * np.log10(abs(response[0])), "operating": operating}
     if not noise:
         return found
 
     f, density = read_wrdata(folder / f"{name}_noise.txt", "inoise_spectrum")
-    found["noise"] = integrated_noise(f, density["inoise_spectrum"], NOISE_LOW, NOISE_HIGH)
+    found["noise"] = integrated_noise(f, density["inoise_spectrum"], NOISE_LOW, WIDE_NOISE_HIGH if wide else NOISE_HIGH)
     if "inoise_total" not in values:
         raise MeasureError("ngspice printed no inoise_total")
     if abs(values["inoise_total"] / found["noise"] - 1) > 0.02:
@@ -334,8 +471,33 @@ def respond(folder, header, netlist, code, vcm, name="filter", noise=True):
     return found
 
 
+def tone(folder, header, netlist, code, vcm, name="tone_2mhz"):
+    """(HD3 in dBc, gain in dB) of the 400 kHz tone in 2 MHz mode, over its last two cycles."""
+    kit.ngspice(tone_deck(header, netlist, folder, code, vcm, name), folder, name, minutes=3)
+    vectors = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+    t, waves = read_wrdata(folder / f"{name}.txt", vectors)
+    # half a cycle more than the record needs, so that a time point falls before its start
+    window = t >= t[-1] - (TONE_CYCLES + 0.5) / TONE
+    vin = (waves["v(inp)"] - waves["v(inn)"])[window]
+    vout = (waves["v(outp)"] - waves["v(outn)"])[window]
+    return hd3_dbc(t[window], vout, TONE, TONE_CYCLES), gain_db(t[window], vin, vout, TONE, TONE_CYCLES)
+
+
 def main():
     folder, header, netlist, vdd = loops.command_run("trim")
+    if sys.argv[1:2] == ["toggle"]:
+        try:
+            code, vcm = int(sys.argv[2]), float(sys.argv[3])
+            found = toggle(folder, header, netlist, vdd, code, vcm)
+        except (IndexError, ValueError) as error:
+            print(f"trim: toggle needs a code and vcm ({error})", file=sys.stderr)
+            return 1
+        except (RuntimeError, MeasureError, OSError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(f"{name} = {value:.4g}" if not isinstance(value, str) else f"{name}: {value}"
+                        for name, value in found.items()))
+        return 0
 
     figures = []
     try:
@@ -346,7 +508,7 @@ def main():
         figures += [f"window_end_over_threshold_mv_b{bit} = {value - level:.2f}"
                     for bit, value, level in zip(range(4, -1, -1), window_ends, threshold)]
 
-        found = respond(folder, header, netlist, code, vcm)
+        found = narrow = respond(folder, header, netlist, code, vcm)
         figures.append(f"passband_gain_db = {found['gain']:.3f}")
         figures.append(f"fc_mhz = {found['fc'] / 1e6:.4f}")
         figures.append(f"atten_4mhz_db = {found['attenuation']:.2f}")
@@ -364,6 +526,29 @@ def main():
         if limit != code:
             found = respond(folder, header, netlist, limit, vcm, "filter_limit", noise=False)
         figures.append(f"fc_source_limit_mhz = {found['fc'] / 1e6:.4f}")
+
+        # 2 MHz mode, calibrated with bw high: the replica does not see bw, so the code should be the same
+        wide_code, *_ = calibrate(folder, header, netlist, vdd, "calibration_2mhz", wide=True)
+        figures.append(f"code_2mhz = {wide_code}")
+        wide = respond(folder, header, netlist, wide_code, vcm, "filter_2mhz", wide=True)
+        figures.append(f"fc_2mhz_mhz = {wide['fc'] / 1e6:.4f}")
+        figures.append(f"atten_8mhz_db = {wide['attenuation']:.2f}")
+        figures.append(f"noise_2mhz_uvrms = {wide['noise'] * 1e6:.2f}")
+        hd3, gain = tone(folder, header, netlist, wide_code, vcm)
+        figures.append(f"hd3_2mhz_dbc = {hd3:.2f}")
+        figures.append(f"tone_gain_2mhz_db = {gain:.3f}")
+
+        # bw switched with the code held from a calibration in the other mode
+        if code == wide_code:
+            changed = [(wide["fc"], WIDE_CUTOFF), (narrow["fc"], NARROW_CUTOFF)]
+        else:
+            to_wide = respond(folder, header, netlist, code, vcm, "filter_to_2mhz", noise=False, wide=True)
+            to_narrow = respond(folder, header, netlist, wide_code, vcm, "filter_to_1mhz", noise=False)
+            changed = [(to_wide["fc"], WIDE_CUTOFF), (to_narrow["fc"], NARROW_CUTOFF)]
+        error, _ = worst_error_pct(changed)
+        figures.append(f"fc_to_2mhz_mhz = {changed[0][0] / 1e6:.4f}")
+        figures.append(f"fc_to_1mhz_mhz = {changed[1][0] / 1e6:.4f}")
+        figures.append(f"mode_change_pct = {error:.2f}")
     except (RuntimeError, MeasureError, OSError, loops.NetlistError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -36,6 +36,7 @@ xdb done done_n vdd vss sg13g2_inv_8
 .subckt mode_drivers vdd vss pd bw sleep sleep_n wide wide_n
 xpa sleep_n pd vdd vss sg13g2_inv_1
 xpb sleep sleep_n vdd vss sg13g2_inv_2
-xwa wide_n bw vdd vss sg13g2_inv_2
-xwb wide wide_n vdd vss sg13g2_inv_4
+* wide_n gates the six capacitor switches of the filter, about 1.5 pF; wide reaches only its wire
+xwa wide_n bw vdd vss sg13g2_inv_4
+xwb wide wide_n vdd vss sg13g2_inv_1
 .ends mode_drivers

@@ -17,21 +17,34 @@ xgq vdd vss outp outn outn outp ib6 vcm cm_q c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 
 * Gb, Gd and Gq have their outputs crossed, since the cell does not invert
 
 * integrating capacitors, each in two halves with swapped plates, each half two devices under the kit's
-* largest MIM device
-xc1a v1p v1n cap_cmim w=71.5u l=71.5u
-xc1b v1p v1n cap_cmim w=71.5u l=71.5u
-xc1c v1n v1p cap_cmim w=71.5u l=71.5u
-xc1d v1n v1p cap_cmim w=71.5u l=71.5u
-xc2a v2p v2n cap_cmim w=71.5u l=71.5u
-xc2b v2p v2n cap_cmim w=71.5u l=71.5u
-xc2c v2n v2p cap_cmim w=71.5u l=71.5u
-xc2d v2n v2p cap_cmim w=71.5u l=71.5u
-xc3a outp outn cap_cmim w=71.5u l=71.5u
-xc3b outp outn cap_cmim w=71.5u l=71.5u
-xc3c outn outp cap_cmim w=71.5u l=71.5u
-xc3d outn outp cap_cmim w=71.5u l=71.5u
-* 15.3 pF a half, so that each node holds 31.5 pF with the grounded capacitors below, two cell outputs,
-* the cell inputs, its wires and, at node 3, the 0.5 pF a side of the output load
+* largest MIM device; each node holds 31.5 pF with the grounded capacitors below, two cell outputs, the
+* cell inputs, its wires and, at node 3, the 0.5 pF a side of the output load
+* in 2 MHz mode one device of each half is opened at its bottom plate. The kept devices hold 50.6% of the
+* MIM, which centres 2 MHz over the corners and crossings, because the cells' excess phase is twice the
+* share of a 2 MHz cut-off and lifts it. The MIM is 0.45% under four 71.5 um devices, which makes room for
+* the switches' gate and junction capacitance in 1 MHz mode.
+* switches 100/0.13, 30 to 42 Ohm over the corners, so the zero sits near 500 MHz; a wider one adds more
+* gate capacitance than it takes off resistance. nmos alone, because a pmos is off at slow's vcm
+xc1a v1p v1n cap_cmim w=71.75u l=71.75u
+xc1b v1p o1b cap_cmim w=70.91u l=70.91u
+xs1b o1b wide_n v1n vss sg13_lv_nmos w=100u l=0.13u ng=10
+xc1c v1n v1p cap_cmim w=71.75u l=71.75u
+xc1d v1n o1d cap_cmim w=70.91u l=70.91u
+xs1d o1d wide_n v1p vss sg13_lv_nmos w=100u l=0.13u ng=10
+
+xc2a v2p v2n cap_cmim w=71.75u l=71.75u
+xc2b v2p o2b cap_cmim w=70.91u l=70.91u
+xs2b o2b wide_n v2n vss sg13_lv_nmos w=100u l=0.13u ng=10
+xc2c v2n v2p cap_cmim w=71.75u l=71.75u
+xc2d v2n o2d cap_cmim w=70.91u l=70.91u
+xs2d o2d wide_n v2p vss sg13_lv_nmos w=100u l=0.13u ng=10
+
+xc3a outp outn cap_cmim w=71.75u l=71.75u
+xc3b outp o3b cap_cmim w=70.91u l=70.91u
+xs3b o3b wide_n outn vss sg13_lv_nmos w=100u l=0.13u ng=10
+xc3c outn outp cap_cmim w=71.75u l=71.75u
+xc3d outn o3d cap_cmim w=70.91u l=70.91u
+xs3d o3d wide_n outp vss sg13_lv_nmos w=100u l=0.13u ng=10
 
 * common-mode capacitors, 1 pF a side at v1 and v2 and 0.5 pF at out, where the load adds its own 0.5 pF
 * the floating capacitors leave a node's common mode only a few hundred fF, which put the CMFB loops'

@@ -4,8 +4,8 @@ from .spectrum import amplitude, harmonics, hd3_dbc, gain_db
 from .loop import phase_margin, least
 from .settle import settle_time
 from .code import decode, held
-from .response import cutoff, attenuation_db, integrated_noise
+from .response import cutoff, attenuation_db, integrated_noise, worst_error_pct
 
 __all__ = ["MeasureError", "read_wrdata", "crossings", "sample", "amplitude", "harmonics", "hd3_dbc", "gain_db",
            "phase_margin", "least", "settle_time", "decode", "held",
-           "cutoff", "attenuation_db", "integrated_noise"]
+           "cutoff", "attenuation_db", "integrated_noise", "worst_error_pct"]

@@ -95,3 +95,20 @@ def integrated_noise(f, density, low, high):
     safe = np.where(flat, 1.0, exponent)
     pieces = np.where(flat, s1 * f1 * np.log(ratio), s1 * f1 * (ratio ** safe - 1) / safe)
     return float(np.sqrt(np.sum(pieces)))
+
+
+def worst_error_pct(pairs):
+    """Largest |value / target - 1| in percent over (value, target) pairs, and the index of that pair."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("no values to compare with their targets")
+    errors = []
+    for index, pair in enumerate(pairs):
+        try:
+            value, target = pair
+        except (TypeError, ValueError):
+            raise MeasureError(f"pair {index}: {pair!r} is not a (value, target) pair") from None
+        value, target = positive(value, f"value {index}"), positive(target, f"target {index}")
+        errors.append(abs(value / target - 1) * 100)
+    worst = int(np.argmax(errors))
+    return errors[worst], worst

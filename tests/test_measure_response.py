@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, attenuation_db, crossings, cutoff, integrated_noise, sample  # noqa: E402
+from measure import MeasureError, attenuation_db, crossings, cutoff, integrated_noise, sample, worst_error_pct  # noqa: E402
 
 F = np.logspace(3, 7, 4 * 50 + 1)
 
@@ -138,3 +138,28 @@ def test_crossings_and_sample():
         sample(T, wave, [150e-9])
     with pytest.raises(MeasureError, match="direction"):
         crossings(T, wave, 0.5, 0)
+
+
+def test_worst_error_both_orders():
+    assert worst_error_pct([(1.9, 2.0), (1.02, 1.0)]) == (pytest.approx(5.0), 0)
+    assert worst_error_pct([(1.02, 1.0), (1.9, 2.0)]) == (pytest.approx(5.0), 1)
+    # above and below the target count alike
+    assert worst_error_pct([(2.2, 2.0), (0.95, 1.0)]) == (pytest.approx(10.0), 0)
+    assert worst_error_pct([(0.95, 1.0), (2.05, 2.0)])[0] == pytest.approx(5.0)
+
+
+def test_worst_error_against_own_target():
+    # a value read against the other pair's target would give 49% or 100%
+    assert worst_error_pct([(1.98e6, 2e6), (1.01e6, 1e6)])[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ([], "no values"),
+    ([(1.0,)], "not a \\(value, target\\) pair"),
+    ([(1.0, 0.0)], "target 0: must be a positive"),
+    ([(float("nan"), 1.0)], "value 0: must be a positive"),
+    ([(1.0, 1.0), ("garbled", 1.0)], "value 1: 'garbled' is not a number"),
+])
+def test_worst_error_bad_input(pairs, message):
+    with pytest.raises(MeasureError, match=message):
+        worst_error_pct(pairs)

@@ -100,14 +100,32 @@ def noise_listing(skip=None, stranger=False):
     return lines
 
 
-def filter_log(operating=0.45, silent=None, total=None, skip=None, stranger=False):
+def filter_log(operating=0.45, silent=None, total=None, skip=None, stranger=False, high=1e6):
     lines = [f"op_{name} = {operating if name == 'outp' else 0.45:e}"
              for name in ["v1p", "v1n", "v2p", "v2n", "outp", "outn", "vcm"]]
-    noise = 100e-9 * np.sqrt(990e3)
+    noise = 100e-9 * np.sqrt(high - 10e3)
     lines.append(f"inoise_total = {total or noise:e}")
     silent_line = silent and f"onoise_total_n.xfilter.{silent[0]}.{silent[1]}.nr1_body thermal noise"
     lines += [line for line in noise_listing(skip, stranger) if not (silent and line.startswith(silent_line))]
     return "\n".join(lines) + "\n"
+
+
+TONE_STEP = 5e-9
+TONE_T = np.arange(0, 7.5e-6 + TONE_STEP / 2, TONE_STEP)
+
+
+def tone_waves(gain=0.9, hd3_db=-50.0, present=True):
+    """inp, inn, outp, outn of a 300 mVpp differential 400 kHz tone, the output with a known third harmonic."""
+    phase = 2 * np.pi * 400e3 * TONE_T
+    vin = 0.15 * np.sin(phase)
+    vout = gain * vin + gain * 0.15 * 10 ** (hd3_db / 20) * np.sin(3 * phase)
+    if not present:
+        vout = np.zeros(TONE_T.size)
+    return [0.5 + vin / 2, 0.5 - vin / 2, 0.5 + vout / 2, 0.5 - vout / 2]
+
+
+# cut-offs of the mock responses by run name
+CUTOFFS = {"filter": 1e6, "filter_limit": 1.02e6, "filter_2mhz": 2e6}
 
 
 @pytest.fixture
@@ -116,8 +134,9 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "gm_cell.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    runs = {"calibration": calibration_waves(), "calibration_limit": calibration_waves(), "log": filter_log(),
-            "garbled": False, "decks": {}}
+    runs = {"calibration": calibration_waves(), "calibration_limit": calibration_waves(),
+            "calibration_2mhz": calibration_waves(), "log": filter_log(), "log_2mhz": filter_log(high=2e6),
+            "tone_2mhz": tone_waves(), "cutoffs": dict(CUTOFFS), "garbled": False, "decks": {}}
 
     def ngspice(deck, folder, name, minutes):
         (folder / f"{name}.sp").write_text(deck)
@@ -131,14 +150,19 @@ def bench(tmp_path, monkeypatch):
                 lines[100] = lines[100].replace("e", "x", 1)
                 (folder / f"{name}.txt").write_text("\n".join(lines))
             return ""
+        if name == "tone_2mhz":
+            if runs[name] is None:
+                raise RuntimeError(f"ngspice failed in {name}.sp: Timestep too small")
+            wrdata(folder / f"{name}.txt", TONE_T, runs[name])
+            return ""
         f = np.logspace(3, np.log10(20e6), 431)
-        wrdata(folder / f"{name}_ac.txt", f, [butterworth(f, 1.02e6 if name == "filter_limit" else 1e6)],
-               complex=True)
-        if name == "filter_limit":
+        wrdata(folder / f"{name}_ac.txt", f, [butterworth(f, runs["cutoffs"][name])], complex=True)
+        if name not in ("filter", "filter_2mhz"):
             return filter_log()
-        f = np.logspace(4, 6, 101)
+        high = 2e6 if name == "filter_2mhz" else 1e6
+        f = np.logspace(np.log10(trim.noise_start(high, 50)), np.log10(high), 101)
         wrdata(folder / f"{name}_noise.txt", f, [np.full(f.size, 100e-9)])
-        return runs["log"]
+        return runs["log_2mhz" if name == "filter_2mhz" else "log"]
 
     monkeypatch.setattr(trim.kit, "ngspice", ngspice)
     return runs
@@ -174,6 +198,45 @@ def test_figures(bench, capsys):
     assert re.search(r"(?m)^xpins refp refn thp thn calibration_pins reference_resistance=1000 "
                      r"threshold_resistance=1000$", bench["decks"]["calibration"])
 
+    # 2 MHz mode from its own calibration with bw high
+    assert found["code_2mhz"] == 13
+    assert found["fc_2mhz_mhz"] == pytest.approx(2.000, abs=0.001)
+    assert found["atten_8mhz_db"] == pytest.approx(36.12, abs=0.02)
+    assert found["noise_2mhz_uvrms"] == pytest.approx(100e-3 * np.sqrt(1.99e6), abs=0.01)
+    assert found["hd3_2mhz_dbc"] == pytest.approx(-50.0, abs=0.01)
+    assert found["tone_gain_2mhz_db"] == pytest.approx(20 * np.log10(0.9), abs=0.001)
+    assert found["mode_change_pct"] == pytest.approx(0.0, abs=0.01)
+    assert (found["fc_to_2mhz_mhz"], found["fc_to_1mhz_mhz"]) == (found["fc_2mhz_mhz"], found["fc_mhz"])
+    assert not {"filter_to_2mhz", "filter_to_1mhz"} & set(bench["decks"])
+    high = re.compile(r"(?m)^xmodepins mode_pd mode_bw mode_pins bw_level=\{vdd\}$")
+    for name in ["calibration_2mhz", "filter_2mhz", "tone_2mhz"]:
+        assert high.search(bench["decks"][name]), name
+    for name in ["calibration", "calibration_limit", "filter"]:
+        assert re.search(r"(?m)^xmodepins mode_pd mode_bw mode_pins$", bench["decks"][name]), name
+    assert re.search(r"(?m)^noise v\(outp, outn\) v\.xsource\.vin dec 100 \S+ 2e\+06 1$", bench["decks"]["filter_2mhz"])
+    assert re.search(r"(?m)^noise v\(outp, outn\) v\.xsource\.vin dec 50 10000 1e\+06 1$", bench["decks"]["filter"])
+    assert re.search(r"(?m)^xsource inp inn vcm signal_source amplitude=0.075 frequency=400000$",
+                     bench["decks"]["tone_2mhz"])
+
+
+@pytest.mark.parametrize("to_wide, to_narrow, error", [(2.1e6, 0.97e6, 5.0), (1.96e6, 1.04e6, 4.0)])
+def test_mode_change_other_code(bench, capsys, to_wide, to_narrow, error):
+    bench["calibration_2mhz"] = calibration_waves(code=14)
+    bench["cutoffs"].update(filter_to_2mhz=to_wide, filter_to_1mhz=to_narrow)
+    assert trim.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["code"], found["code_2mhz"]) == (13, 14)
+    assert found["mode_change_pct"] == pytest.approx(error, abs=0.05)
+    assert found["fc_to_2mhz_mhz"] == pytest.approx(to_wide / 1e6, abs=0.001)
+    assert found["fc_to_1mhz_mhz"] == pytest.approx(to_narrow / 1e6, abs=0.001)
+    # each mode at the code of the other mode's calibration
+    levels = dict(re.findall(r"(?m)^vd(\d) d\d 0 (\S+)$", bench["decks"]["filter_to_2mhz"]))
+    assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "0", "0": "{vdd}"}
+    assert re.search(r"(?m)^xmodepins mode_pd mode_bw mode_pins bw_level=\{vdd\}$", bench["decks"]["filter_to_2mhz"])
+    levels = dict(re.findall(r"(?m)^vd(\d) d\d 0 (\S+)$", bench["decks"]["filter_to_1mhz"]))
+    assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "{vdd}", "0": "0"}
+    assert re.search(r"(?m)^xmodepins mode_pd mode_bw mode_pins$", bench["decks"]["filter_to_1mhz"])
+
 
 def test_source_limit_new_code(bench, capsys):
     bench["calibration_limit"] = calibration_waves(code=14)
@@ -199,6 +262,10 @@ def test_source_limit_new_code(bench, capsys):
     ("doubled listing", "onoise_total printed 2 times"),
     ("stranger", "noise listing names xfilter.xga.xm9.nsg13_lv_pmos, whose xm9 is no device"),
     ("limit crash", "calibration_limit.sp: Timestep too small"),
+    ("wide crash", "calibration_2mhz.sp: Timestep too small"),
+    ("tone crash", "tone_2mhz.sp: Timestep too small"),
+    ("no tone", "no tone at 400000 Hz"),
+    ("wide noise", "disagrees with ngspice"),
 ])
 def test_failures(bench, capsys, fault, message):
     if fault == "no done":
@@ -224,6 +291,15 @@ def test_failures(bench, capsys, fault, message):
         bench["log"] = filter_log(stranger=True)
     elif fault == "limit crash":
         bench["calibration_limit"] = None
+    elif fault == "wide crash":
+        bench["calibration_2mhz"] = None
+    elif fault == "tone crash":
+        bench["tone_2mhz"] = None
+    elif fault == "no tone":
+        bench["tone_2mhz"] = tone_waves(present=False)
+    elif fault == "wide noise":
+        # the 1 MHz band's total read against the 2 MHz band
+        bench["log_2mhz"] = filter_log()
     assert trim.main() == 1
     output = capsys.readouterr()
     assert message in output.err
@@ -326,3 +402,73 @@ def test_noise_groups_follow_nets(tmp_path, monkeypatch):
     assert group_of("xbias.xn.nsg13_lv_nmos") == "bias_block"
     assert group_of("xc0a.xn0.nsg13_lv_nmos") == "rest"
     assert group_of("xfilter.xc1a.r1") == "rest"
+
+
+TOGGLE_T = np.arange(0, 23e-6 + 2.5e-9, 5e-9)
+
+
+def toggle_waves(wide_first=False, kicks=None, stuck=False):
+    """Node voltages of a bw toggle run: common-mode kicks of known size decaying with 50 ns at each change,
+    a 2 mV differential kick at the output decaying with 100 ns, and the plates 300 mV under their nodes
+    in 2 MHz mode."""
+    kicks = kicks or {"node1": (50e-3, 20e-3), "node2": (60e-3, 30e-3), "out": (40e-3, 80e-3)}
+    rise, fall = trim.TOGGLE_EDGES
+    after = [np.where(TOGGLE_T >= edge, np.exp(-np.clip(TOGGLE_T - edge, 0, None) / 50e-9), 0) for edge in (rise, fall)]
+    slow = [np.where(TOGGLE_T >= edge, np.exp(-np.clip(TOGGLE_T - edge, 0, None) / 100e-9), 0) for edge in (rise, fall)]
+    waves = {"v(vcm)": np.full(TOGGLE_T.size, 0.5)}
+    for node, (plus, minus) in trim.TOGGLE_PAIRS.items():
+        common = 0.5 + kicks[node][0] * after[0] + kicks[node][1] * after[1]
+        differential = 2e-3 * (slow[0] + slow[1]) if node == "out" else 0
+        waves[f"v({plus})"] = common + differential / 2
+        waves[f"v({minus})"] = common - differential / 2
+    wide = (TOGGLE_T >= rise) & (TOGGLE_T < fall)
+    if wide_first:
+        wide = ~wide
+    waves["v(wide_n)"] = np.where(wide & ~np.full(TOGGLE_T.size, stuck), 0.0, VDD)
+    waves["v(mode_bw)"] = VDD - waves["v(wide_n)"]
+    for plate, node in trim.TOGGLE_PLATES.items():
+        waves[f"v(xfilter.{plate})"] = waves[f"v({node})"] - np.where(wide, 0.3, 0)
+    return waves
+
+
+def test_toggled_from_1mhz():
+    found = trim.toggled(TOGGLE_T, toggle_waves(), VDD, wide_first=False)
+    assert found["first_to_2mhz_node2_common_mv"] == pytest.approx(60, abs=0.5)
+    assert found["first_to_2mhz_node1_common_mv"] == pytest.approx(50, abs=0.5)
+    assert found["second_to_1mhz_out_common_mv"] == pytest.approx(80, abs=0.5)
+    assert found["first_to_2mhz_out_differential_mv"] == pytest.approx(2, abs=0.02)
+    assert found["first_to_2mhz_node1_differential_mv"] == 0
+    # the largest kick settles last: 50 ns times ln(60) at the first change, ln(80) at the second
+    assert found["first_to_2mhz_settle_us"] == pytest.approx(50e-3 * np.log(60), abs=0.006)
+    assert found["first_to_2mhz_slowest"] == "node2 common mode"
+    assert found["second_to_1mhz_settle_us"] == pytest.approx(50e-3 * np.log(80), abs=0.006)
+    assert found["second_to_1mhz_slowest"] == "out common mode"
+    # the plates are read before the first change, in 1 MHz mode here
+    assert found["plate_o1b_below_node_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_toggled_from_2mhz():
+    found = trim.toggled(TOGGLE_T, toggle_waves(wide_first=True), VDD, wide_first=True)
+    assert "first_to_1mhz_settle_us" in found and "second_to_2mhz_settle_us" in found
+    for plate in trim.TOGGLE_PLATES:
+        assert found[f"plate_{plate}_below_node_mv"] == pytest.approx(300, abs=0.01)
+
+
+def test_toggled_failures():
+    with pytest.raises(trim.MeasureError, match="wide_n ends at 1.200 V after the first to 2mhz change"):
+        trim.toggled(TOGGLE_T, toggle_waves(stuck=True), VDD, wide_first=False)
+    # a kick that has not died out by the next change does not settle
+    waves = toggle_waves()
+    waves["v(outp)"] = waves["v(outp)"] + 5e-3 * (TOGGLE_T > trim.TOGGLE_EDGES[0]) * np.sin(TOGGLE_T * 2e6)
+    with pytest.raises(trim.MeasureError, match="still moving"):
+        trim.toggled(TOGGLE_T, waves, VDD, wide_first=False)
+
+
+def test_noise_start():
+    # the decade grid from the start lands on the band's top, and the 1 MHz sweep keeps its 10 kHz start
+    assert trim.noise_start(1e6, 50) == pytest.approx(10e3, rel=1e-12)
+    for high, per_decade in [(2e6, 50), (2e6, 100), (3.3e6, 50)]:
+        start = trim.noise_start(high, per_decade)
+        steps = per_decade * np.log10(high / start)
+        assert steps == pytest.approx(round(steps), abs=1e-9)
+        assert 10e3 / 10 ** (1 / per_decade) < start <= 10e3
