@@ -108,7 +108,8 @@ def calibration_deck(header, netlist, folder, name="calibration", reference=1e3,
     cells = [header, netlist, ROOT / "cells" / "bias.spice", ROOT / "cells" / "strongarm.spice", STANDARD_CELLS,
              level(folder, "drivers"), level(folder, "replica"), level(folder, "calibration"), STIMULUS]
     saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
-    return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources{", bw high" if wide else ""}
+    mode = ", bw high" if wide else ""
+    return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources{mode}
 {includes(cells)}
 {modes(wide)}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 * ib1 to ib6 feed the filter, which this run leaves out
@@ -203,7 +204,8 @@ wrdata {name}_noise.txt inoise_spectrum
 setplot noise2
 print all
 """
-    return f"""MODILP trim bench: filter response{" and noise" if noise else ""} at code {code}{", bw high" if wide else ""}
+    mode = ", bw high" if wide else ""
+    return f"""MODILP trim bench: filter response{" and noise" if noise else ""} at code {code}{mode}
 {filter_circuit(header, netlist, folder, code, vcm, modes(wide), "ac_magnitude=1")}
 .control
 * KLU gives wrong .noise results
@@ -300,7 +302,8 @@ def toggle(folder, header, netlist, vdd, code, vcm):
     for wide_first, name in ((False, "toggle_from_1mhz"), (True, "toggle_from_2mhz")):
         kit.ngspice(toggle_deck(header, netlist, folder, code, vcm, wide_first, name), folder, name, minutes=10)
         t, waves = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in TOGGLE_NODES])
-        found.update({f"{name.split('_', 1)[1]}_{key}": value for key, value in toggled(t, waves, vdd, wide_first).items()})
+        start = name.split("_", 1)[1]
+        found.update({f"{start}_{key}": value for key, value in toggled(t, waves, vdd, wide_first).items()})
     return found
 
 

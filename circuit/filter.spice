@@ -23,8 +23,9 @@ xgq vdd vss outp outn outn outp ib6 vcm cm_q c4 c4_n c3 c3_n c2 c2_n c1 c1_n c0 
 * MIM, which centres 2 MHz over the corners and crossings, because the cells' excess phase is twice the
 * share of a 2 MHz cut-off and lifts it. The MIM is 0.45% under four 71.5 um devices, which makes room for
 * the switches' gate and junction capacitance in 1 MHz mode.
-* switches 100/0.13, 30 to 42 Ohm over the corners, so the zero sits near 500 MHz; a wider one adds more
-* gate capacitance than it takes off resistance. nmos alone, because a pmos is off at slow's vcm
+* switches 100/0.13, 29 to 43 Ohm over the corners and crossings, so the zero sits at 500 MHz or above; a
+* wider one adds more gate capacitance than it takes off resistance. nmos alone, because a pmos is off at
+* slow's vcm
 xc1a v1p v1n cap_cmim w=71.75u l=71.75u
 xc1b v1p o1b cap_cmim w=70.91u l=70.91u
 xs1b o1b wide_n v1n vss sg13_lv_nmos w=100u l=0.13u ng=10
