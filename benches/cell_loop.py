@@ -6,19 +6,32 @@ FILTER = loops.ROOT / "circuit" / "filter.spice"
 NODES = ("v1p", "v1n", "v2p", "v2n")
 
 
+# mode gates, driven in the bench by the kit drivers of the mode pins
+MODE_GATES = ("wide", "wide_n", "sleep", "sleep_n")
+
+
 def node_capacitors(nodes, label, text=None):
-    """The filter's capacitors on node 1 (integrating capacitor halves and wire loads), moved to `nodes`,
-    a (positive, negative) pair, with `label` in front of each instance name."""
+    """The filter's capacitors on node 1 (integrating capacitor halves with their bw switches, and wire
+    loads), moved to `nodes`, a (positive, negative) pair, with `label` in front of each instance name
+    and after each net of their own."""
     lines = loops.logical_lines(FILTER.read_text() if text is None else text)
     first, last = loops.subckt_span(lines, "filter")
-    nets = {"v1p": nodes[0], "v1n": nodes[1], "vss": "0"}
+    parts = [loops.element(line) for line in lines[first + 1:last] if not line.startswith(".")]
+    parts = [part for part in parts if part.kind == "c" or "cap" in part.model or part.is_mos]
+    nets = {"v1p": nodes[0], "v1n": nodes[1], "vss": "0", **{gate: gate for gate in MODE_GATES}}
+
+    # switched plates: nets that join a capacitor of node 1 to a switch and nothing else
+    plates = set()
+    for part in parts:
+        ends = {part.node(index) for index in range(len(part.nodes))}
+        if not part.is_mos and ends & {"v1p", "v1n"}:
+            plates |= ends - set(nets)
+    nets.update({plate: f"{plate}_{label}" for plate in plates})
+
     picked = []
-    for line in lines[first + 1:last]:
-        part = loops.element(line)
-        if part.kind != "c" and "cap" not in part.model:
-            continue
+    for part in parts:
         ends = [part.node(index) for index in range(len(part.nodes))]
-        if not set(ends) <= set(nets) or not set(ends) & {"v1p", "v1n"}:
+        if not set(ends) <= set(nets) or not set(ends) & ({"v1p", "v1n"} | plates):
             continue
         for index, net in enumerate(ends):
             part.tokens[part.nodes[index]] = nets[net]
@@ -26,6 +39,9 @@ def node_capacitors(nodes, label, text=None):
         picked.append(" ".join(part.tokens))
     if not any(line.startswith("x") for line in picked):
         raise loops.NetlistError("the filter has no integrating capacitor on node 1")
+    for plate in plates:
+        if sum(line.split().count(nets[plate]) for line in picked) < 2:
+            raise loops.NetlistError(f"{plate} joins a capacitor of node 1 to nothing else")
     return "\n".join(picked)
 
 

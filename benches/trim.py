@@ -19,8 +19,8 @@ from measure.noise import device_noise, flicker_share, shares  # noqa: E402
 CLOCK = 32e6
 RAMP = 1e-6
 RESET = 1e-6
-# done rises 302 clocks after the first clock edge that follows rst_n
-STOP = 10.5e-6
+# done rises 306 clock edges after rst_n rises, at about 10.56 us
+STOP = 10.75e-6
 WINDOWS = 5
 WINDOW_CLOCKS = 16
 

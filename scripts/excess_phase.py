@@ -79,28 +79,57 @@ def ladder(cell_ports, text=None):
     return cells
 
 
+# the mode gates in the powered 1 MHz mode: the bw switches closed, the power-down pulls open
+MODE_LEVELS = {"wide_n": "mode_high", "sleep_n": "mode_high", "wide": "0", "sleep": "0"}
+
+
 def passives(text=None):
     """(all passive elements, the integrating capacitors) of the filter as top-level lines.
 
-    The integrating capacitors are those between the two sides of one node. Their copy has its
-    nets renamed NET_u, so that both can sit in one deck.
+    The integrating capacitors are the groups of elements, joined through nets of their own (a
+    switched device's plate), that reach both sides of one node and nothing else. Their copy has
+    its nets renamed NET_u, so that both can sit in one deck. The mode switches stay in, with their
+    gates at the levels of the 1 MHz mode with power on.
     """
     nets = {net for sides in NODES.values() for net in sides}
+    parts = [part for part in filter_body(text) if part.model != "gm_cell"]
+    ends = [[part.node(index) for index in range(len(part.nodes))] for part in parts]
+    inner = {net for nodes in ends for net in nodes} - nets - {"vss"} - set(MODE_LEVELS)
+    for net in inner:
+        if sum(nodes.count(net) for nodes in ends) < 2:
+            raise loops.NetlistError(f"{net} reaches one element only, outside the filter's nodes")
+
+    # groups of elements joined through their own nets
+    group = list(range(len(parts)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    for net in inner:
+        members = [index for index, nodes in enumerate(ends) if net in nodes]
+        for index in members[1:]:
+            group[root(index)] = root(members[0])
+
+    levels = {"vss": "0", **MODE_LEVELS}
     every, units = [], []
-    for part in filter_body(text):
-        if part.model == "gm_cell":
-            continue
-        ends = [part.node(index) for index in range(len(part.nodes))]
-        if not set(ends) <= nets | {"vss"}:
-            raise loops.NetlistError(f"{part.tokens[0]} reaches {', '.join(sorted(set(ends) - nets - {'vss'}))}, "
-                                     f"outside the filter's nodes")
+    for index, part in enumerate(parts):
         tokens = list(part.tokens)
-        for index, net in enumerate(ends):
-            tokens[part.nodes[index]] = "0" if net == "vss" else net
+        for position, net in zip(part.nodes, ends[index]):
+            tokens[position] = levels.get(net, net)
         every.append(" ".join(tokens))
-        if "vss" not in ends and len(set(node_of(net)[0] for net in ends)) == 1 and len(set(ends)) == 2:
-            for index, net in enumerate(ends):
-                tokens[part.nodes[index]] = f"{net}_u"
+    for leader in sorted({root(index) for index in range(len(parts))}):
+        members = [index for index in range(len(parts)) if root(index) == leader]
+        reached = {net for index in members for net in ends[index]} & nets
+        # a grounded capacitor holds the common mode; a switch's bulk at vss does not count
+        grounded = any("vss" in ends[index] and not parts[index].is_mos for index in members)
+        if grounded or len(reached) != 2 or len({node_of(net)[0] for net in reached}) != 1:
+            continue
+        for index in members:
+            tokens = list(parts[index].tokens)
+            for position, net in zip(parts[index].nodes, ends[index]):
+                tokens[position] = levels[net] if net in levels else f"{net}_u"
             tokens[0] = f"{tokens[0][0]}u{tokens[0][1:]}"
             units.append(" ".join(tokens))
     if not units:
@@ -201,6 +230,7 @@ def passive_deck(c, header, vcm):
 .include {loops.STIMULUS}
 
 vvcm vcm 0 {vcm:.6g}
+vmode mode_high 0 {c.vdd:.6g}
 xsource inp inn vcm signal_source
 xload outp outn output_load
 

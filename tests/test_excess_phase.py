@@ -200,7 +200,18 @@ def test_ladder_rejects_a_split_pair():
 def test_passives_of_the_filter():
     every, units = excess_phase.passives()
     assert not any("gm_cell" in line for line in every)
-    # the integrating capacitors, four devices a half, move to nets of their own
-    assert len(units) == 12
-    assert all(line.split()[1].endswith("_u") and line.split()[2].endswith("_u") for line in units)
+    # the integrating capacitors, two devices a half, one of them behind its bw switch, move to nets
+    # of their own; the switches stay closed, as in the 1 MHz mode
+    capacitors = [line for line in units if "cap_cmim" in line]
+    switches = [line for line in units if "sg13_lv_nmos" in line]
+    assert len(capacitors) == 12 and len(switches) == 6
+    assert all(line.split()[1].endswith("_u") and line.split()[2].endswith("_u") for line in capacitors)
+    assert all(line.split()[2] == "mode_high" and line.split()[4] == "0" for line in switches)
     assert {"cw1p", "xg3n"} <= {line.split()[0] for line in every}
+    assert not any(" wide_n " in line or " vss " in line for line in every)
+
+
+def test_passives_refuse_a_dangling_plate():
+    text = excess_phase.FILTER.read_text().replace("xs1b o1b wide_n v1n vss", "xs1b o1x wide_n v1n vss")
+    with pytest.raises(excess_phase.loops.NetlistError, match="reaches one element only"):
+        excess_phase.passives(text)

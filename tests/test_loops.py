@@ -218,14 +218,20 @@ def test_cell_bench_node_capacitance():
     text = cell_loop.node_capacitors(("v2p", "v2n"), "2")
     parts = [loops.element(line) for line in text.splitlines()]
     halves = [part for part in parts if part.model == "cap_cmim"]
-    # both halves of C1 with swapped plates, a common-mode capacitor and a wire load a side
-    assert len(halves) >= 4 and {(part.node(0), part.node(1)) for part in halves} == {
-        ("v2p", "v2n"), ("v2n", "v2p"), ("v2p", "0"), ("v2n", "0")}
+    # both halves of C1 with swapped plates, one device of each behind its bw switch, a common-mode
+    # capacitor and a wire load a side
+    assert len(halves) == 6 and {(part.node(0), part.node(1)) for part in halves} == {
+        ("v2p", "v2n"), ("v2n", "v2p"), ("v2p", "o1b_2"), ("v2n", "o1d_2"), ("v2p", "0"), ("v2n", "0")}
+    switches = [part.tokens[1:5] for part in parts if part.is_mos]
+    assert sorted(switches) == [["o1b_2", "wide_n", "v2n", "0"], ["o1d_2", "wide_n", "v2p", "0"]]
     assert sorted(part.node(0) for part in parts if part.kind == "c") == ["v2n", "v2p"]
     assert all(part.tokens[0].startswith(("x2", "c2")) for part in parts)
     no_node = ".subckt filter vdd vss v1p v1n\nxc2a v2p v2n cap_cmim w=10u l=10u\n.ends filter\n"
     with pytest.raises(loops.NetlistError, match="no integrating capacitor on node 1"):
         cell_loop.node_capacitors(("v1p", "v1n"), "1", no_node)
+    open_plate = ".subckt filter vdd vss v1p v1n\nxc1a v1p v1n cap_cmim w=10u l=10u\nxc1b v1p o1b cap_cmim w=10u l=10u\n.ends filter\n"
+    with pytest.raises(loops.NetlistError, match="o1b joins a capacitor of node 1 to nothing else"):
+        cell_loop.node_capacitors(("v1p", "v1n"), "1", open_plate)
 
 
 def test_cell_loops():
