@@ -52,7 +52,7 @@ cldone done 0 0.5p
 xrep vdd 0 refp refn intp intn thp thn vcm vcmr ib7 ib8 int_rst int_rst_n chop chop_n
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n replica
 
-xcmp vdd 0 strobe intp intn thp thn cmp cmp_n strongarm
+xcmp vdd 0 strobe intp intn thp thn cmp cmp_n sleep_n strongarm
 cwst strobe 0 20f
 xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
 

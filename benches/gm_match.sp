@@ -57,7 +57,7 @@ cpthn thn 0 20p
 xrep vdd 0 refp refn intp intn thp thn vcm vcmr ib7 ib8 int_rst int_rst_n chop chop_n
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n replica
 vmr intp intn 0
-xcmp vdd 0 strobe intp intn thp thn cmp cmp_n strongarm
+xcmp vdd 0 strobe intp intn thp thn cmp cmp_n sleep_n strongarm
 
 * gm from two operating points with the input reversed, so that offsets drop out; every cell sees
 * the 125 mV that the replica integrates

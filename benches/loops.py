@@ -216,7 +216,7 @@ xload outp outn output_load
 
 * replica held in reset, as between calibration windows, with the comparator as its load
 {replica_line}
-xcmp vdd 0 strobe intp intn thp thn cmp cmp_n strongarm
+xcmp vdd 0 strobe intp intn thp thn cmp cmp_n sleep_n strongarm
 xcmpa cmp_l cmp_n vdd 0 sg13g2_inv_1
 cwst strobe 0 20f
 xpins refp refn thp thn calibration_pins

@@ -1,7 +1,11 @@
-.subckt strongarm vdd vss clk intp intn thp thn cmp cmp_n
+.subckt strongarm vdd vss clk intp intn thp thn cmp cmp_n sleep_n
 
 * preamplifier bias, 2 uA a branch
-xrb pb vss vss rppd w=0.5u l=673u
+xrb pb rb vss rppd w=0.5u l=673u
+xsr rb sleep_n vss vss sg13_lv_nmos w=1u l=0.13u
+* opens the bias resistor in power-down, and adds under 1 kOhm to its 350 kOhm otherwise
+xsp pb sleep_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* and holds the pmos gates at vdd, so that no preamplifier branch conducts
 xpb pb pb vdd vdd sg13_lv_pmos w=2u l=1u
 xpn nb pb vdd vdd sg13_lv_pmos w=2u l=1u
 xnb nb nb vss vss sg13_lv_nmos w=2u l=2u

@@ -6,7 +6,7 @@
 xreplica vdd vss refp refn intp intn thp thn vcm vcmr ibr ibt int_rst int_rst_n chop chop_n
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n replica
 
-xcmp vdd vss strobe intp intn thp thn cmp cmp_n strongarm
+xcmp vdd vss strobe intp intn thp thn cmp cmp_n sleep_n strongarm
 
 * logic inputs
 * clk goes straight to the logic's input bridge: a kit inverter pair there cost the whole

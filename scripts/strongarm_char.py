@@ -84,7 +84,7 @@ vthn src_thn 0 {cm - THRESHOLD / 2:.6f}
 xcra intp intn cap_cmim w=102u l=102u
 xcrb intn intp cap_cmim w=102u l=102u
 
-xsa vdd 0 clk intp intn thp thn cmp cmp_n strongarm
+xsa vdd 0 clk intp intn thp thn cmp cmp_n vdd strongarm
 xload logic_in cmp vlogic 0 sg13g2_inv_1
 
 .ic v(cmp)=0 v(cmp_n)={{vdd}}
