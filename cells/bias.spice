@@ -65,4 +65,24 @@ xrr vdd vcmr vss rppd w=0.5u l=123u
 xsrc vcmr iref src vss sg13_lv_nmos w=6.7u l=1u ng=2
 xsr src nb vss vss sg13_lv_nmos w=6.7u l=1u ng=2
 xcr vcmr vss cap_cmim w=26u l=26u
+
+* power-down
+xsi iref sleep vss vss sg13_lv_nmos w=2u l=0.13u
+* takes the pin's 10 uA at about 4 mV, so nb and every nmos gate of the block sit near vss.
+* Powered, it leaks about 5 nA of the reference at fast, which scales every cell alike.
+xsb bp sleep_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+* bp at vdd turns off the pmos reference, the eight outputs and the vcm buffer's tail, and ap
+* follows it through xrp
+xs1 ib1 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xs2 ib2 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xs3 ib3 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xs4 ib4 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xs5 ib5 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xs6 ib6 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xs7 ib7 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xs8 ib8 sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+* a cell's current line at vss takes its local bias and every nmos of the cell to vss. Powered,
+* each leaks under 10 nA of the cell's 10 uA at fast.
+xsv vcm sleep vss vss sg13_lv_nmos w=1u l=0.13u
+* empties the reference pins' 40 pF behind 25 kOhm with them
 .ends bias

@@ -50,4 +50,12 @@ cw2p v2p vss 40f
 cw2n v2n vss 40f
 cw3p outp vss 40f
 cw3n outn vss 40f
+* power-down: every filter node to vss
+* 0.5/0.5 adds 0.47 fF to a node of 31.5 pF and leaks about 10 nA into it at fast
+xsd1p v1p sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xsd1n v1n sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xsd2p v2p sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xsd2n v2n sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xsd3p outp sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
+xsd3n outn sleep vss vss sg13_lv_nmos w=0.5u l=0.5u
 .ends filter
