@@ -1,4 +1,4 @@
-MODILP whole circuit: supply ramp, calibration, hold and a 200 kHz tone
+MODILP whole circuit: supply ramp, calibration, hold and a 200 kHz tone, power-down and wake-up
 
 .include $ROOT/circuit/drivers.spice
 .include $ROOT/circuit/filter.spice
@@ -13,7 +13,14 @@ xdut vdd 0 inp inn outp outn vcm iref refp refn thp thn clk rst_n pd bw
 xsupply vdd iref supply_ramp ramp=1u
 xpins refp refn thp thn calibration_pins
 xlogic clk rst_n done logic_pins reset=1u
-xmodepins pd bw mode_pins
+
+* pd high for 2 us after the tone window, from 1 kOhm with 1 ns edges
+vpd pd_s 0 pwl(0 0 21u 0 21.001u {vdd} 23u {vdd} 23.001u 0)
+rpd pd_s pd 1k
+cppd pd 0 1p
+vbw bw_s 0 0
+rbw bw_s bw 1k
+cpbw bw 0 1p
 
 * tone around the vcm that the circuit returns, 300 mVpp differential
 xsource inp inn vcm signal_source amplitude=75m frequency=200k
@@ -25,11 +32,11 @@ xload outp outn output_load
 save v(inp) v(inn) v(outp) v(outn) v(vcm) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
 + v(xdut.vcmr) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
 + v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.xreplica.cmth) v(xdut.xcal.int_rst) v(xdut.xcal.strobe) v(xdut.xcal.cmp)
-+ i(v.xsupply.vsup)
-tran 2n 21u 0 10n
++ i(v.xsupply.vsup) v(pd)
+tran 2n 28.5u 0 10n
 wrdata top.txt v(inp) v(inn) v(outp) v(outn) v(vcm) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
 + v(xdut.vcmr) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
 + v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.xreplica.cmth) v(xdut.xcal.int_rst) v(xdut.xcal.strobe) v(xdut.xcal.cmp)
-+ i(v.xsupply.vsup)
++ i(v.xsupply.vsup) v(pd)
 .endc
 .end

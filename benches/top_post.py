@@ -1,4 +1,4 @@
-"""Figures of the top bench from its wrdata record: code, hold, tone gain, HD3, supply current, start-up."""
+"""Figures of the top bench from its wrdata record: code, hold, tone gain, HD3, supply current, start-up, wake-up."""
 
 import os
 import sys
@@ -8,12 +8,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, crossings, gain_db, hd3_dbc, held, read_wrdata, settle_time  # noqa: E402
+from measure.wake import held_levels, tone_recovery  # noqa: E402
 
 VECTORS = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)",
            "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(done)",
            "v(xdut.vcmr)", "v(xdut.xfilter.v1p)", "v(xdut.xfilter.v1n)", "v(xdut.xfilter.v2p)",
            "v(xdut.xfilter.v2n)", "v(xdut.xcal.intp)", "v(xdut.xcal.intn)", "v(xdut.xcal.xreplica.cmth)",
-           "v(xdut.xcal.int_rst)", "v(xdut.xcal.strobe)", "v(xdut.xcal.cmp)", "i(v.xsupply.vsup)"]
+           "v(xdut.xcal.int_rst)", "v(xdut.xcal.strobe)", "v(xdut.xcal.cmp)", "i(v.xsupply.vsup)", "v(pd)"]
 
 TONE = 200e3
 CYCLES = 2
@@ -25,6 +26,38 @@ SETTLE = 5e-9
 GUARD = 0.2e-6
 # the start-up record stops short of the first window's switching
 MARGIN = 50e-9
+# the tone window ends this long before pd rises
+EDGE_GUARD = 20e-9
+# wake-up bands against the tone window before pd
+GAIN_BAND_DB = 0.5
+COMMON_BAND = 0.02
+
+
+def pd_edges(t, pd, vdd, t_done):
+    rises = crossings(t, pd, vdd / 2, 1)
+    falls = crossings(t, pd, vdd / 2, -1)
+    if rises.size != 1 or falls.size != 1:
+        raise MeasureError(f"pd rises {rises.size} and falls {falls.size} time(s), expected once each")
+    rise, fall = float(rises[0]), float(falls[0])
+    if not t_done < rise < fall:
+        raise MeasureError(f"pd must rise after done ({t_done * 1e6:.3f} us) and fall after it rises; "
+                           f"it rises at {rise * 1e6:.3f} us and falls at {fall * 1e6:.3f} us")
+    return rise, fall
+
+
+def wake_up(t, v, window, fall):
+    """(tone, common mode, slowest common mode) times from pd's fall back to the levels of `window`."""
+    vout = v["v(outp)"] - v["v(outn)"]
+    tone, _ = tone_recovery(t, vout, TONE, window, fall, GAIN_BAND_DB)
+    common = {
+        "vcm": v["v(vcm)"],
+        "node1": (v["v(xdut.xfilter.v1p)"] + v["v(xdut.xfilter.v1n)"]) / 2,
+        "node2": (v["v(xdut.xfilter.v2p)"] + v["v(xdut.xfilter.v2n)"]) / 2,
+        "node3": (v["v(outp)"] + v["v(outn)"]) / 2,
+    }
+    levels = held_levels(t, common, window)
+    settled, slowest = settle_time(t, common, COMMON_BAND, fall, final=levels)
+    return tone, settled, slowest
 
 
 def figures(t, v, vdd):
@@ -36,16 +69,23 @@ def figures(t, v, vdd):
         raise MeasureError("done never rose, so there is no hold window for the tone")
     found["t_done_us"] = t_done * 1e6
 
-    window = t >= t[-1] - CYCLES / TONE
-    if t[window][0] < t_done + GUARD:
-        raise MeasureError(f"the last {CYCLES} tone cycles start {(t[window][0] - t_done) * 1e6:.2f} us after "
-                           f"done, less than {GUARD * 1e6:.1f} us")
+    rise, fall = pd_edges(t, v["v(pd)"], vdd, t_done)
+    end = rise - EDGE_GUARD
+    window = (t >= end - CYCLES / TONE - EDGE_GUARD) & (t <= end)
+    if end - CYCLES / TONE < t_done + GUARD:
+        raise MeasureError(f"the {CYCLES} tone cycles before pd start {(end - CYCLES / TONE - t_done) * 1e6:.2f} us "
+                           f"after done, less than {GUARD * 1e6:.1f} us")
     vin = v["v(inp)"] - v["v(inn)"]
     vout = v["v(outp)"] - v["v(outn)"]
     found["tone_gain_db"] = gain_db(t[window], vin[window], vout[window], TONE, CYCLES)
     found["hd3_dbc"] = hd3_dbc(t[window], vout[window], TONE, CYCLES)
     supply = -v["i(v.xsupply.vsup)"][window]
     found["idd_ma"] = float(np.trapezoid(supply, t[window]) / np.ptp(t[window])) * 1e3
+
+    tone, settled, last = wake_up(t, v, (end - CYCLES / TONE, end), fall)
+    found["wake_tone_us"] = tone * 1e6
+    found["wake_common_us"] = settled * 1e6
+    found["wake_us"] = max(tone, settled) * 1e6
 
     # start-up: from the end of the ramp to the first integration window, when calibration starts to move the replica
     falls = crossings(t, v["v(xdut.xcal.int_rst)"], vdd / 2, -1)
@@ -64,7 +104,7 @@ def figures(t, v, vdd):
     }
     startup, slowest = settle_time(t[before], {name: wave[before] for name, wave in common.items()}, BAND, RAMP)
     found["startup_us"] = startup * 1e6
-    return found, slowest
+    return found, slowest, "tone" if tone >= settled else last
 
 
 def main():
@@ -73,10 +113,11 @@ def main():
         raise SystemExit("top_post: SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     t, v = read_wrdata(folder / "top.txt", VECTORS)
-    found, slowest = figures(t, v, vdd)
+    found, slowest, waking = figures(t, v, vdd)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"slowest common mode at start-up: {slowest}")
+    print(f"last to wake: {waking}")
 
 
 if __name__ == "__main__":

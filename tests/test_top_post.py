@@ -15,29 +15,45 @@ from measure import MeasureError  # noqa: E402
 VDD = 1.2
 T_DONE = 10.44e-6
 T_WINDOW = 7.16e-6
+RISE = 21e-6
+FALL = 23e-6
+BAND = 1 - 10 ** (-0.5 / 20)
+WOKEN = {"vcm": 0.45, "node1": 0.45, "node2": 0.45, "node3": 0.45}
 
 
-def record(code=19, gain=0.9, third=0.01, slow="vcm", tau=0.5e-6, done=True, window=True):
-    t = np.arange(0, 21e-6 + 1e-9, 5e-9)
+def record(code=19, gain=0.9, third=0.01, slow="vcm", tau=0.5e-6, done=True, window=True, tone_tau=0.3e-6,
+           common_tau=0.5e-6, waking="vcm", code_after=None, done_falls=False):
+    t = np.arange(0, 28.5e-6 + 1e-9, 5e-9)
     v = {}
     ramp = np.clip(t / 1e-6, 0, 1) * VDD
     final = code if done else 16
+    after_code = final if code_after is None else code_after
     for bit in range(5):
-        level = np.where(t < T_DONE, (16 >> bit) & 1, (final >> bit) & 1)
+        level = np.where(t < T_DONE, (16 >> bit) & 1, np.where(t < FALL, (final >> bit) & 1, (after_code >> bit) & 1))
         v[f"v(code{bit})"] = level * ramp
-    v["v(done)"] = np.where((t >= T_DONE) & done, VDD, 0.0)
+    v["v(done)"] = np.where((t >= T_DONE) & done & ~(done_falls & (t > FALL + 1e-6)), VDD, 0.0)
+    v["v(pd)"] = np.interp(t, [0, RISE, RISE + 1e-9, FALL, FALL + 1e-9, 1], [0, 0, VDD, VDD, 0, 0])
+    sleeping = (t >= RISE) & (t < FALL)
+    woken = t >= FALL
+    since = np.clip(t - FALL, 0, None)
     v["v(xdut.xcal.int_rst)"] = np.where((t >= T_WINDOW) & window, 0.0, ramp)
     v["v(xdut.xcal.strobe)"] = np.zeros_like(t)
     v["v(xdut.xcal.cmp)"] = np.zeros_like(t)
 
     phase = 2 * np.pi * top_post.TONE * t
     vin = 0.15 * np.sin(phase)
-    vout = gain * 0.15 * np.sin(phase) + third * gain * 0.15 * np.sin(3 * phase)
+    held = gain * 0.15 * np.sin(phase) + third * gain * 0.15 * np.sin(3 * phase)
+    # after pd falls the tone comes back at once, with an offset of its amplitude that decays
+    vout = np.where(sleeping, 0.0, np.where(woken, held + gain * 0.15 * np.exp(-since / tone_tau), held))
     after = np.clip(t - top_post.RAMP, 0, None)
     common = {}
     for name in ("vcm", "vcmr", "node1", "node2", "node3", "replica", "threshold"):
         constant = tau if name == slow else tau / 4
-        common[name] = 0.45 - 0.2 * np.exp(-after / constant)
+        level = 0.45 - 0.2 * np.exp(-after / constant)
+        if name in WOKEN:
+            wake = common_tau if name == waking else common_tau / 3
+            level = np.where(sleeping, 0.0, np.where(woken, WOKEN[name] * (1 - np.exp(-since / wake)), level))
+        common[name] = level
     v["v(vcm)"] = common["vcm"]
     v["v(xdut.vcmr)"] = common["vcmr"]
     v["v(xdut.xcal.xreplica.cmth)"] = common["threshold"]
@@ -55,7 +71,7 @@ def record(code=19, gain=0.9, third=0.01, slow="vcm", tau=0.5e-6, done=True, win
 
 
 def test_known_record():
-    found, slowest = top_post.figures(*record(), VDD)
+    found, slowest, waking = top_post.figures(*record(), VDD)
     assert found["code"] == 19
     assert found["code_held"] == 1
     assert found["tone_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
@@ -63,16 +79,50 @@ def test_known_record():
     assert found["idd_ma"] == pytest.approx(1.5, rel=1e-3)
     assert found["startup_us"] == pytest.approx(0.5 * np.log(10), rel=0.01)
     assert slowest == "vcm"
+    # the common modes start 0.45 V away and settle with 0.5 us, the tone with 0.3 us; the third
+    # harmonic, 1% of the tone, is not part of the held sinusoid and eats into the band
+    assert found["wake_common_us"] == pytest.approx(0.5 * np.log(0.45 / 0.02), rel=0.01)
+    assert 0.3 * np.log(1 / BAND) < found["wake_tone_us"] <= 0.3 * np.log(1 / (BAND - 0.01))
+    assert found["wake_us"] == pytest.approx(found["wake_common_us"])
+    assert waking == "vcm"
+
+
+def test_slowest_to_wake_either_way():
+    found, _, waking = top_post.figures(*record(third=1e-4, tone_tau=0.8e-6, common_tau=0.2e-6), VDD)
+    assert waking == "tone"
+    assert found["wake_us"] == pytest.approx(0.8 * np.log(1 / BAND), rel=0.02)
+    found, _, waking = top_post.figures(*record(third=1e-4, tone_tau=0.2e-6, common_tau=0.8e-6, waking="node2"), VDD)
+    assert waking == "node2"
+    assert found["wake_us"] == pytest.approx(0.8 * np.log(0.45 / 0.02), rel=0.01)
+
+
+def test_new_search_after_pd_is_seen():
+    found, _, _ = top_post.figures(*record(code_after=20), VDD)
+    assert found["code_held"] == 0
+    found, _, _ = top_post.figures(*record(done_falls=True), VDD)
+    assert found["code_held"] == 0
+
+
+def test_wake_beyond_the_record_fails():
+    with pytest.raises(MeasureError):
+        top_post.figures(*record(common_tau=3e-6), VDD)
+
+
+def test_pd_that_never_falls_fails():
+    t, v = record()
+    v["v(pd)"] = np.where(t >= RISE, VDD, 0.0)
+    with pytest.raises(MeasureError, match="pd rises 1 and falls 0"):
+        top_post.figures(t, v, VDD)
 
 
 def test_gain_above_one_is_positive():
-    found, _ = top_post.figures(*record(gain=1.1), VDD)
+    found, _, _ = top_post.figures(*record(gain=1.1), VDD)
     assert found["tone_gain_db"] == pytest.approx(20 * np.log10(1.1), abs=0.01)
 
 
 @pytest.mark.parametrize("slow", ["vcm", "threshold", "replica"])
 def test_slowest_common_mode_is_found(slow):
-    found, slowest = top_post.figures(*record(slow=slow, tau=0.8e-6), VDD)
+    found, slowest, _ = top_post.figures(*record(slow=slow, tau=0.8e-6), VDD)
     assert slowest == slow
     assert found["startup_us"] == pytest.approx(0.8 * np.log(10), rel=0.01)
 
