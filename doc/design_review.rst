@@ -361,3 +361,79 @@ the last column, on the extracted gm_cell, with the crossings run once as in the
        The extracted cell is short there by 13.3 mV in the nmos output cascodes and 13.1 mV in
        the X sinks. Pending.
      - saturation bench at slow and 105 C (crossings note); pending row of the crossing
+
+Fifth review
+------------
+
+The pins and modes that a receiver team expects of a channel filter were reviewed against the
+second cut: findings 1 to 3 come from reading the datasheet and the logic, and F1, F2 and F5 from
+the review of the plan for power-down and the second bandwidth. Figures come from the runs in the
+last column, on the extracted gm_cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - rst_n had to rise within 0 to 6.25 ns after a rising clock edge, because sar took it straight
+       into its flip-flops. An integrator cannot meet that without logic of its own, and an edge
+       outside the window could leave sar in a state that the reset test never reached.
+     - a wrong code or a stuck search after reset
+     - rst_n asserts at once and is released through two flip-flops; the search moves from the
+       third rising edge after the release, and done rises at the 306th. The release is timed as
+       recovery and removal in the flow (29.6 and 0.51 ns of slack at slow).
+     - reset test (26 releases from -5 to +5 ps of a rising edge and around the falling edge, each
+       followed by a whole search); logic bench; flow rows
+   * - 2
+     - No power-down: the filter drew 1.73 mA whenever vdd was up, and the only way to stop it lost
+       the code, which cost a 9.4 us search at every wake-up.
+     - no sleep between bursts
+     - pin pd: the bias block sinks the iref current and pulls every current line, bp and vcm to
+       their off rails, the filter nodes are held at vss, the comparator's preamplifier opens its
+       bias resistor, and sar keeps code and done after done. 0.41 uA at tt 12 us after pd rises;
+       the top bench wakes in 5 us or less at every corner with the code held.
+     - powerdown_current (power-down bench at tt); wake_up and hold (top bench at every corner);
+       ``make modes``
+   * - 3
+     - One bandwidth.
+     - a second channel needs a second filter
+     - pin bw: one device of each capacitor half is opened by a series NMOS, so 2 MHz comes from
+       the same calibration; the kept devices hold 50.6% of the MIM, which centres 2 MHz over the
+       corners and crossings.
+     - cutoff_2mhz, attenuation_8mhz, hd3_2mhz, mode_change (trim bench at every corner); the
+       2 MHz goal
+   * - F1
+     - bw high with Cr halved: the search sets gm/Cr, so with half of Cr it looks for half the gm,
+       every bit clears and the filter sits at 1.24 to 1.79 MHz, and back in 1 MHz mode that code
+       gives 0.62 to 0.90 MHz.
+     - breaks the 2 MHz mode and any mode change
+     - Cr is not switched, and one calibration serves both modes. The trim bench calibrates in
+       each mode and finds the same code at tt, slow, fast and both crossings.
+     - cutoff_2mhz and mode_change at every corner (mode change at most 2.75%)
+   * - F2
+     - pd rising after rst_n and before done: a frozen sar resumes mid-window on a replica still
+       waking, and a running one decides on an unpowered comparator; either wrong code is then
+       held. pd is also asynchronous.
+     - a wrong code held until the next reset
+     - pd enters through two flip-flops; seen before done, it returns sar to the start of its wait
+       with code 16 and holds it there until pd falls. Two periods of a final state before done
+       make pd that rises in the last window period restart the search, which done would
+       otherwise have hidden behind the synchroniser's latency.
+     - logic bench (pd raised in every state, 39 cases, 13 with the clock stopped); ``make
+       modes`` (pd in mid-search, rst_n pulsed in power-down, pd from power-up, on the whole
+       circuit)
+   * - F5
+     - 1 MHz mode with the bw switch's zero at 50 MHz on half a node: the node leads, and the
+       calibrated cut-off falls about 1.7% unseen by the replica, with twice that spread over the
+       corners.
+     - breaks the cut-off budget with mismatch
+     - 100/0.13 NMOS switches, 29 to 43 Ohm over the corners and crossings, put the zero at 495
+       to 717 MHz. Their gate and junction capacitance move the cut-off by a further 0.3 points,
+       a fixed share that the capacitor sizes take back; against the filter before the switches
+       the 1 MHz cut-off moves by -0.01 to +0.06%.
+     - trim at every corner in both modes; cutoff_error_with_mismatch_pct; doc/notes/bandwidth.md

@@ -223,7 +223,9 @@ def test_cell_bench_node_capacitance():
     assert len(halves) == 6 and {(part.node(0), part.node(1)) for part in halves} == {
         ("v2p", "v2n"), ("v2n", "v2p"), ("v2p", "o1b_2"), ("v2n", "o1d_2"), ("v2p", "0"), ("v2n", "0")}
     switches = [part.tokens[1:5] for part in parts if part.is_mos]
-    assert sorted(switches) == [["o1b_2", "wide_n", "v2n", "0"], ["o1d_2", "wide_n", "v2p", "0"]]
+    # the bw switches, and the power-down pulls, which are open while the filter runs
+    assert sorted(switches) == [["o1b_2", "wide_n", "v2n", "0"], ["o1d_2", "wide_n", "v2p", "0"],
+                                ["v2n", "sleep", "0", "0"], ["v2p", "sleep", "0", "0"]]
     assert sorted(part.node(0) for part in parts if part.kind == "c") == ["v2n", "v2p"]
     assert all(part.tokens[0].startswith(("x2", "c2")) for part in parts)
     no_node = ".subckt filter vdd vss v1p v1n\nxc2a v2p v2n cap_cmim w=10u l=10u\n.ends filter\n"
