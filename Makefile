@@ -100,7 +100,7 @@ model-spectra: venv model extracted
 drift: venv logic model extracted
 	$(PY) scripts/drift.py
 
-# pd in mid-search, rst_n pulsed in power-down, pd from power-up, on the whole circuit
+# pd in mid-search, rst_n pulsed in power-down, pd from power-up and a long power-down, on the whole circuit
 modes: venv logic extracted
 	$(PY) scripts/modes.py
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mode changes of the whole circuit: pd and rst_n against the calibration's search."""
+"""Mode changes of the whole circuit: pd and rst_n against the calibration's search, and wake-up after a long power-down."""
 
 import argparse
 import sys
@@ -11,6 +11,7 @@ import kit
 
 sys.path[:0] = [str(kit.ROOT), str(kit.ROOT / "benches")]
 import loops  # noqa: E402
+import top_post  # noqa: E402
 from measure import MeasureError, done_events, read_wrdata  # noqa: E402
 
 RUNS = kit.ROOT / "build" / "modes"
@@ -40,6 +41,15 @@ CASES = {
     "pd_from_power_up": Case("pd_from_power_up", (0.0, 3.0e-6), (), 13.2e-6,
                              "no search while pd is high, one search after it falls, code as undisturbed"),
 }
+
+
+# wake-up after this long in power-down, with the clock stopped from the end of the tone window
+LONG_SLEEP = 40e-6
+TOP = kit.ROOT / "benches" / "top.sp"
+TOP_PD = "vpd pd_s 0 pwl(0 0 21u 0 21.001u {vdd} 23u {vdd} 23.001u 0)"
+TOP_STOP = "tran 2n 28.5u 0 10n"
+TOP_PINS = "xlogic clk rst_n done logic_pins reset=1u"
+TONE_END = 21e-6
 
 
 def pwl(points):
@@ -72,14 +82,10 @@ rbw bw_s bw 1k
 
 
 def deck(c, case, folder):
-    if not EXTRACTED.is_file():
-        raise SystemExit(f"modes: no {EXTRACTED.relative_to(kit.ROOT)}; run make extracted")
-    calibration = folder / "calibration.spice"
-    calibration.write_text((kit.ROOT / "circuit" / "calibration.spice").read_text().replace("$ROOT", str(kit.ROOT)))
-    cells = [EXTRACTED, kit.ROOT / "cells" / "bias.spice", kit.ROOT / "cells" / "strongarm.spice", loops.STDCELLS,
-             loops.DRIVERS, kit.ROOT / "circuit" / "filter.spice", kit.ROOT / "circuit" / "replica.spice",
-             calibration, kit.ROOT / "circuit" / "modilp.spice", loops.STIMULUS]
-    includes = "".join(f".include {path}\n" for path in cells)
+    includes, calibration = cells(folder)
+    includes += "".join(f".include {path}\n" for path in (
+        loops.DRIVERS, kit.ROOT / "circuit" / "filter.spice", kit.ROOT / "circuit" / "replica.spice", calibration,
+        kit.ROOT / "circuit" / "modilp.spice", loops.STIMULUS))
     return f"""MODILP mode change {case.name} at {c.name}
 {kit.header(c)}.options method=gear reltol=1e-4
 {includes}
@@ -98,6 +104,46 @@ wrdata modes.txt {" ".join(SAVED)}
 .endc
 .end
 """
+
+
+def cells(folder):
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"modes: no {EXTRACTED.relative_to(kit.ROOT)}; run make extracted")
+    calibration = folder / "calibration.spice"
+    calibration.write_text((kit.ROOT / "circuit" / "calibration.spice").read_text().replace("$ROOT", str(kit.ROOT)))
+    paths = [EXTRACTED, kit.ROOT / "cells" / "bias.spice", kit.ROOT / "cells" / "strongarm.spice", loops.STDCELLS]
+    return "".join(f".include {path}\n" for path in paths), calibration
+
+
+def sleep_deck(c, folder, sleep=LONG_SLEEP):
+    """The top bench with pd held high for `sleep` and the clock stopped at the end of its tone window."""
+    text = TOP.read_text()
+    for old in (TOP_PD, TOP_STOP, TOP_PINS):
+        if text.count(old) != 1:
+            raise SystemExit(f"modes: benches/top.sp no longer holds {old!r}")
+    fall = TONE_END + sleep
+    periods = round(TONE_END * 32e6)
+    pins = (f"vclk clk_s 0 pulse(0 {{vdd}} 0 1n 1n {0.5 / 32e6 - 1e-9:.6g} {1 / 32e6:.6g} {periods})\n"
+            "rclk clk_s clk 50\n"
+            f"vrst rst_s 0 pwl(0 0 {RESET:g} 0 {RESET + 1e-9:.6g} {{vdd}})\nrrst rst_s rst_n 1k\ncprst rst_n 0 1p\n"
+            "cldone done 0 0.5p")
+    text = text.replace(TOP_PD, f"vpd pd_s 0 pwl(0 0 21u 0 21.001u {{vdd}} {fall:.6g} {{vdd}} {fall + 1e-9:.6g} 0)")
+    text = text.replace(TOP_STOP, f"tran 2n {fall + 5.5e-6:.6g} 0 10n").replace(TOP_PINS, pins)
+    includes, calibration = cells(folder)
+    text = text.replace("$ROOT/circuit/calibration.spice", str(calibration)).replace("$ROOT", str(kit.ROOT))
+    title, rest = text.split("\n", 1)
+    return f"{title}, {sleep * 1e6:g} us asleep at {c.name}\n{kit.header(c)}.options method=gear reltol=1e-4\n{includes}{rest}"
+
+
+def long_sleep(corner_name):
+    c = kit.corner(corner_name)
+    folder = RUNS / f"long_sleep_{corner_name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    begun = time.time()
+    kit.ngspice(sleep_deck(c, folder), folder, "top", minutes=60)
+    t, v = read_wrdata(folder / "top.txt", top_post.VECTORS)
+    found, _, waking = top_post.figures(t, v, c.vdd)
+    return found, waking, time.time() - begun
 
 
 def judge(case, events, falls):
@@ -150,16 +196,22 @@ def run(corner_name, case_name):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="pd_in_search:tt,reset_in_pd:tt,pd_from_power_up:tt,pd_in_search:fast",
-                        help="CASE:CORNER pairs")
+                        help="CASE:CORNER pairs, or none")
+    parser.add_argument("--long-sleep", default="tt", help="corners of the wake-up after a long power-down, or none")
     parser.add_argument("-j", type=int, default=2)
     args = parser.parse_args()
-    pairs = [item.split(":") for item in args.runs.split(",")]
+    sleepers = [] if args.long_sleep == "none" else args.long_sleep.split(",")
+    for corner_name in sleepers:
+        kit.corner(corner_name)
+    pairs = [] if args.runs == "none" else [item.split(":") for item in args.runs.split(",")]
     for case_name, corner_name in pairs:
         kit.corner(corner_name)
         if case_name not in CASES:
             raise SystemExit(f"modes: unknown case {case_name!r}; one of {', '.join(CASES)}")
     with ThreadPoolExecutor(max_workers=max(1, min(args.j, 4))) as pool:
+        sleeping = [pool.submit(long_sleep, corner_name) for corner_name in sleepers]
         results = list(pool.map(lambda pair: run(pair[1], pair[0]), pairs))
+        woken = [future.result() for future in sleeping]
     failed = 0
     for result in results:
         case = CASES[result.case]
@@ -172,6 +224,11 @@ def main():
         print(f"  expected: {case.expected}")
         print("  " + ("as expected" if not result.problems else "MISS: " + "; ".join(result.problems)))
         failed += bool(result.problems)
+    for corner_name, (found, waking, seconds) in zip(sleepers, woken):
+        print(f"long power-down at {corner_name}: {LONG_SLEEP * 1e6:g} us asleep with the clock stopped; wake-up "
+              f"{found['wake_us']:.3f} us (tone {found['wake_tone_us']:.3f}, common modes {found['wake_common_us']:.3f}, "
+              f"last {waking}), code {found['code']}, held {found['code_held']} ({seconds:.0f} s wall)")
+        failed += found["wake_us"] > 5 or found["code_held"] != 1
     return 1 if failed else 0
 
 

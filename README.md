@@ -15,8 +15,9 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
           Gr                     StrongARM
  refp/refn ──>── int (Cr, reset) ──>──┤├──<── thp/thn
                                        │ cmp
- clk, rst_n ──> sar ──> code[4:0] to Ga..Gq and Gr, int_rst, strobe, done
+ clk, rst_n, pd ──> sar ──> code[4:0] to Ga..Gq and Gr, int_rst, strobe, done
  iref ──> bias ──> one current per cell, vcm, vcmr
+ pd ──> bias, node pull-downs, comparator (power-down)    bw ──> switches of C1..C3 (2 MHz)
 ```
 
 ## Results
@@ -56,6 +57,18 @@ passives.
 | dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 60.09 / 59.96 / 59.84 | | 60.09 / 59.95 / 59.84 | model |
 | least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | 29.2 / 10.0 / 6.8 | | saturation |
 
+The modes have rows of the project's own, all on the extracted gm_cell in the same run:
+
+| figure | limit | extracted | bench |
+|---|---|---|---|
+| supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | PDCURRENT | powerdown |
+| wake-up after 2 us of power-down (us) | at most 5 | WAKEUP | top |
+| 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | CUT2 | trim |
+| attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | ATT8 | trim |
+| HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | HD32 | trim |
+| cut-off error after a change of bw with the code held (%) | at most 5 | MODECHANGE | trim |
+| 2 MHz cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | GOAL2 | goal |
+
 In the schematic column the model rows use a model fitted to the schematic cell. The logic and its
 flow are judged once, on the RTL and the routed design:
 
@@ -64,12 +77,13 @@ flow are judged once, on the RTL and the routed design:
 | sequence failures | 0 | 0 | logic (Icarus) |
 | unknown outputs after reset | 0 | 0 | logic (Icarus) |
 | route violations | 0 | 0 | flow (OpenROAD) |
-| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.6475 | flow |
-| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.1346 | flow |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | SETUPSLACK | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | HOLDSLACK | flow |
 
-The four planted faults are caught: the half-size CMFB sense capacitors by cmfb_phase_margin, the
+The six planted faults are caught: the half-size CMFB sense capacitors by cmfb_phase_margin, the
 bit-1 trim branch of three units by trim_step (and trim_monotonic), the open capacitor bottom plates
-by LVS, and the 15-period integration window by logic_bench. The project's own saturation row is
+by LVS, the 15-period integration window by logic_bench, the bias block without its iref sink by
+powerdown_current, and the output node's bw switches on the wrong polarity by cutoff_2mhz. The project's own saturation row is
 met at tt, slow and fast; its 50 mV target at tt (saturation_typical, 29.2 mV) and the crossing of
 slow silicon and 105 C (-13.3 mV) are open (doc/notes/headroom.md), and so is the stretch row on
 dynamic range, reached at tt and missed by 0.05 and 0.16 dB at slow and fast (doc/notes/noise.md).
@@ -99,7 +113,9 @@ doc/datasheet.md.
 | refp, refn | input | 125 mV floating calibration reference, at most 2 kOhm and 20 pF a pin, matched to thp and thn as the datasheet states |
 | thp, thn | input | 396.6 mV floating calibration threshold, at most 2 kOhm and 20 pF a pin |
 | clk | input | 32 MHz clock |
-| rst_n | input | low resets; a calibration starts when it rises |
+| rst_n | input | low resets; a calibration starts when it rises, at any phase of clk |
+| pd | input | high powers down and keeps the code |
+| bw | input | high selects the 2 MHz cut-off, low 1 MHz |
 | code[4:0], done | output | trim code, calibration done |
 
 ## Design files
@@ -145,6 +161,8 @@ at tt and slow and holds each code over the three temperatures (the datasheet's 
 `make model-sweep` and `make model-spectra` run the Verilog-A model's trim-code sweep and long spectra at
 every corner of scripts/kit.py, with the parameters of the extracted cell at that corner, and write
 doc/model_records.md (the sweep also doc/plots/cutoff_vs_code.png).
+`make modes` runs pd in mid-search, rst_n pulsed in power-down, pd from power-up and a long
+power-down on the whole circuit (doc/notes/modes.md).
 `make flow` places and routes sar with the stock OpenROAD flow in build/flow/ and prints the bench flow's
 figures (doc/flow.md).
 `make cell` characterises one gm_cell at every code (doc/notes/cell.md), and `make headroom` gives

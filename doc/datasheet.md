@@ -16,10 +16,12 @@ super-source-follower cell of Realized Gm-C Filter 3 (Analog Filters in Nanomete
 
  refp, refn ──>── Gr ──>── Cr (int_rst) ──> StrongARM ──<── thp, thn
                   chop                      strobe │ cmp
- clk, rst_n ──────────────────> sar <──────────────┘
+ clk, rst_n, pd ──────────────> sar <──────────────┘
                                  │ code[4:0], int_rst, strobe, chop, done
                                  └──> kit inverter pairs ──> Ga to Gq, Gr, pins
  iref ──> bias ──> one cascoded current a cell, vcm, vcmr
+ pd, bw ──> kit inverter pairs ──> sleep: bias, node pull-downs, comparator, sar
+                                   wide: switches of C1, C2, C3
 ```
 
 ## Operation
@@ -76,11 +78,47 @@ decision point, so it lands between 1.2% low and 1.0% high of it.
 | chop | 0 | replica chopper, second half of each window |
 | done | 0 | search finished, code final |
 
+### Power-down
+
+pd high powers the analog down and keeps the code. It reaches the analog blocks through a kit
+inverter pair as sleep. The bias block then sinks the iref current to vss, holds every current line
+and vcm at vss and bp at vdd, so no mirror runs, every NMOS of a cell has its gate at vss and the
+PMOS diodes inside the cells carry only the leakage below them. The filter nodes and outputs are held
+at vss by six 0.5/0.5 pull-downs, and the comparator's preamplifier opens its bias resistor.
+
+| node in power-down | level |
+|---|---|
+| outp, outn, v1, v2 | vss (0.1 mV at tt) |
+| vcm, and the inputs that the driving stage refers to it | vss |
+| iref | about 4 mV, sinking the 10 uA of the pin |
+| vcmr | vdd, through its rppd |
+| code[4:0], done | held |
+
+sar takes pd through two flip-flops. After done it keeps code and done while pd is high, and the clock
+may stop. Before done, pd returns sar to the start of its 192-period wait with code 16 and holds it
+there until pd falls, so a search cut by pd, or asked for by rst_n while pd is high, runs afresh on a
+powered replica. Before done pd must therefore stay high for at least two clock periods with the
+clock running. The supply current in power-down is 0.41 uA at tt and 13 uA at fast and 105 C, where
+it is the leakage of the wide cell devices. After pd falls the filter is back within 0.5 dB and every
+common mode within 20 mV in 2.2 us at tt and at most 2.7 us over the corners (Specification); the
+wake-up grows slowly with the time asleep (doc/notes/modes.md).
+
+### Second bandwidth
+
+bw high selects a 2 MHz cut-off. Each node's integrating capacitor is two swapped-plate halves of a
+kept and an opened cap_cmim device, and in 2 MHz mode a 100/0.13 NMOS in series with the bottom plate
+of each opened device turns off, so the node keeps one device of each half. The kept devices hold
+50.6% of the capacitance, which centres the 2 MHz cut-off over the corners and crossings. Cr is not
+switched, so the one calibration serves both modes and bw may change at any time with the code held.
+A change of bw leaves a common-mode step of about 60 mV, which the CMFB loops remove within 0.3 us,
+and a differential disturbance under 25 uV. In 1 MHz mode the switches conduct with 29 to 43 Ohm,
+which puts their zero at 495 MHz or above (doc/notes/bandwidth.md).
+
 ## Pins
 
 | pin | direction | requirement or load |
 |---|---|---|
-| vdd, vss | supply | 1.14 to 1.26 V; 1.72 mA at tt; the benches ramp the supply in 1 us through 0.2 Ohm |
+| vdd, vss | supply | 1.14 to 1.26 V; 1.73 mA at tt, 0.41 uA in power-down; the benches ramp the supply in 1 us through 0.2 Ohm |
 | iref | input | 10 uA into the pin from vdd; the pin sits at 0.42 V (fast) to 0.62 V (slow), so the source must comply down to 0.52 V below vdd; at most 2 pF |
 | inp, inn | input | common mode at vcm, 300 mVpp differential (75 mV a side); source at most 1 kOhm and 1 pF a side |
 | outp, outn | output | at most 0.5 pF a side and no resistive load; the common mode sits at vcm |
@@ -89,6 +127,8 @@ decision point, so it lands between 1.2% low and 1.0% high of it.
 | thp, thn | input | 396.6 mV floating threshold, common mode set inside; as refp and refn |
 | clk | input | 32 MHz, rail to rail, from 50 Ohm with 1 ns edges |
 | rst_n | input | low resets at once; a calibration starts when it rises, at any phase of clk (two-flop synchroniser); through at most 1 kOhm and 1 pF |
+| pd | input | high powers down and keeps the code; any time after done, at least two clock periods with the clock running before done; kit inverter input, through at most 1 kOhm and 1 pF |
+| bw | input | high selects 2 MHz, low 1 MHz; any time, with the code held; kit inverter input, through at most 1 kOhm and 1 pF |
 | code[4:0], done | output | kit inverter outputs; done may drive 0.5 pF, each code line carries the trim switches of the seven cells |
 
 ## Specification
@@ -127,8 +167,21 @@ from the extracted cell at the same corner. The corners are tt (1.2 V, 27 C), sl
 | sequence failures of sar | 0 | 0 | RTL in Icarus | logic |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
 | route violations of sar | 0 | 0 | routed sar | flow |
-| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.6475 | routed sar | flow |
-| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.1346 | routed sar | flow |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | SETUPSLACK | routed sar | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | HOLDSLACK | routed sar | flow |
+
+The rows of the modes are the project's own.
+
+| figure | limit | tt / slow / fast | from | bench of the run |
+|---|---|---|---|---|
+| supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | PDCURRENT | extracted gm_cell, other blocks schematic | powerdown |
+| wake-up after 2 us of power-down (us) | at most 5 | WAKEUP | extracted gm_cell, other blocks schematic | top |
+| 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | CUT2 | extracted gm_cell | trim |
+| attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | ATT8 | extracted gm_cell | trim |
+| HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | HD32 | extracted gm_cell | trim |
+| cut-off error after bw changes with the code held, worse direction (%) | at most 5 | MODECHANGE | extracted gm_cell | trim |
+| input noise in 2 MHz mode, 10 kHz to 2 MHz (uVrms) | printed | NOISE2 | extracted gm_cell | trim |
+| 2 MHz cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | GOAL2 | from the rows above | goal |
 
 The "from" column says what was simulated: the extracted gm_cell alone or in the filter with its
 kit passives; the extracted gm_cell inside a circuit whose bias block, comparator and logic drivers
@@ -180,10 +233,11 @@ at a level far below the tone's, and within 0.13 dB at codes 0 and 31 (model ben
 
 ## Logic
 
-sar is synthesisable SystemVerilog (rtl/sar.sv). The logic bench runs a self-checking testbench
-around a real-valued model of the replica and comparator for every answer from 0 to 31 and both
-ends, and a reset test that asserts rst_n in every state and before the first clock edge and counts
-unknown outputs (doc/logic.md). The stock OpenROAD flow places and routes sar on sg13g2_stdcell at
+sar is synthesisable SystemVerilog (rtl/sar.sv), with two-flop synchronisers on rst_n and pd
+(doc/notes/logic_modes.md). The logic bench runs a self-checking testbench around a real-valued
+model of the replica and comparator for every answer from 0 to 31 and both ends, with pd raised in
+every state, and a reset test that asserts rst_n in every state and before the first clock edge,
+releases it at many phases of the clock and counts unknown outputs (doc/logic.md). The stock OpenROAD flow places and routes sar on sg13g2_stdcell at
 32 MHz with the slow and fast Liberty corners and a 5% derate (doc/flow.md).
 
 ## Changes from the published cell
@@ -288,6 +342,9 @@ corners and crossings all the same. The dynamic range on the model is 60.1 dB at
 59.84 dB at slow and fast, against the stretch row's 60 dB (doc/notes/noise.md). The largest
 cut-off step of the trim sweep lies 0.03 points under the 2.5% row at fast (doc/notes/trim_step.md).
 The cut-off drifts by about 0.025% a degree after calibration (Cut-off drift after calibration).
+The supply current in power-down rises to 13 uA at fast and 105 C, all of it leakage of the wide
+cell devices; only the tt figure has a limit. The wake-up is measured after 2 us of power-down in the
+sign-off run and grows slowly with the time asleep (doc/notes/modes.md).
 Only gm_cell is drawn, so the wiring between the filter's cells carries estimated loads, and the
 bias block, the comparator and the drivers are simulated on their schematics.
 

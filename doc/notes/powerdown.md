@@ -37,7 +37,7 @@ The trim code did not move with them: `signoff sim signoff/modilp.toml trim --co
 
 ## Levels in power-down
 
-The levels below are read from the wake testbench 0.1 us before pd falls, 7.9 us after it rose.
+The levels below are read from the first wake-up run 0.1 us before pd falls, 7.9 us after it rose.
 Nodes inside a cell are those of Gc.
 
 | node | tt | slow | fast | set by |
@@ -65,32 +65,45 @@ and the next search starts with int_rst high and the 192-period wait.
 
 ## Figures
 
-The wake testbench (benches/wake.sp, benches/wake_post.py) runs the whole of MODILP with the
-extracted gm_cell: supply ramp and reset as in the top testbench, the calibration, a hold, pd high
-from 12.5 to 20.5 us through a 1 kOhm pin with 1 ns edges, then pd low to 27.5 us, with the 300 mVpp
-200 kHz tone throughout. The held tone and common modes are taken from 0.5 us after done to just
-before pd rises. The supply current in power-down is the current into vdd less the current of the
-bench's iref source, averaged over the last microsecond before pd falls, and the run fails unless
-the two halves of that microsecond agree within 20 nA or 5%. Wake-up is the time from pd falling
-until the differential output stays within 1 - 10^(-0.5/20) of the held amplitude around the held
-tone continued in time (which bounds its gain within 0.5 dB) and v1, v2, out and vcm stay within
-20 mV of their held values.
+Two benches of signoff/modilp.toml carry the rows. The power-down bench (benches/powerdown.sp,
+benches/powerdown_post.py) runs the whole of MODILP from a static supply with rst_n held low and the
+clock stopped, raises pd at 0.5 us and runs to 12.5 us. The supply current in power-down is the
+current into vdd less the current of the bench's iref source, averaged over the last microsecond, and
+the run fails unless the two halves of that microsecond agree within 20 nA or 5%. The row
+powerdown_current judges it at tt; the bench prints it at any corner it runs at. The top bench holds
+the calibrated code through 2 us of power-down after its tone window and gives the wake-up row
+(doc/notes/modes.md): the time from pd falling until the differential output stays within
+1 - 10^(-0.5/20) of the amplitude of the tone fitted over the two cycles before pd rose, continued in
+time (which bounds its gain within 0.5 dB), and v1, v2, out and vcm stay within 20 mV of their levels
+over those cycles.
 
-| figure | limit | tt | slow | fast |
+| figure | limit | tt | fast | run |
 |---|---|---|---|---|
-| supply current in power-down, less iref (uA) | at most 1 at tt | 0.463 | 0.174 | 12.93 |
-| wake-up (us) | at most 5 | 2.389 | 1.883 | 2.783 |
-| the tone's share of the wake-up (us) | | 1.784 | 1.883 | 1.867 |
-| the common modes' share of the wake-up (us) | | 2.389 | 1.871 | 2.783 |
-| last to wake | | vcm | tone | vcm |
-| code, held through power-down | 1 to 30, held | 14, held | 23, held | 4, held |
-| held tone gain (dB) | | -0.155 | -0.185 | -0.164 |
-| supply current, powered (mA) | | 1.723 | 1.777 | 1.741 |
-| current of the bench's iref source (uA) | | 10.000 | 10.000 | 10.000 |
+| supply current in power-down, less iref (uA) | at most 1 at tt | 0.407 | 12.99 | power-down bench |
+| vcm, outp and outn in power-down (mV) | | 0.01, 0.11, 0.11 | | power-down bench |
+| wake-up after 2 us of power-down (us) | at most 5 | 2.195 | 2.624 | top bench |
+| code, held through power-down | held | 14, held | 4, held | top bench |
 
-The figures come from `signoff sim signoff/modilp.toml wake --corner tt` (and --corner slow,
---corner fast) on the extracted gm_cell with bias and comparator on their schematics. Each run
-takes about 10 minutes of wall time on one thread with the machine fully loaded.
+The figures come from `signoff sim signoff/modilp.toml powerdown --corner tt` (and fast) and
+`signoff sim signoff/modilp.toml top --corner tt` (and fast) on the extracted gm_cell, with bias and
+comparator on their schematics; the whole sign-off run named in the README gives the figures at
+every corner. The power-down bench takes 18 s at tt.
+
+The first form of the wake-up run was a top-level transient of its own with pd high for 8 us, from
+which the powered and power-down figures below were read:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| supply current in power-down, less iref, 8 us after pd rose (uA) | 0.463 | 0.174 | 12.93 |
+| wake-up (us) | 2.389 | 1.883 | 2.783 |
+| the tone's share of the wake-up (us) | 1.784 | 1.883 | 1.867 |
+| the common modes' share of the wake-up (us) | 2.389 | 1.871 | 2.783 |
+| last to wake | vcm | tone | vcm |
+| held tone gain (dB) | -0.155 | -0.185 | -0.164 |
+| supply current, powered (mA) | 1.723 | 1.777 | 1.741 |
+
+It cost a second calibration transient at every corner in the sign-off run, so the wake-up moved into
+the top bench and the current into the short bench above.
 
 The current in power-down falls slowly after pd rises (0.70 uA at tt 3.5 us after it, 0.53 uA at 5.5
 us), because the gate buses and pmos diodes of the seven cells charge towards vdd through channels
@@ -105,9 +118,9 @@ At tt and fast the wake-up is set by vcm, whose buffer recharges the 40 pF of th
 behind 25 kOhm. The filter's common modes overshoot to about 1.15 V 0.5 us after pd falls and are
 back within 20 mV of their held values before vcm is.
 
-The planted fault tests/faults/bias_iref_sink_missing.patch (the bias block without xsi) gives
-30.77 uA in power-down at tt in the same testbench, run on a patched copy of the project, and so
-fails powerdown_current. Its wake-up is 2.27 us, since the bias block then never turns off.
+The planted fault tests/faults/bias_iref_sink_missing.patch (the bias block without xsi) gave
+30.77 uA in power-down at tt in the first wake-up run, on a patched copy of the project, and so fails
+powerdown_current, which the sign-off run checks on the power-down bench.
 
 Normal operation is unchanged: `signoff sim signoff/modilp.toml trim --corner tt` gives code 14,
 1.0051 MHz and 104.9 uVrms as before, and `signoff sim signoff/modilp.toml saturation --corner tt`
@@ -125,8 +138,8 @@ its pmos gates, both on sleep_n, turn it off. The switch adds under 1 kOhm to th
 
 ### The current in power-down had not settled
 
-In the first wake testbench pd was high for 2.5 us. The two halves of the last microsecond
+In the first wake-up run pd was high for 2.5 us. The two halves of the last microsecond
 averaged 1.23 and 0.99 uA, so the post script failed the run. The cause is the slow charging of
 the cells' inner nodes described under Figures, which no device outside gm_cell can hurry, since
-the nodes that charge (gp, gn, pb, qp) are not ports. pd now stays high for 8 us, after which the
-halves agree within the post script's 20 nA or 5% at tt, slow and fast.
+the nodes that charge (gp, gn, pb, qp) are not ports. The current is now read 11 to 12 us after pd
+rises, in a bench with the clock stopped that takes seconds, and its halves agree within 20 nA or 5%.
