@@ -29,10 +29,11 @@ cpthp thp 0 20p
 cpthn thn 0 20p
 .ends calibration_pins
 
-* clock from 50 Ohm with 1 ns edges, reset, and the load on done
+* clock from 50 Ohm with 1 ns edges, reset, and the load on done; the clock stops low after `clocks`
+* periods, or runs on with clocks=0
 * clk has no pin capacitor because it enters the logic's input bridge directly, as in the calibration block
-.subckt logic_pins clk rst_n done params: reset=1u
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {0.5/32e6-1n} {1/32e6})
+.subckt logic_pins clk rst_n done params: reset=1u clocks=0
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {0.5/32e6-1n} {1/32e6} {clocks})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {reset} 0 {reset+1n} {vdd})
 rrst rst_s rst_n 1k

@@ -12,10 +12,12 @@ xdut vdd 0 inp inn outp outn vcm iref refp refn thp thn clk rst_n pd bw
 
 xsupply vdd iref supply_ramp ramp=1u
 xpins refp refn thp thn calibration_pins
-xlogic clk rst_n done logic_pins reset=1u
+* the clock stops at the end of the tone window, as a host may stop it while the filter sleeps
+xlogic clk rst_n done logic_pins reset=1u clocks=672
 
-* pd high for 2 us after the tone window, from 1 kOhm with 1 ns edges
-vpd pd_s 0 pwl(0 0 21u 0 21.001u {vdd} 23u {vdd} 23.001u 0)
+* pd high for 20 us after the tone window, from 1 kOhm with 1 ns edges; from 8 us asleep on, the wake-up
+* stays within 1% of that after a long power-down
+vpd pd_s 0 pwl(0 0 21u 0 21.001u {vdd} 41u {vdd} 41.001u 0)
 rpd pd_s pd 1k
 cppd pd 0 1p
 vbw bw_s 0 0
@@ -33,7 +35,7 @@ save v(inp) v(inn) v(outp) v(outn) v(vcm) v(code4) v(code3) v(code2) v(code1) v(
 + v(xdut.vcmr) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
 + v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.xreplica.cmth) v(xdut.xcal.int_rst) v(xdut.xcal.strobe) v(xdut.xcal.cmp)
 + i(v.xsupply.vsup) v(pd)
-tran 2n 28.5u 0 10n
+tran 2n 47u 0 10n
 wrdata top.txt v(inp) v(inn) v(outp) v(outn) v(vcm) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
 + v(xdut.vcmr) v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.xfilter.v2p) v(xdut.xfilter.v2n)
 + v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.xreplica.cmth) v(xdut.xcal.int_rst) v(xdut.xcal.strobe) v(xdut.xcal.cmp)

@@ -104,14 +104,13 @@ def modes(wide):
     return f"{first} bw_level={{vdd}}\n{rest}"
 
 
-def calibration_deck(header, netlist, folder, name="calibration", reference=1e3, threshold=1e3, wide=False):
+def calibration_deck(header, netlist, folder, name="calibration", reference=1e3, threshold=1e3):
     cells = [header, netlist, ROOT / "cells" / "bias.spice", ROOT / "cells" / "strongarm.spice", STANDARD_CELLS,
              level(folder, "drivers"), level(folder, "replica"), level(folder, "calibration"), STIMULUS]
     saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
-    mode = ", bw high" if wide else ""
-    return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources{mode}
+    return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources
 {includes(cells)}
-{modes(wide)}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
+{modes(False)}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 * ib1 to ib6 feed the filter, which this run leaves out
 
 xcal vdd 0 refp refn thp thn vcm vcmr ib7 ib8 clk rst_n sleep sleep_n
@@ -322,9 +321,8 @@ def rppd_instances():
     return names
 
 
-def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3,
-              wide=False):
-    deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance, wide)
+def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3):
+    deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance)
     kit.ngspice(deck, folder, name, minutes=3)
     t, waves = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in CALIBRATION_NODES])
 
@@ -530,8 +528,9 @@ def main():
             found = respond(folder, header, netlist, limit, vcm, "filter_limit", noise=False)
         figures.append(f"fc_source_limit_mhz = {found['fc'] / 1e6:.4f}")
 
-        # 2 MHz mode, calibrated with bw high: the replica does not see bw, so the code should be the same
-        wide_code, *_ = calibrate(folder, header, netlist, vdd, "calibration_2mhz", wide=True)
+        # 2 MHz mode at the calibrated code. The calibration deck leaves the filter out, and bw reaches
+        # the filter only, so a calibration with bw high would run the same circuit to the same code.
+        wide_code = code
         figures.append(f"code_2mhz = {wide_code}")
         wide = respond(folder, header, netlist, wide_code, vcm, "filter_2mhz", wide=True)
         figures.append(f"fc_2mhz_mhz = {wide['fc'] / 1e6:.4f}")
@@ -541,13 +540,8 @@ def main():
         figures.append(f"hd3_2mhz_dbc = {hd3:.2f}")
         figures.append(f"tone_gain_2mhz_db = {gain:.3f}")
 
-        # bw switched with the code held from a calibration in the other mode
-        if code == wide_code:
-            changed = [(wide["fc"], WIDE_CUTOFF), (narrow["fc"], NARROW_CUTOFF)]
-        else:
-            to_wide = respond(folder, header, netlist, code, vcm, "filter_to_2mhz", noise=False, wide=True)
-            to_narrow = respond(folder, header, netlist, wide_code, vcm, "filter_to_1mhz", noise=False)
-            changed = [(to_wide["fc"], WIDE_CUTOFF), (to_narrow["fc"], NARROW_CUTOFF)]
+        # bw switched with the code held from a calibration in the other mode, which is the same code
+        changed = [(wide["fc"], WIDE_CUTOFF), (narrow["fc"], NARROW_CUTOFF)]
         error, _ = worst_error_pct(changed)
         figures.append(f"fc_to_2mhz_mhz = {changed[0][0] / 1e6:.4f}")
         figures.append(f"fc_to_1mhz_mhz = {changed[1][0] / 1e6:.4f}")

@@ -412,8 +412,9 @@ last column, on the extracted gm_cell.
        every bit clears and the filter sits at 1.24 to 1.79 MHz, and back in 1 MHz mode that code
        gives 0.62 to 0.90 MHz.
      - breaks the 2 MHz mode and any mode change
-     - Cr is not switched, and one calibration serves both modes. The trim bench calibrates in
-       each mode and finds the same code at tt, slow, fast and both crossings.
+     - Cr is not switched, and one calibration serves both modes. Calibrations in each mode found
+       the same code at tt, slow, fast and both crossings; bw reaches only the filter, which the
+       trim bench's calibration deck leaves out, so the bench now calibrates once for both.
      - cutoff_2mhz and mode_change at every corner (mode change at most 2.75%)
    * - F2
      - pd rising after rst_n and before done: a frozen sar resumes mid-window on a replica still

@@ -43,12 +43,12 @@ CASES = {
 }
 
 
-# wake-up after this long in power-down, with the clock stopped from the end of the tone window
-LONG_SLEEP = 40e-6
+# wake-up after this long in power-down
+LONG_SLEEP = 100e-6
 TOP = kit.ROOT / "benches" / "top.sp"
-TOP_PD = "vpd pd_s 0 pwl(0 0 21u 0 21.001u {vdd} 23u {vdd} 23.001u 0)"
-TOP_STOP = "tran 2n 28.5u 0 10n"
-TOP_PINS = "xlogic clk rst_n done logic_pins reset=1u"
+TOP_PD = "vpd pd_s 0 pwl(0 0 21u 0 21.001u {vdd} 41u {vdd} 41.001u 0)"
+TOP_STOP = "tran 2n 47u 0 10n"
+TOP_PINS = "xlogic clk rst_n done logic_pins reset=1u clocks=672"
 TONE_END = 21e-6
 
 
@@ -116,19 +116,14 @@ def cells(folder):
 
 
 def sleep_deck(c, folder, sleep=LONG_SLEEP):
-    """The top bench with pd held high for `sleep` and the clock stopped at the end of its tone window."""
+    """The top bench, whose clock stops at the end of its tone window, with pd held high for `sleep`."""
     text = TOP.read_text()
     for old in (TOP_PD, TOP_STOP, TOP_PINS):
         if text.count(old) != 1:
             raise SystemExit(f"modes: benches/top.sp no longer holds {old!r}")
     fall = TONE_END + sleep
-    periods = round(TONE_END * 32e6)
-    pins = (f"vclk clk_s 0 pulse(0 {{vdd}} 0 1n 1n {0.5 / 32e6 - 1e-9:.6g} {1 / 32e6:.6g} {periods})\n"
-            "rclk clk_s clk 50\n"
-            f"vrst rst_s 0 pwl(0 0 {RESET:g} 0 {RESET + 1e-9:.6g} {{vdd}})\nrrst rst_s rst_n 1k\ncprst rst_n 0 1p\n"
-            "cldone done 0 0.5p")
     text = text.replace(TOP_PD, f"vpd pd_s 0 pwl(0 0 21u 0 21.001u {{vdd}} {fall:.6g} {{vdd}} {fall + 1e-9:.6g} 0)")
-    text = text.replace(TOP_STOP, f"tran 2n {fall + 5.5e-6:.6g} 0 10n").replace(TOP_PINS, pins)
+    text = text.replace(TOP_STOP, f"tran 2n {fall + 6e-6:.6g} 0 10n")
     includes, calibration = cells(folder)
     text = text.replace("$ROOT/circuit/calibration.spice", str(calibration)).replace("$ROOT", str(kit.ROOT))
     title, rest = text.split("\n", 1)
@@ -225,7 +220,7 @@ def main():
         print("  " + ("as expected" if not result.problems else "MISS: " + "; ".join(result.problems)))
         failed += bool(result.problems)
     for corner_name, (found, waking, seconds) in zip(sleepers, woken):
-        print(f"long power-down at {corner_name}: {LONG_SLEEP * 1e6:g} us asleep with the clock stopped; wake-up "
+        print(f"long power-down at {corner_name}: {LONG_SLEEP * 1e6:g} us asleep; wake-up "
               f"{found['wake_us']:.3f} us (tone {found['wake_tone_us']:.3f}, common modes {found['wake_common_us']:.3f}, "
               f"last {waking}), code {found['code']}, held {found['code_held']} ({seconds:.0f} s wall)")
         failed += found["wake_us"] > 5 or found["code_held"] != 1

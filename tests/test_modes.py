@@ -37,18 +37,18 @@ def test_pins_hold_pd_high_from_power_up():
     assert "1.2e-05 1.2 1.2001e-05 0 1.21e-05 0 1.2101e-05 1.2" in text
 
 
-def test_long_sleep_deck_stops_the_clock_and_holds_pd(tmp_path, monkeypatch):
+def test_long_sleep_deck_holds_pd(tmp_path, monkeypatch):
     monkeypatch.setattr(modes, "EXTRACTED", ROOT / "cells" / "gm_cell.spice")
     text = modes.sleep_deck(modes.kit.corner("tt"), tmp_path, sleep=40e-6)
-    assert "pulse(0 {vdd} 0 1n 1n 1.4625e-08 3.125e-08 672)" in text
+    assert "logic_pins reset=1u clocks=672" in text
     assert "21.001u {vdd} 6.1e-05 {vdd} 6.1001e-05 0)" in text
-    assert "tran 2n 6.65e-05 0 10n" in text
-    assert "logic_pins" not in text and "$ROOT" not in text
+    assert "tran 2n 6.7e-05 0 10n" in text
+    assert "$ROOT" not in text
 
 
 def test_long_sleep_deck_refuses_a_changed_top_bench(tmp_path, monkeypatch):
     changed = tmp_path / "top.sp"
-    changed.write_text(modes.TOP.read_text().replace("tran 2n 28.5u 0 10n", "tran 2n 30u 0 10n"))
+    changed.write_text(modes.TOP.read_text().replace("tran 2n 47u 0 10n", "tran 2n 50u 0 10n"))
     monkeypatch.setattr(modes, "TOP", changed)
     monkeypatch.setattr(modes, "EXTRACTED", ROOT / "cells" / "gm_cell.spice")
     with pytest.raises(SystemExit, match="no longer holds"):

@@ -135,7 +135,7 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "gm_cell.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     runs = {"calibration": calibration_waves(), "calibration_limit": calibration_waves(),
-            "calibration_2mhz": calibration_waves(), "log": filter_log(), "log_2mhz": filter_log(high=2e6),
+            "log": filter_log(), "log_2mhz": filter_log(high=2e6),
             "tone_2mhz": tone_waves(), "cutoffs": dict(CUTOFFS), "garbled": False, "decks": {}}
 
     def ngspice(deck, folder, name, minutes):
@@ -198,7 +198,7 @@ def test_figures(bench, capsys):
     assert re.search(r"(?m)^xpins refp refn thp thn calibration_pins reference_resistance=1000 "
                      r"threshold_resistance=1000$", bench["decks"]["calibration"])
 
-    # 2 MHz mode from its own calibration with bw high
+    # 2 MHz mode at the calibrated code, with no calibration of its own
     assert found["code_2mhz"] == 13
     assert found["fc_2mhz_mhz"] == pytest.approx(2.000, abs=0.001)
     assert found["atten_8mhz_db"] == pytest.approx(36.12, abs=0.02)
@@ -207,9 +207,9 @@ def test_figures(bench, capsys):
     assert found["tone_gain_2mhz_db"] == pytest.approx(20 * np.log10(0.9), abs=0.001)
     assert found["mode_change_pct"] == pytest.approx(0.0, abs=0.01)
     assert (found["fc_to_2mhz_mhz"], found["fc_to_1mhz_mhz"]) == (found["fc_2mhz_mhz"], found["fc_mhz"])
-    assert not {"filter_to_2mhz", "filter_to_1mhz"} & set(bench["decks"])
+    assert "calibration_2mhz" not in bench["decks"]
     high = re.compile(r"(?m)^xmodepins mode_pd mode_bw mode_pins bw_level=\{vdd\}$")
-    for name in ["calibration_2mhz", "filter_2mhz", "tone_2mhz"]:
+    for name in ["filter_2mhz", "tone_2mhz"]:
         assert high.search(bench["decks"][name]), name
     for name in ["calibration", "calibration_limit", "filter"]:
         assert re.search(r"(?m)^xmodepins mode_pd mode_bw mode_pins$", bench["decks"][name]), name
@@ -219,23 +219,14 @@ def test_figures(bench, capsys):
                      bench["decks"]["tone_2mhz"])
 
 
-@pytest.mark.parametrize("to_wide, to_narrow, error", [(2.1e6, 0.97e6, 5.0), (1.96e6, 1.04e6, 4.0)])
-def test_mode_change_other_code(bench, capsys, to_wide, to_narrow, error):
-    bench["calibration_2mhz"] = calibration_waves(code=14)
-    bench["cutoffs"].update(filter_to_2mhz=to_wide, filter_to_1mhz=to_narrow)
+@pytest.mark.parametrize("wide, narrow, error", [(2.1e6, 0.97e6, 5.0), (1.96e6, 1.04e6, 4.0)])
+def test_mode_change_takes_the_worse_mode(bench, capsys, wide, narrow, error):
+    bench["cutoffs"].update(filter_2mhz=wide, filter=narrow)
     assert trim.main() == 0
     found = figures(capsys.readouterr().out)
-    assert (found["code"], found["code_2mhz"]) == (13, 14)
     assert found["mode_change_pct"] == pytest.approx(error, abs=0.05)
-    assert found["fc_to_2mhz_mhz"] == pytest.approx(to_wide / 1e6, abs=0.001)
-    assert found["fc_to_1mhz_mhz"] == pytest.approx(to_narrow / 1e6, abs=0.001)
-    # each mode at the code of the other mode's calibration
-    levels = dict(re.findall(r"(?m)^vd(\d) d\d 0 (\S+)$", bench["decks"]["filter_to_2mhz"]))
-    assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "0", "0": "{vdd}"}
-    assert re.search(r"(?m)^xmodepins mode_pd mode_bw mode_pins bw_level=\{vdd\}$", bench["decks"]["filter_to_2mhz"])
-    levels = dict(re.findall(r"(?m)^vd(\d) d\d 0 (\S+)$", bench["decks"]["filter_to_1mhz"]))
-    assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "{vdd}", "0": "0"}
-    assert re.search(r"(?m)^xmodepins mode_pd mode_bw mode_pins$", bench["decks"]["filter_to_1mhz"])
+    assert found["fc_to_2mhz_mhz"] == pytest.approx(wide / 1e6, abs=0.001)
+    assert found["fc_to_1mhz_mhz"] == pytest.approx(narrow / 1e6, abs=0.001)
 
 
 def test_source_limit_new_code(bench, capsys):
@@ -262,7 +253,6 @@ def test_source_limit_new_code(bench, capsys):
     ("doubled listing", "onoise_total printed 2 times"),
     ("stranger", "noise listing names xfilter.xga.xm9.nsg13_lv_pmos, whose xm9 is no device"),
     ("limit crash", "calibration_limit.sp: Timestep too small"),
-    ("wide crash", "calibration_2mhz.sp: Timestep too small"),
     ("tone crash", "tone_2mhz.sp: Timestep too small"),
     ("no tone", "no tone at 400000 Hz"),
     ("wide noise", "disagrees with ngspice"),
@@ -291,8 +281,6 @@ def test_failures(bench, capsys, fault, message):
         bench["log"] = filter_log(stranger=True)
     elif fault == "limit crash":
         bench["calibration_limit"] = None
-    elif fault == "wide crash":
-        bench["calibration_2mhz"] = None
     elif fault == "tone crash":
         bench["tone_2mhz"] = None
     elif fault == "no tone":

@@ -62,7 +62,7 @@ The modes have rows of the project's own, all on the extracted gm_cell in the sa
 | figure | limit | extracted | bench |
 |---|---|---|---|
 | supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | PDCURRENT | powerdown |
-| wake-up after 2 us of power-down (us) | at most 5 | WAKEUP | top |
+| wake-up after 20 us of power-down (us) | at most 5 | WAKEUP | top |
 | 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | CUT2 | trim |
 | attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | ATT8 | trim |
 | HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | HD32 | trim |

@@ -100,8 +100,8 @@ there until pd falls, so a search cut by pd, or asked for by rst_n while pd is h
 powered replica. Before done pd must therefore stay high for at least two clock periods with the
 clock running. The supply current in power-down is 0.41 uA at tt and 13 uA at fast and 105 C, where
 it is the leakage of the wide cell devices. After pd falls the filter is back within 0.5 dB and every
-common mode within 20 mV in 2.2 us at tt and at most 2.7 us over the corners (Specification); the
-wake-up grows slowly with the time asleep (doc/notes/modes.md).
+common mode within 20 mV in 2.4 us at tt (Specification, every corner); the wake-up grows with the
+time asleep up to about 8 us and stays there (doc/notes/modes.md).
 
 ### Second bandwidth
 
@@ -175,7 +175,7 @@ The rows of the modes are the project's own.
 | figure | limit | tt / slow / fast | from | bench of the run |
 |---|---|---|---|---|
 | supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | PDCURRENT | extracted gm_cell, other blocks schematic | powerdown |
-| wake-up after 2 us of power-down (us) | at most 5 | WAKEUP | extracted gm_cell, other blocks schematic | top |
+| wake-up after 20 us of power-down (us) | at most 5 | WAKEUP | extracted gm_cell, other blocks schematic | top |
 | 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | CUT2 | extracted gm_cell | trim |
 | attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | ATT8 | extracted gm_cell | trim |
 | HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | HD32 | extracted gm_cell | trim |
@@ -343,8 +343,8 @@ corners and crossings all the same. The dynamic range on the model is 60.1 dB at
 cut-off step of the trim sweep lies 0.03 points under the 2.5% row at fast (doc/notes/trim_step.md).
 The cut-off drifts by about 0.025% a degree after calibration (Cut-off drift after calibration).
 The supply current in power-down rises to 13 uA at fast and 105 C, all of it leakage of the wide
-cell devices; only the tt figure has a limit. The wake-up is measured after 2 us of power-down in the
-sign-off run and grows slowly with the time asleep (doc/notes/modes.md).
+cell devices; only the tt figure has a limit. The wake-up is measured after 20 us of power-down in the
+sign-off run; a power-down of 100 us gave the same figure within 1% (doc/notes/modes.md).
 Only gm_cell is drawn, so the wiring between the filter's cells carries estimated loads, and the
 bias block, the comparator and the drivers are simulated on their schematics.
 

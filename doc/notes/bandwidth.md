@@ -99,8 +99,11 @@ give the figure before the switches and after.
 | slow_hot | 28 | 2.0551 | 36.85 | -68.46 | -0.152 | 141.83 | 2.75 |
 | fast_cold | 2 | 1.9495 | 37.58 | -54.67 | -0.130 | 122.79 | 2.53 |
 
-The calibration with bw high settles the same code as the one with bw low at every corner, since the
-replica does not see bw. The mode change is the worse of the 2 MHz cut-off at the 1 MHz code against
+The calibration with bw high settled the same code as the one with bw low at every corner, since the
+replica does not see bw. The calibration deck of the trim bench leaves the filter out, and bw reaches
+only the filter, so a calibration with bw high runs the same circuit; the trim bench now calibrates
+once and gives both modes that code, which saves one calibration transient a corner in the sign-off
+run. The mode change is the worse of the 2 MHz cut-off at the 1 MHz code against
 2 MHz and the 1 MHz cut-off at the 2 MHz code against 1 MHz. The goal, the 2 MHz cut-off error plus 3
 sigma of gm mismatch and comparator offset, is 2.70 + 3 x (0.51² + 0.40²)^0.5 = 4.65%, with the sigmas
 of the whole sign-off run named in the README.

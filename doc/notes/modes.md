@@ -25,22 +25,29 @@ that the logic note gives, so no case resumed a search that pd had cut.
 
 ## Wake-up
 
-The top bench holds the calibrated code through 2 us of power-down after its tone window and measures
-the wake-up from pd's fall: the differential output must come back within 0.5 dB of the sinusoid
+The top bench stops its clock at the end of its tone window, holds the calibrated code through 20 us
+of power-down and measures the wake-up from pd's fall: the differential output must come back within 0.5 dB of the sinusoid
 fitted over the two tone cycles before pd rose, continued in time, and v1, v2, out and vcm within
 20 mV of their levels over those cycles.
 
 | run | corner | asleep | wake-up (us) | tone (us) | common modes (us) | last | code |
 |---|---|---|---|---|---|---|---|
-| top bench | tt | 2 us | 2.195 | 1.659 | 2.195 | vcm | 14, held |
-| top bench | fast | 2 us | 2.624 | 1.796 | 2.624 | vcm | 4, held |
+| first top bench, clock running | tt | 2 us | 2.195 | 1.659 | 2.195 | vcm | 14, held |
+| first top bench, clock running | fast | 2 us | 2.624 | 1.796 | 2.624 | vcm | 4, held |
+| top bench | tt | 20 us | 2.392 | 1.824 | 2.392 | vcm | 14, held |
 | earlier wake bench | tt | 8 us | 2.389 | 1.784 | 2.389 | vcm | 14, held |
 | earlier wake bench | slow | 8 us | 1.883 | 1.883 | 1.871 | tone | 23, held |
 | earlier wake bench | fast | 8 us | 2.783 | 1.867 | 2.783 | vcm | 4, held |
-| long power-down, clock stopped | tt | 40 us | LONGSLEEP |
+| long power-down, clock stopped | tt | 40 us | 2.392 | 1.862 | 2.392 | vcm | 14, held |
+| long power-down (`make modes`) | tt | 100 us | 2.393 | 1.908 | 2.393 | vcm | 14, held |
 
-The wake-up grows slowly with the time asleep, because the cells' inner pmos nodes drift towards vdd
-while pd is high (doc/notes/powerdown.md), and the bias and vcm buffer have further to bring them back.
+The wake-up grows with the time asleep and levels off near 2.4 us at tt: the cells' inner pmos nodes
+drift towards vdd while pd is high (doc/notes/powerdown.md), and the bias and vcm buffer have further to
+bring them back, but from 8 us on they are close to their final levels. The first top bench held pd
+for 2 us with the clock running and read 0.2 us less, so the top bench now holds it for 20 us; with its
+clock stopped during power-down that costs less simulation time than the 2 us did. The long
+power-downs ran with the top bench's deck and pd held longer (scripts/modes.py), the 40 us one in 492 s
+of wall time.
 The earlier wake bench was the first form of the wake-up run, a top-level transient of its own with pd
 high for 8 us; it was folded into the top bench to keep the sign-off run within its time, and its
 figures are kept here for the comparison.
@@ -49,9 +56,9 @@ figures are kept here for the comparison.
 
 The trim bench's toggle run switched bw twice in each direction at code 14, tt, with the input at
 rest. Every change left a common-mode step of 51 to 61 mV, which the CMFB loops removed within 0.30 us,
-and a differential disturbance under 25 uV. The trim bench also calibrates in each mode at every corner
-and crossing and finds the same code in both, and its mode_change figure holds the code of one mode's
-calibration in the other (at most 2.75%, at slow silicon and 105 C).
+and a differential disturbance under 25 uV. Calibrations in each mode at every corner and crossing found
+the same code in both (doc/notes/bandwidth.md), and the trim bench's mode_change figure holds that code
+in the other mode (at most 2.75%, at slow silicon and 105 C).
 
 ## Supply ramp with pd high
 

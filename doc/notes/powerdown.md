@@ -71,7 +71,8 @@ clock stopped, raises pd at 0.5 us and runs to 12.5 us. The supply current in po
 current into vdd less the current of the bench's iref source, averaged over the last microsecond, and
 the run fails unless the two halves of that microsecond agree within 20 nA or 5%. The row
 powerdown_current judges it at tt; the bench prints it at any corner it runs at. The top bench holds
-the calibrated code through 2 us of power-down after its tone window and gives the wake-up row
+the calibrated code through 20 us of power-down after its tone window, with its clock stopped, and
+gives the wake-up row
 (doc/notes/modes.md): the time from pd falling until the differential output stays within
 1 - 10^(-0.5/20) of the amplitude of the tone fitted over the two cycles before pd rose, continued in
 time (which bounds its gain within 0.5 dB), and v1, v2, out and vcm stay within 20 mV of their levels
@@ -81,11 +82,11 @@ over those cycles.
 |---|---|---|---|---|
 | supply current in power-down, less iref (uA) | at most 1 at tt | 0.407 | 12.99 | power-down bench |
 | vcm, outp and outn in power-down (mV) | | 0.01, 0.11, 0.11 | | power-down bench |
-| wake-up after 2 us of power-down (us) | at most 5 | 2.195 | 2.624 | top bench |
-| code, held through power-down | held | 14, held | 4, held | top bench |
+| wake-up after 20 us of power-down (us) | at most 5 | 2.392 | | top bench |
+| code, held through power-down | held | 14, held | | top bench |
 
 The figures come from `signoff sim signoff/modilp.toml powerdown --corner tt` (and fast) and
-`signoff sim signoff/modilp.toml top --corner tt` (and fast) on the extracted gm_cell, with bias and
+`signoff sim signoff/modilp.toml top --corner tt` on the extracted gm_cell, with bias and
 comparator on their schematics; the whole sign-off run named in the README gives the figures at
 every corner. The power-down bench takes 18 s at tt.
 
