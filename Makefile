@@ -49,7 +49,7 @@ sim: venv logic model extracted
 	signoff sim signoff/modilp.toml top --corner $(CORNER)
 
 test: venv tables logic model
-	$(PY) -m pytest -q -n 4 tests
+	$(PY) -m pytest -q -n auto tests
 
 layout: $(GDS)
 
@@ -111,8 +111,19 @@ layout-png: layout
 layout-rules: venv build/gds/gm_cell.gds
 	$(PY) scripts/layout_rules.py build/gds/gm_cell.gds --top gm_cell
 
+# the configurations run side by side, because gm_cell's run leaves most cores idle; each log is printed
+# whole when both have ended, and a run that leaves no exit status fails
 check: test layout drc-magic extracted
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/check/$$name.status; \
+	  (signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/check/$$name.log; \
+	  status=$$(cat build/check/$$name.status 2>/dev/null || echo none); \
+	  if [ "$$status" != 0 ]; then echo "check: signoff run $$config ended with status $$status" >&2; failed=1; fi; \
+	done; test $$failed = 0
 	@$(MAKE) --no-print-directory layout-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -560,8 +561,10 @@ def main(selection, bench, prepare=prepare):
         print(f"{bench}: code {CODES[0]} at {env['SIGNOFF_CORNER']} after the supply ramp, vcm {point['vcm']:.3f} V, "
               f"vcmr {point['vcmr']:.3f} V, {setup.checked} within {NORMAL_MV:.0f} mV")
         margins = {}
-        for code in CODES:
-            found = measure_loops(env, selection, setup, folder, point, code)
+        # the codes are independent once the operating point is known, one thread a run
+        with ThreadPoolExecutor(max_workers=len(CODES)) as pool:
+            measured = list(pool.map(lambda code: measure_loops(env, selection, setup, folder, point, code), CODES))
+        for code, found in zip(CODES, measured):
             for name, (degrees, unity) in found.items():
                 margins[f"{name}_code{code}"] = degrees
                 print(f"pm_{name}_code{code} = {degrees:.2f}")

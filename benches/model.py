@@ -1,5 +1,6 @@
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -290,15 +291,16 @@ def compare(folder, header, netlist, vdd):
     (folder / "gm_cell_models.lib").write_text(cards)
     ports = loops.ports(netlist, "gm_cell")
 
-    kit.ngspice(model_deck(header, cards, ports, vdd, vcm, CODES, sweep_control(), static_cells()), folder, "model",
-                minutes=3)
+    # the transistor filter, as the trim bench simulates it, in threads beside the model's sweep
+    with ThreadPoolExecutor(max_workers=len(COMPARED_CODES)) as pool:
+        transistors = {code: pool.submit(trim.respond, folder, header, netlist, code, vcm, f"filter_code{code}",
+                                         noise=False) for code in COMPARED_CODES}
+        kit.ngspice(model_deck(header, cards, ports, vdd, vcm, CODES, sweep_control(), static_cells()), folder,
+                    "model", minutes=3)
+        transistor_fc = {code: run.result()["fc"] for code, run in transistors.items()}
     model_fc = model_cutoffs(folder, CODES)
     v, static = read_wrdata(folder / "model_static.txt", [f"i(vstatic{code})" for code in HD3_CODES])
     model_hd3 = {code: static_hd3(v, static[f"i(vstatic{code})"], TONE) for code in HD3_CODES}
-
-    # the transistor filter, as the trim bench simulates it
-    transistor_fc = {code: trim.respond(folder, header, netlist, code, vcm, f"filter_code{code}", noise=False)["fc"]
-                     for code in COMPARED_CODES}
 
     noise_code = int(np.argmin(np.abs(model_fc - 1e6)))
     kit.ngspice(model_deck(header, cards, ports, vdd, vcm, [noise_code], noise_control(noise_code)), folder,

@@ -3,6 +3,8 @@ import os
 import re
 import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -87,8 +89,11 @@ def level(folder, name):
     text = source.read_text()
     if "$ROOT" not in text:
         return source
+    # written aside and renamed, since runs in parallel threads include the same copy
     copy = folder / f"{name}.spice"
-    copy.write_text(text.replace("$ROOT", str(ROOT)))
+    aside = folder / f"{name}.spice.{threading.get_ident()}"
+    aside.write_text(text.replace("$ROOT", str(ROOT)))
+    os.replace(aside, copy)
     return copy
 
 
@@ -502,14 +507,32 @@ def main():
 
     figures = []
     try:
-        code, window_starts, window_ends, threshold, vcm = calibrate(folder, header, netlist, vdd)
-        calibration_seconds = child_seconds()
+        # the runs of each step are independent, so they share the corner's cores, one thread a run
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            # the reference pins' sources above the threshold pins' sources move the cut-off up, as does
+            # the charge that Gr's gates draw through them, so this order is the worst one
+            at_limit = pool.submit(calibrate, folder, header, netlist, vdd, "calibration_limit", SOURCE_LIMIT,
+                                   SOURCE_LIMIT - SOURCE_MISMATCH)
+            code, window_starts, window_ends, threshold, vcm = calibrate(folder, header, netlist, vdd)
+            limit, *_ = at_limit.result()
+            calibration_seconds = child_seconds()
+
+            # 2 MHz mode at the calibrated code. The calibration deck leaves the filter out, and bw reaches
+            # the filter only, so a calibration with bw high would run the same circuit to the same code.
+            wide_code = code
+            runs = {"narrow": pool.submit(respond, folder, header, netlist, code, vcm),
+                    "wide": pool.submit(respond, folder, header, netlist, wide_code, vcm, "filter_2mhz", wide=True),
+                    "tone": pool.submit(tone, folder, header, netlist, wide_code, vcm)}
+            if limit != code:
+                runs["limit"] = pool.submit(respond, folder, header, netlist, limit, vcm, "filter_limit", noise=False)
+            results = {name: run.result() for name, run in runs.items()}
+
         figures.append(f"code = {code}")
         figures += [f"window_start_mv_b{bit} = {value:.4f}" for bit, value in zip(range(4, -1, -1), window_starts)]
         figures += [f"window_end_over_threshold_mv_b{bit} = {value - level:.2f}"
                     for bit, value, level in zip(range(4, -1, -1), window_ends, threshold)]
 
-        found = narrow = respond(folder, header, netlist, code, vcm)
+        found = narrow = results["narrow"]
         figures.append(f"passband_gain_db = {found['gain']:.3f}")
         figures.append(f"fc_mhz = {found['fc'] / 1e6:.4f}")
         figures.append(f"atten_4mhz_db = {found['attenuation']:.2f}")
@@ -519,24 +542,16 @@ def main():
         figures.append(f"noise_flicker_pct = {found['flicker_pct']:.1f}")
         figures += [f"noise_share_{group}_pct = {share:.2f}" for group, share in found["shares"].items()]
 
-        # the reference pins' sources above the threshold pins' sources move the cut-off up, as does the
-        # charge that Gr's gates draw through them, so this order is the worst one
-        limit, *_ = calibrate(folder, header, netlist, vdd, "calibration_limit", SOURCE_LIMIT,
-                              SOURCE_LIMIT - SOURCE_MISMATCH)
         figures.append(f"code_source_limit = {limit}")
-        if limit != code:
-            found = respond(folder, header, netlist, limit, vcm, "filter_limit", noise=False)
+        found = results.get("limit", narrow)
         figures.append(f"fc_source_limit_mhz = {found['fc'] / 1e6:.4f}")
 
-        # 2 MHz mode at the calibrated code. The calibration deck leaves the filter out, and bw reaches
-        # the filter only, so a calibration with bw high would run the same circuit to the same code.
-        wide_code = code
         figures.append(f"code_2mhz = {wide_code}")
-        wide = respond(folder, header, netlist, wide_code, vcm, "filter_2mhz", wide=True)
+        wide = results["wide"]
         figures.append(f"fc_2mhz_mhz = {wide['fc'] / 1e6:.4f}")
         figures.append(f"atten_8mhz_db = {wide['attenuation']:.2f}")
         figures.append(f"noise_2mhz_uvrms = {wide['noise'] * 1e6:.2f}")
-        hd3, gain = tone(folder, header, netlist, wide_code, vcm)
+        hd3, gain = results["tone"]
         figures.append(f"hd3_2mhz_dbc = {hd3:.2f}")
         figures.append(f"tone_gain_2mhz_db = {gain:.3f}")
 

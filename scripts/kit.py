@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -61,7 +62,10 @@ def spiceinit(folder):
     """
     lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7", "set numdgt=12"]
     lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi")) + sorted(MODELS_BUILT.glob("*.osdi"))]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # written aside and renamed, so that a run starting in another thread never reads it half written
+    aside = Path(folder) / f".spiceinit.{threading.get_ident()}"
+    aside.write_text("\n".join(lines) + "\n")
+    os.replace(aside, Path(folder) / ".spiceinit")
 
 
 # a failed operating point that turns into a transient one leaves latches undecided, so it fails too
