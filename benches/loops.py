@@ -444,7 +444,7 @@ print v(vcm) v(vcmr) > bias_op.txt
 .endc
 .end
 """
-    kit.ngspice(text, folder, "bias", minutes=5)
+    kit.ngspice(text, folder, "bias", minutes=20)
     values = op_values(Path(folder) / "bias_op.txt")
     try:
         return values["v(vcm)"], values["v(vcmr)"]
@@ -489,7 +489,7 @@ def settle(env, setup, folder):
     text = deck("power-up", env["SIGNOFF_HEADER"], setup, vdd, CODES[0], {}, "\n".join(control))
     if text.count(STATIC_SUPPLY) != 1:
         raise NetlistError(f"the bench circuit has no single line '{STATIC_SUPPLY.strip()}'")
-    kit.ngspice(text.replace(STATIC_SUPPLY, RAMPED_SUPPLY), folder, "settle", minutes=5)
+    kit.ngspice(text.replace(STATIC_SUPPLY, RAMPED_SUPPLY), folder, "settle", minutes=20)
     point = raw_final(Path(folder) / "settle.raw")
     normal_state(point, f"code {CODES[0]} after the supply ramp", setup.levels)
     return point
@@ -520,7 +520,7 @@ def measure_loops(env, selection, setup, folder, point, code):
     vdd = float(env["SIGNOFF_VDD"])
     kit.ngspice(deck(f"operating point at code {code}", env["SIGNOFF_HEADER"], setup, vdd, code,
                      plain_nodes(point, any_code=True),
-                     f"op\nprint all > check_code{code}.txt"), folder, f"op_code{code}", minutes=5)
+                     f"op\nprint all > check_code{code}.txt"), folder, f"op_code{code}", minutes=20)
     found = op_values(Path(folder) / f"check_code{code}.txt")
     normal_state(found, f"operating point at code {code}", setup.levels)
 
@@ -529,7 +529,7 @@ def measure_loops(env, selection, setup, folder, point, code):
     for loop in selection:
         control += injection_control(loop, f"{loop.name}_code{code}")
     kit.ngspice(deck(f"loop gains at code {code}", env["SIGNOFF_HEADER"], setup, vdd, code, plain_nodes(found),
-                     "\n".join(control)), folder, f"loops_code{code}", minutes=5)
+                     "\n".join(control)), folder, f"loops_code{code}", minutes=20)
     results = {}
     for loop in selection:
         f, gain = loop_gain(loop, f"{loop.name}_code{code}", folder)

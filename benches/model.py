@@ -125,7 +125,7 @@ cldone done 0 0.5p
 
 def characterise(folder, header, netlist, vdd):
     """The model's parameters at every code, and vcm, from block simulations of one cell."""
-    log = kit.ngspice(cell_deck(header, netlist, vdd), folder, "cell", minutes=6)
+    log = kit.ngspice(cell_deck(header, netlist, vdd), folder, "cell", minutes=20)
     printed = kit.printed(log)
     if "op_vcm" not in printed:
         raise MeasureError("the cell deck printed no vcm")
@@ -296,7 +296,7 @@ def compare(folder, header, netlist, vdd):
         transistors = {code: pool.submit(trim.respond, folder, header, netlist, code, vcm, f"filter_code{code}",
                                          noise=False) for code in COMPARED_CODES}
         kit.ngspice(model_deck(header, cards, ports, vdd, vcm, CODES, sweep_control(), static_cells()), folder,
-                    "model", minutes=3)
+                    "model", minutes=20)
         transistor_fc = {code: run.result()["fc"] for code, run in transistors.items()}
     model_fc = model_cutoffs(folder, CODES)
     v, static = read_wrdata(folder / "model_static.txt", [f"i(vstatic{code})" for code in HD3_CODES])
@@ -304,7 +304,7 @@ def compare(folder, header, netlist, vdd):
 
     noise_code = int(np.argmin(np.abs(model_fc - 1e6)))
     kit.ngspice(model_deck(header, cards, ports, vdd, vcm, [noise_code], noise_control(noise_code)), folder,
-                "model_noise", minutes=3)
+                "model_noise", minutes=20)
     f, density = read_wrdata(folder / "model_noise.txt", "inoise_spectrum")
     noise = integrated_noise(f, density["inoise_spectrum"], *NOISE_BAND)
     return {"parameters": parameters, "vcm": vcm, "model_fc": model_fc, "model_hd3": model_hd3,

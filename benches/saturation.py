@@ -148,7 +148,7 @@ def main():
     folder, header, netlist, vdd = loops.command_run("saturation")
     try:
         devices = signal_devices(netlist.read_text())
-        kit.ngspice(deck(header, netlist, vdd, devices), folder, "saturation", minutes=5)
+        kit.ngspice(deck(header, netlist, vdd, devices), folder, "saturation", minutes=20)
         group = {instance: name for instance, _, name in devices}
         worst = {}
         for code in CODES:

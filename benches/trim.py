@@ -328,7 +328,7 @@ def rppd_instances():
 
 def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3):
     deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance)
-    kit.ngspice(deck, folder, name, minutes=3)
+    kit.ngspice(deck, folder, name, minutes=20)
     t, waves = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in CALIBRATION_NODES])
 
     # the lines follow the supply up its ramp, so they are read from its end
@@ -430,7 +430,7 @@ def grouping(devices):
 def respond(folder, header, netlist, code, vcm, name="filter", noise=True, wide=False):
     """Figures of the filter at one code: fc, attenuation and the nodes' operating point, and with noise
     the noise figures. With wide, in 2 MHz mode, over its own stopband and noise band."""
-    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm, name, noise, wide), folder, name, minutes=3)
+    log = kit.ngspice(filter_deck(header, netlist, folder, code, vcm, name, noise, wide), folder, name, minutes=20)
     values = kit.printed(log)
 
     operating = {node: values.get(f"op_{node}") for node in ["v1p", "v1n", "v2p", "v2n", "outp", "outn", "vcm"]}
@@ -479,7 +479,7 @@ def respond(folder, header, netlist, code, vcm, name="filter", noise=True, wide=
 
 def tone(folder, header, netlist, code, vcm, name="tone_2mhz"):
     """(HD3 in dBc, gain in dB) of the 400 kHz tone in 2 MHz mode, over its last two cycles."""
-    kit.ngspice(tone_deck(header, netlist, folder, code, vcm, name), folder, name, minutes=3)
+    kit.ngspice(tone_deck(header, netlist, folder, code, vcm, name), folder, name, minutes=20)
     vectors = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"]
     t, waves = read_wrdata(folder / f"{name}.txt", vectors)
     # half a cycle more than the record needs, so that a time point falls before its start

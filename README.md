@@ -35,39 +35,39 @@ passives.
 
 | figure | limit | schematic | extracted | model | bench |
 |---|---|---|---|---|---|
-| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.987 / 0.983 / 0.994 | 1.005 / 0.981 / 0.995 | | trim |
-| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | 1.005 / 0.999 / 1.016 | 1.005 / 0.996 / 1.017 | | trim |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | 0.987 / 0.983 / 0.994 | 1.0054 / 0.9816 / 0.9945 | | trim |
+| the same, calibration sources at the datasheet's limit (MHz) | 0.95 to 1.05 | 1.005 / 0.999 / 1.016 | 1.0054 / 0.9969 / 1.0170 | | trim |
 | settled code | 1 to 30 | | 14 / 23 / 4 | | top |
 | attenuation at 4 MHz (dB) | at least 30 | 36.8 / 36.8 / 36.7 | 36.3 / 36.8 / 36.6 | | trim |
-| HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | -58.6 / -57.4 / -74.6 | -57.2 / -56.3 / -73.8 | top |
-| tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | -0.146 / -0.154 / -0.169 | -0.175 / -0.177 / -0.199 | top |
+| HD3, 300 mVpp at 200 kHz (dBc) | at most -40 (stretch -50) | | -58.7 / -57.4 / -75.4 | -57.2 / -56.3 / -73.8 | top |
+| tone gain at 200 kHz (dB) | within 0.5 (tt), 1 | | -0.146 / -0.155 / -0.170 | -0.175 / -0.177 / -0.199 | top |
 | code held after done | 1 | | 1 / 1 / 1 | | top |
-| start-up of every common mode (us) | at most 5 | | 2.45 / 2.50 / 2.81 | | top |
-| supply current (mA) | at most 2.5 (tt); project's target 2.2 | | 1.733 | | top |
+| start-up of every common mode (us) | at most 5 | | 2.46 / 2.50 / 2.82 | | top |
+| supply current (mA) | at most 2.5 (tt); project's target 2.2 | | 1.732 | | top |
 | least super-source-follower phase margin (deg) | at least 45 | | 78.4 / 78.1 / 80.2 | | ssf_loop |
 | the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | | 81.3 / 81.6 / 81.5 | | cell_loop |
 | least CMFB phase margin (deg) | at least 45 | | 59.4 / 55.2 / 57.8 | | cmfb_loop |
-| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150; project's target 120 | 111.1 | 111.2 | | trim |
-| replica-to-filter gm mismatch, sigma of 30 samples (%) | at most 1.667 | 0.44 | 0.51 | | gm_match |
-| comparator offset of the threshold, sigma of 30 samples (%) | at most 1.667 | | 0.40 | | comparator |
-| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | | 3.82 | | goal |
-| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.41 / 0.36 / 0.48 | | 0.45 / 0.37 / 0.56 | model |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150; project's target 120 | 111.1 | 111.1 | | trim |
+| replica-to-filter gm mismatch, sigma of 30 samples (%) | at most 1.667 | 0.44 | 0.41 | | gm_match |
+| comparator offset of the threshold, sigma of 30 samples (%) | at most 1.667 | | 0.53 | | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | | 3.86 | | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.41 / 0.36 / 0.48 | | 0.44 / 0.37 / 0.56 | model |
 | smallest cut-off step of the trim sweep (%) | at least 0.1 | 1.42 / 1.42 / 1.44 | | 1.42 / 1.41 / 1.42 | model |
-| largest cut-off step of the trim sweep (%) | at most 2.5 | 2.43 / 2.41 / 2.45 | | 2.44 / 2.43 / 2.47 | model |
-| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 60.09 / 59.96 / 59.84 | | 60.09 / 59.95 / 59.84 | model |
-| least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | 29.2 / 10.0 / 6.8 | | saturation |
+| largest cut-off step of the trim sweep (%) | at most 2.5 | 2.43 / 2.41 / 2.45 | | 2.44 / 2.42 / 2.47 | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 | 60.09 / 59.96 / 59.84 | | 60.09 / 59.96 / 59.85 | model |
+| least saturation margin in the signal path (mV, the project's own row) | at least 0, 50 at tt | | 29.2 / 10.0 / 6.6 | | saturation |
 
 The modes have rows of the project's own, all on the extracted gm_cell in the same run:
 
 | figure | limit | extracted | bench |
 |---|---|---|---|
-| supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | PDCURRENT | powerdown |
-| wake-up after 20 us of power-down (us) | at most 5 | WAKEUP | top |
-| 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | CUT2 | trim |
-| attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | ATT8 | trim |
-| HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | HD32 | trim |
-| cut-off error after a change of bw with the code held (%) | at most 5 | MODECHANGE | trim |
-| 2 MHz cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | GOAL2 | goal |
+| supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | 0.41 | powerdown |
+| wake-up after 20 us of power-down (us) | at most 5 | 2.39 / 1.90 / 2.78 | top |
+| 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | 2.008 / 1.946 / 1.994 | trim |
+| attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | 37.1 / 37.6 / 37.5 | trim |
+| HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | -59.9 / -56.5 / -68.9 | trim |
+| cut-off error after a change of bw with the code held (%) | at most 5 | 0.54 / 2.71 / 0.55 | trim |
+| 2 MHz cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | 4.73 | goal |
 
 In the schematic column the model rows use a model fitted to the schematic cell. The logic and its
 flow are judged once, on the RTL and the routed design:
@@ -77,8 +77,8 @@ flow are judged once, on the RTL and the routed design:
 | sequence failures | 0 | 0 | logic (Icarus) |
 | unknown outputs after reset | 0 | 0 | logic (Icarus) |
 | route violations | 0 | 0 | flow (OpenROAD) |
-| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | SETUPSLACK | flow |
-| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | HOLDSLACK | flow |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.733 | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.1385 | flow |
 
 The six planted faults are caught: the half-size CMFB sense capacitors by cmfb_phase_margin, the
 bit-1 trim branch of three units by trim_step (and trim_monotonic), the open capacitor bottom plates
@@ -86,16 +86,22 @@ by LVS, the 15-period integration window by logic_bench, the bias block without 
 powerdown_current, and the output node's bw switches on the wrong polarity by cutoff_2mhz. The project's own saturation row is
 met at tt, slow and fast; its 50 mV target at tt (saturation_typical, 29.2 mV) and the crossing of
 slow silicon and 105 C (-13.3 mV) are open (doc/notes/headroom.md), and so is the stretch row on
-dynamic range, reached at tt and missed by 0.05 and 0.16 dB at slow and fast (doc/notes/noise.md).
+dynamic range, reached at tt and missed by 0.04 and 0.15 dB at slow and fast (doc/notes/noise.md).
 The schematic filter now finds its operating point at slow, where the first cut's found none at code 25 (doc/notes/schematic_op.md). The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V)
 are in doc/notes/crossings.md. Every open item stands in `signoff/pending`.
 
 The second cut of gm_cell (doc/design_review.rst, fourth review) lowered the input noise at slow and
-105 C from 136.3 to 111.2 uVrms with longer sinks and a larger PMOS unit on the gate buses, placed
+105 C from 136.3 to 111.1 uVrms with longer sinks and a larger PMOS unit on the gate buses, placed
 vcm by a replica at a higher density, and brought every signal-path device into saturation at tt,
 slow and fast. Its cost is a larger excess phase, which Cr's re-centring absorbs
 (doc/notes/excess_phase.md, doc/notes/cr_centre.md). The cut-off drifts by about 0.025% a degree
 once calibrated (datasheet, "Cut-off drift after calibration").
+
+The modes (doc/design_review.rst, fifth review) add a power-down that keeps the code (pin pd,
+doc/notes/powerdown.md), a 2 MHz bandwidth from the same calibration (pin bw,
+doc/notes/bandwidth.md) and two-flop synchronisers on rst_n and pd, so the reset may be released at
+any phase of the clock (doc/notes/logic_modes.md). The mode changes run on the whole circuit are in
+doc/notes/modes.md.
 
 gm_cell is 147.3 um by 385.6 um, clean in the kit's KLayout deck, in Magic's full rules and in the
 project's LU.b and wide-metal checks, and matched by LVS (doc/notes/layout.md). The datasheet is
@@ -172,13 +178,16 @@ the stack margins from the gm/ID tables.
 bench alone.
 
 .ci/run installs what it uses, builds everything from source with an empty HOME, runs `make check`
-and prints signoff/pending. Its last run on a clean clone, of commit d31560c on 8 cores, took
-22.9 minutes: 408 passed and 3 listed misses (expected failures) in the project's tests, SIGNOFF PASS
-for gm_cell (with its layout fault caught by LVS), SIGNOFF OPEN for modilp with every failure an open
-item of signoff/pending (saturation_typical; the stretch row on dynamic range is printed as missed),
-its three planted faults caught, the goal at 3.82%, and 0 violations of LU.b and the wide-metal
-spacing from `make layout-rules`. An earlier clean-clone run of ce3132b failed in the project's tests,
-because tests/test_layout_script.py still read the first cut's M2 size; d31560c corrects the test.
+and prints signoff/pending. `make check` runs the two sign-off configurations side by side. Its last
+run on a clean clone, of commit CIFINAL on 8 cores, took CITIME minutes: CITESTS passed and 3 listed
+misses (expected failures) in the project's tests, SIGNOFF PASS for gm_cell (with its layout fault
+caught by LVS), SIGNOFF OPEN for modilp with every failure an open item of signoff/pending
+(saturation_typical; the stretch row on dynamic range is printed as missed), its five planted faults
+caught, the goals at 3.86% (1 MHz) and 4.73% (2 MHz), and 0 violations of LU.b and the wide-metal
+spacing from `make layout-rules`. The clean-clone runs of 79b2169 and 0cf4a42 were green but took 29.9
+and 27.1 minutes, over the project's 25; the planted faults took 617 and 520 s of them. The benches
+now run their independent ngspice runs in threads, and the trim bench calibrates once for both
+modes.
 
 ## Release
 

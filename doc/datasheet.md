@@ -142,46 +142,46 @@ from the extracted cell at the same corner. The corners are tt (1.2 V, 27 C), sl
 
 | figure | limit | tt / slow / fast | from | bench of the run |
 |---|---|---|---|---|
-| cut-off after calibration (MHz) | 0.95 to 1.05 | 1.005 / 0.981 / 0.995 | extracted gm_cell | trim |
-| the same, calibration sources at the limit of the pin table (MHz) | 0.95 to 1.05 | 1.005 / 0.996 / 1.017 | extracted gm_cell | trim |
+| cut-off after calibration (MHz) | 0.95 to 1.05 | 1.0054 / 0.9816 / 0.9945 | extracted gm_cell | trim |
+| the same, calibration sources at the limit of the pin table (MHz) | 0.95 to 1.05 | 1.0054 / 0.9969 / 1.0170 | extracted gm_cell | trim |
 | attenuation at 4 MHz below the passband gain (dB) | at least 30 | 36.3 / 36.8 / 36.6 | extracted gm_cell | trim |
-| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 (project target 120) | 111.2 | extracted gm_cell | trim |
+| input noise, 10 kHz to 1 MHz, slow at 105 C, .noise estimate (uVrms) | at most 150 (project target 120) | 111.1 | extracted gm_cell | trim |
 | settled code | 1 to 30 | 14 / 23 / 4 | extracted gm_cell, other blocks schematic | top |
-| HD3, 300 mVpp differential at 200 kHz (dBc) | at most -40 (stretch -50) | -58.6 / -57.4 / -74.6 | extracted gm_cell, other blocks schematic | top |
+| HD3, 300 mVpp differential at 200 kHz (dBc) | at most -40 (stretch -50) | -58.7 / -57.4 / -75.4 | extracted gm_cell, other blocks schematic | top |
 | tone gain at 200 kHz after calibration (dB) | within 0.5 at tt, within 1 | -0.15 / -0.15 / -0.17 | extracted gm_cell, other blocks schematic | top |
 | code held after done | 1 | 1 / 1 / 1 | extracted gm_cell, other blocks schematic | top |
-| start-up of every common-mode node to within 20 mV (us) | at most 5 | 2.45 / 2.50 / 2.81 | extracted gm_cell, other blocks schematic | top |
-| supply current, whole circuit (mA) | at most 2.5 at tt | 1.733 | extracted gm_cell, other blocks schematic | top |
+| start-up of every common-mode node to within 20 mV (us) | at most 5 | 2.46 / 2.50 / 2.82 | extracted gm_cell, other blocks schematic | top |
+| supply current, whole circuit (mA) | at most 2.5 at tt | 1.732 | extracted gm_cell, other blocks schematic | top |
 | least super-source-follower phase margin (deg) | at least 45 | 78.4 / 78.1 / 80.2 | extracted gm_cell | ssf_loop |
 | the same, one drawn gm_cell loaded by its next stage (deg) | at least 45 | 81.3 / 81.6 / 81.5 | extracted gm_cell | cell_loop (gm_cell configuration) |
 | least CMFB phase margin (deg) | at least 45 | 59.4 / 55.2 / 57.8 | extracted gm_cell | cmfb_loop |
-| replica-to-filter gm mismatch, sigma of 30 samples at tt (%) | at most 1.667 | 0.51 | extracted gm_cell, other blocks schematic | gm_match |
-| comparator offset over the threshold, sigma of 30 samples at tt (%) | at most 1.667 | 0.40 | schematic | comparator |
-| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | 3.82 | from the two rows above | goal |
-| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.45 / 0.37 / 0.56 | model against extracted gm_cell | model |
+| replica-to-filter gm mismatch, sigma of 30 samples at tt (%) | at most 1.667 | 0.41 | extracted gm_cell, other blocks schematic | gm_match |
+| comparator offset over the threshold, sigma of 30 samples at tt (%) | at most 1.667 | 0.53 | schematic | comparator |
+| cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | 3.86 | from the two rows above | goal |
+| model cut-off against the transistors, worst of codes 0, 16, 31 (%) | at most 3 | 0.44 / 0.37 / 0.56 | model against extracted gm_cell | model |
 | smallest cut-off step over the 32 codes (%) | at least 0.1 | 1.42 / 1.41 / 1.42 | model | model |
-| largest cut-off step over the 32 codes (%) | at most 2.5 | 2.44 / 2.43 / 2.47 | model | model |
-| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 (missed at slow and fast) | 60.09 / 59.95 / 59.84 | model | model |
+| largest cut-off step over the 32 codes (%) | at most 2.5 | 2.44 / 2.42 / 2.47 | model | model |
+| dynamic range, 300 mVpp over 10 kHz to 1 MHz noise (dB) | stretch, at least 60 (missed at slow and fast) | 60.09 / 59.96 / 59.85 | model | model |
 | HD3 at 300 mVpp, 200 kHz, code nearest 1 MHz (dBc) | at most -40 | -57.2 / -56.3 / -73.8 | model | `make model-spectra` |
-| least saturation margin in the signal path (mV, project's own row) | at least 0, 50 at tt (missed) | 29.2 / 10.0 / 6.8 | extracted gm_cell | saturation |
+| least saturation margin in the signal path (mV, project's own row) | at least 0, 50 at tt (missed) | 29.2 / 10.0 / 6.6 | extracted gm_cell | saturation |
 | sequence failures of sar | 0 | 0 | RTL in Icarus | logic |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
 | route violations of sar | 0 | 0 | routed sar | flow |
-| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | SETUPSLACK | routed sar | flow |
-| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | HOLDSLACK | routed sar | flow |
+| setup slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.733 | routed sar | flow |
+| hold slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.1385 | routed sar | flow |
 
 The rows of the modes are the project's own.
 
 | figure | limit | tt / slow / fast | from | bench of the run |
 |---|---|---|---|---|
-| supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | PDCURRENT | extracted gm_cell, other blocks schematic | powerdown |
-| wake-up after 20 us of power-down (us) | at most 5 | WAKEUP | extracted gm_cell, other blocks schematic | top |
-| 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | CUT2 | extracted gm_cell | trim |
-| attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | ATT8 | extracted gm_cell | trim |
-| HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | HD32 | extracted gm_cell | trim |
-| cut-off error after bw changes with the code held, worse direction (%) | at most 5 | MODECHANGE | extracted gm_cell | trim |
-| input noise in 2 MHz mode, 10 kHz to 2 MHz (uVrms) | printed | NOISE2 | extracted gm_cell | trim |
-| 2 MHz cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | GOAL2 | from the rows above | goal |
+| supply current in power-down, less the iref pin's current (uA) | at most 1 at tt | 0.41 | extracted gm_cell, other blocks schematic | powerdown |
+| wake-up after 20 us of power-down (us) | at most 5 | 2.39 / 1.90 / 2.78 | extracted gm_cell, other blocks schematic | top |
+| 2 MHz cut-off after calibration (MHz) | 1.90 to 2.10 | 2.008 / 1.946 / 1.994 | extracted gm_cell | trim |
+| attenuation at 8 MHz in 2 MHz mode (dB) | at least 30 | 37.1 / 37.6 / 37.5 | extracted gm_cell | trim |
+| HD3 in 2 MHz mode, 300 mVpp at 400 kHz (dBc) | at most -40 | -59.9 / -56.5 / -68.9 | extracted gm_cell | trim |
+| cut-off error after bw changes with the code held, worse direction (%) | at most 5 | 0.54 / 2.71 / 0.55 | extracted gm_cell | trim |
+| input noise in 2 MHz mode, 10 kHz to 2 MHz (uVrms) | printed | 131.5 / 132.8 / 136.4 | extracted gm_cell | trim |
+| 2 MHz cut-off error with 3 sigma of mismatch (goal, %) | at most 5 | 4.73 | from the rows above | goal |
 
 The "from" column says what was simulated: the extracted gm_cell alone or in the filter with its
 kit passives; the extracted gm_cell inside a circuit whose bias block, comparator and logic drivers
@@ -338,8 +338,8 @@ tone's extremes at tt, slow and fast, but the least margin at tt is 29.2 mV agai
 own 50 mV target, and at slow silicon and 105 C the nmos output cascodes and the X sinks leave
 saturation by 13 mV at the tone's extremes (saturation bench, doc/notes/headroom.md,
 doc/notes/crossings.md). The filter's HD3 meets its row with more than 13 dB to spare over the
-corners and crossings all the same. The dynamic range on the model is 60.1 dB at tt and 59.95 and
-59.84 dB at slow and fast, against the stretch row's 60 dB (doc/notes/noise.md). The largest
+corners and crossings all the same. The dynamic range on the model is 60.1 dB at tt and 59.96 and
+59.85 dB at slow and fast, against the stretch row's 60 dB (doc/notes/noise.md). The largest
 cut-off step of the trim sweep lies 0.03 points under the 2.5% row at fast (doc/notes/trim_step.md).
 The cut-off drifts by about 0.025% a degree after calibration (Cut-off drift after calibration).
 The supply current in power-down rises to 13 uA at fast and 105 C, all of it leakage of the wide
@@ -352,14 +352,18 @@ bias block, the comparator and the drivers are simulated on their schematics.
 
 | figures | run | commit | date |
 |---|---|---|---|
-| specification table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | d31560c | 2026-12-25 |
-| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=d31560c` on that run | d31560c | 2026-12-25 |
+| specification table, modes table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | CIFINAL | 2026-12-25 |
+| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=CIFINAL` on that run | CIFINAL | 2026-12-25 |
+| power-down levels, power-down at fast, wake-up after 100 us, mode changes | `signoff sim` of the power-down and top benches, `make modes` (doc/notes/powerdown.md, doc/notes/modes.md) | 0cf4a42 | 2026-12-25 |
+| 2 MHz sizing, switch resistance, bw toggle | trim bench and one-off decks (doc/notes/bandwidth.md) | 7fce5e5 | 2026-12-25 |
 | cut-off against code, long spectra, model HD3 | `make model-sweep`, `make model-spectra` (doc/model_records.md) | 2b7b31c | 2026-12-25 |
 | drift after calibration | `make drift` | 2b7b31c | 2026-12-25 |
 | schematic figures quoted beside the extracted ones (README) | `signoff sim signoff/modilp.toml trim model gm_match --schematic` | 2b7b31c | 2026-12-25 |
-| flow details (cell count, area, path slacks) | `make flow` (doc/flow.md) | d515f6c | 2026-12-24 |
+| flow details (cell count, area, path slacks) | `make flow` (doc/flow.md) | 6179048 | 2026-12-25 |
 | layout of gm_cell | `make layout-png` on build/gds/gm_cell.gds (doc/notes/layout.md) | 2b7b31c | 2026-12-25 |
 
-Commit 2b7b31c holds the same cells/, circuit/, layout/, benches/ and veriloga/ as d31560c, which
-differs from it only in documents and one test of the layout script. d515f6c holds the same rtl/ and flow settings, and the whole run
-of d31560c gives the same route violations and slacks.
+Commit 2b7b31c holds the second cut of gm_cell as drawn today, before the mode devices were added
+to the bias block, the filter and the comparator. The mode devices move the 1 MHz cut-off by -0.01
+to +0.06% (doc/notes/bandwidth.md), so the drift table and the model records of 2b7b31c were not
+run again. 6179048 holds the same rtl/ and flow settings as CIFINAL, whose whole run gives the same
+route violations and slacks.

@@ -105,8 +105,10 @@ only the filter, so a calibration with bw high runs the same circuit; the trim b
 once and gives both modes that code, which saves one calibration transient a corner in the sign-off
 run. The mode change is the worse of the 2 MHz cut-off at the 1 MHz code against
 2 MHz and the 1 MHz cut-off at the 2 MHz code against 1 MHz. The goal, the 2 MHz cut-off error plus 3
-sigma of gm mismatch and comparator offset, is 2.70 + 3 x (0.51² + 0.40²)^0.5 = 4.65%, with the sigmas
-of the whole sign-off run named in the README.
+sigma of gm mismatch and comparator offset, is 2.71 + 3 x (0.41² + 0.53²)^0.5 = 4.73% in the whole
+sign-off run named in the README. With the sigmas of the run before the mode devices were added
+(0.51% and 0.40%) it was 4.65%; the 30 fixed-seed samples of the circuit with the mode devices and the
+comparator's power-down switch gave 0.41% and 0.53%, and why each moved was not traced.
 
 ## Mode change
 
