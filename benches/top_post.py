@@ -45,6 +45,16 @@ def pd_edges(t, pd, vdd, t_done):
     return rise, fall
 
 
+def tone_window(t, pd, vdd, t_done):
+    """(mask of the tone window, its end, pd's fall): the CYCLES tone cycles that end just before pd rises."""
+    rise, fall = pd_edges(t, pd, vdd, t_done)
+    end = rise - EDGE_GUARD
+    if end - CYCLES / TONE < t_done + GUARD:
+        raise MeasureError(f"the {CYCLES} tone cycles before pd start {(end - CYCLES / TONE - t_done) * 1e6:.2f} us "
+                           f"after done, less than {GUARD * 1e6:.1f} us")
+    return (t >= end - CYCLES / TONE - EDGE_GUARD) & (t <= end), end, fall
+
+
 def wake_up(t, v, window, fall):
     """(tone, common mode, slowest common mode) times from pd's fall back to the levels of `window`."""
     vout = v["v(outp)"] - v["v(outn)"]
@@ -69,12 +79,7 @@ def figures(t, v, vdd):
         raise MeasureError("done never rose, so there is no hold window for the tone")
     found["t_done_us"] = t_done * 1e6
 
-    rise, fall = pd_edges(t, v["v(pd)"], vdd, t_done)
-    end = rise - EDGE_GUARD
-    window = (t >= end - CYCLES / TONE - EDGE_GUARD) & (t <= end)
-    if end - CYCLES / TONE < t_done + GUARD:
-        raise MeasureError(f"the {CYCLES} tone cycles before pd start {(end - CYCLES / TONE - t_done) * 1e6:.2f} us "
-                           f"after done, less than {GUARD * 1e6:.1f} us")
+    window, end, fall = tone_window(t, v["v(pd)"], vdd, t_done)
     vin = v["v(inp)"] - v["v(inn)"]
     vout = v["v(outp)"] - v["v(outn)"]
     found["tone_gain_db"] = gain_db(t[window], vin[window], vout[window], TONE, CYCLES)

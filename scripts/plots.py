@@ -260,10 +260,7 @@ def spectrum(run, commit):
     code, _, done = held(t[after], bits, waves["v(done)"][after], vdd, top_post.SETTLE)
     if not np.isfinite(done):
         raise MeasureError("done never rose, so there is no hold window for the tone")
-    window = t >= t[-1] - top_post.CYCLES / top_post.TONE
-    if t[window][0] < done + top_post.GUARD:
-        raise MeasureError(f"the last {top_post.CYCLES} tone cycles start {(t[window][0] - done) * 1e6:.2f} us "
-                           f"after done, less than {top_post.GUARD * 1e6:.1f} us")
+    window, _, _ = top_post.tone_window(t, waves["v(pd)"], vdd, done)
 
     t = t[window]
     vin = (waves["v(inp)"] - waves["v(inn)"])[window]

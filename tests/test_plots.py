@@ -70,7 +70,7 @@ def calibration_record(windows=5):
 
 
 def top_record(third_dbc=-50.0):
-    t = np.arange(0, 21e-6 + 1e-12, 10e-9)
+    t = np.arange(0, 28.5e-6 + 1e-12, 10e-9)
     phase = 2 * np.pi * top_post.TONE * t
     vin = 0.15 * np.sin(phase)
     vout = 0.9 * 0.15 * (np.sin(phase) + 10 ** (third_dbc / 20) * np.sin(3 * phase))
@@ -81,6 +81,8 @@ def top_record(third_dbc=-50.0):
     waves["v(inp)"], waves["v(inn)"] = 0.6 + vin / 2, 0.6 - vin / 2
     waves["v(outp)"], waves["v(outn)"] = 0.6 + vout / 2, 0.6 - vout / 2
     waves["i(v.xsupply.vsup)"] = np.full(t.size, -1.5e-3)
+    # pd high from 21 to 23 us, the tone window the two cycles before it
+    waves["v(pd)"] = np.where((t >= 21e-6) & (t < 23e-6), VDD, 0.0)
     return t, [waves[name] for name in top_post.VECTORS]
 
 

@@ -179,7 +179,7 @@ bench alone.
 
 .ci/run installs what it uses, builds everything from source with an empty HOME, runs `make check`
 and prints signoff/pending. `make check` runs the two sign-off configurations side by side. Its last
-run on a clean clone, of commit CIFINAL on 8 cores, took CITIME minutes: CITESTS passed and 3 listed
+run on a clean clone, of commit 4247a70 on 8 cores, took 22.4 minutes: 460 passed and 3 listed
 misses (expected failures) in the project's tests, SIGNOFF PASS for gm_cell (with its layout fault
 caught by LVS), SIGNOFF OPEN for modilp with every failure an open item of signoff/pending
 (saturation_typical; the stretch row on dynamic range is printed as missed), its five planted faults

@@ -1,0 +1,13 @@
+# Time of the clean-clone run
+
+The modes added a power-down bench, a longer top bench, the 2 MHz runs of the trim bench and two
+planted faults, and the clean-clone run of .ci/run went over the project's 25 minutes on 8 cores.
+
+| commit | minutes | what went wrong | fix |
+|---|---|---|---|
+| 79b2169 | 29.9 | a wake-up bench of its own repeated the calibration at every corner, and the machine also carried other runs | the wake-up moved into the top bench after its tone window, and the power-down current into a bench of 18 s |
+| 0cf4a42 | 27.1 | the planted faults took 520 s: each fault's bench ran longer than it does alone, the trim bench of the bw fault at three corners most of all | the trim bench calibrates once for both modes and runs its independent ngspice runs in threads, the loop benches run their two codes in threads and the model bench its transistor runs beside the model sweep; `make check` runs the two configurations side by side |
+| 7c10bbc | not finished | with the two configurations side by side every core was loaded, and the cell-loop bench's supply-ramp run at fast passed its 5-minute time-out, so gm_cell failed | the time-outs of the benches' runs were raised to 20 minutes, as guards against a hung run rather than limits |
+
+The threads do not lower the CPU time of the sign-off run; they fill the cores that a bench with one
+run at a time leaves idle, which is the case while the planted faults run.
