@@ -154,7 +154,7 @@ every failure is an open item in `signoff/pending`.
 `make sim` builds what the top bench reads (the venv, the logic library, the Verilog-A model, and
 gm_cell's layout, Magic's extraction and the merged netlist) and runs the whole circuit at the
 typical corner, printing its figures (`make sim CORNER=slow` for another corner). In a fresh clone
-with an empty HOME it ran through in 7.3 minutes (commit d31560c); tests/test_make_sim.py checks that a fresh
+with an empty HOME it ran through in 7.7 minutes (commit 30f85cd); tests/test_make_sim.py checks that a fresh
 clone's `make -n sim` builds the extraction before the top bench. `make check` runs the project's tests, builds
 build/gds/gm_cell.gds (`make layout`), runs Magic's DRC on it (`make drc-magic`) and writes the
 merged extraction that signoff simulates (`make extracted`), then runs `signoff run` on every
@@ -179,7 +179,7 @@ bench alone.
 
 .ci/run installs what it uses, builds everything from source with an empty HOME, runs `make check`
 and prints signoff/pending. `make check` runs the two sign-off configurations side by side. Its last
-run on a clean clone, of commit 4247a70 on 8 cores, took 22.4 minutes: 460 passed and 3 listed
+run on a clean clone, of commit 30f85cd on 8 cores, took 19.2 minutes: 460 passed and 3 listed
 misses (expected failures) in the project's tests, SIGNOFF PASS for gm_cell (with its layout fault
 caught by LVS), SIGNOFF OPEN for modilp with every failure an open item of signoff/pending
 (saturation_typical; the stretch row on dynamic range is printed as missed), its five planted faults
@@ -187,7 +187,8 @@ caught, the goals at 3.86% (1 MHz) and 4.73% (2 MHz), and 0 violations of LU.b a
 spacing from `make layout-rules`. The clean-clone runs of 79b2169 and 0cf4a42 were green but took 29.9
 and 27.1 minutes, over the project's 25; the planted faults took 617 and 520 s of them. The benches
 now run their independent ngspice runs in threads, and the trim bench calibrates once for both
-modes.
+modes; the run of 4247a70, with the same circuits and bench decks as 30f85cd, took 22.4 minutes
+(doc/notes/ci_time.md).
 
 ## Release
 

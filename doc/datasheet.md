@@ -352,8 +352,8 @@ bias block, the comparator and the drivers are simulated on their schematics.
 
 | figures | run | commit | date |
 |---|---|---|---|
-| specification table, modes table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | 4247a70 | 2026-12-25 |
-| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=4247a70` on that run | 4247a70 | 2026-12-25 |
+| specification table, modes table, model table | `signoff run signoff/modilp.toml` and `signoff run signoff/gm_cell.toml` in the clean-clone CI run (`make check` from .ci/run, empty HOME) | 30f85cd | 2026-12-25 |
+| plots of response, calibration, spectrum and noise | `make plots RUN=build/signoff/modilp COMMIT=30f85cd` on that run | 30f85cd | 2026-12-25 |
 | power-down levels, power-down at fast, wake-up after 100 us, mode changes | `signoff sim` of the power-down and top benches, `make modes` (doc/notes/powerdown.md, doc/notes/modes.md) | 0cf4a42 | 2026-12-25 |
 | 2 MHz sizing, switch resistance, bw toggle | trim bench and one-off decks (doc/notes/bandwidth.md) | 7fce5e5 | 2026-12-25 |
 | cut-off against code, long spectra, model HD3 | `make model-sweep`, `make model-spectra` (doc/model_records.md) | 2b7b31c | 2026-12-25 |
@@ -365,5 +365,5 @@ bias block, the comparator and the drivers are simulated on their schematics.
 Commit 2b7b31c holds the second cut of gm_cell as drawn today, before the mode devices were added
 to the bias block, the filter and the comparator. The mode devices move the 1 MHz cut-off by -0.01
 to +0.06% (doc/notes/bandwidth.md), so the drift table and the model records of 2b7b31c were not
-run again. 6179048 holds the same rtl/ and flow settings as 4247a70, whose whole run gives the same
+run again. 6179048 holds the same rtl/ and flow settings as 30f85cd, whose whole run gives the same
 route violations and slacks.

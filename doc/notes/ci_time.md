@@ -9,5 +9,9 @@ planted faults, and the clean-clone run of .ci/run went over the project's 25 mi
 | 0cf4a42 | 27.1 | the planted faults took 520 s: each fault's bench ran longer than it does alone, the trim bench of the bw fault at three corners most of all | the trim bench calibrates once for both modes and runs its independent ngspice runs in threads, the loop benches run their two codes in threads and the model bench its transistor runs beside the model sweep; `make check` runs the two configurations side by side |
 | 7c10bbc | not finished | with the two configurations side by side every core was loaded, and the cell-loop bench's supply-ramp run at fast passed its 5-minute time-out, so gm_cell failed | the time-outs of the benches' runs were raised to 20 minutes, as guards against a hung run rather than limits |
 
+With those fixes the run of 4247a70 took 22.4 minutes, and that of 30f85cd, which adds the top
+bench's tone window as a function that the datasheet plots share, and documents, 19.2 minutes (tests 82 s, modilp's benches 688 s and its
+planted faults 342 s, with gm_cell's run beside them).
+
 The threads do not lower the CPU time of the sign-off run; they fill the cores that a bench with one
 run at a time leaves idle, which is the case while the planted faults run.
