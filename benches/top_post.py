@@ -55,16 +55,19 @@ def tone_window(t, pd, vdd, t_done):
     return (t >= end - CYCLES / TONE - EDGE_GUARD) & (t <= end), end, fall
 
 
-def wake_up(t, v, window, fall):
-    """(tone, common mode, slowest common mode) times from pd's fall back to the levels of `window`."""
-    vout = v["v(outp)"] - v["v(outn)"]
-    tone, _ = tone_recovery(t, vout, TONE, window, fall, GAIN_BAND_DB)
-    common = {
-        "vcm": v["v(vcm)"],
+def node_common_modes(v):
+    return {
         "node1": (v["v(xdut.xfilter.v1p)"] + v["v(xdut.xfilter.v1n)"]) / 2,
         "node2": (v["v(xdut.xfilter.v2p)"] + v["v(xdut.xfilter.v2n)"]) / 2,
         "node3": (v["v(outp)"] + v["v(outn)"]) / 2,
     }
+
+
+def wake_up(t, v, window, fall):
+    """(tone, common mode, slowest common mode) times from pd's fall back to the levels of `window`."""
+    vout = v["v(outp)"] - v["v(outn)"]
+    tone, _ = tone_recovery(t, vout, TONE, window, fall, GAIN_BAND_DB)
+    common = {"vcm": v["v(vcm)"], **node_common_modes(v)}
     levels = held_levels(t, common, window)
     settled, slowest = settle_time(t, common, COMMON_BAND, fall, final=levels)
     return tone, settled, slowest
@@ -101,9 +104,7 @@ def figures(t, v, vdd):
     common = {
         "vcm": v["v(vcm)"],
         "vcmr": v["v(xdut.vcmr)"],
-        "node1": (v["v(xdut.xfilter.v1p)"] + v["v(xdut.xfilter.v1n)"]) / 2,
-        "node2": (v["v(xdut.xfilter.v2p)"] + v["v(xdut.xfilter.v2n)"]) / 2,
-        "node3": (v["v(outp)"] + v["v(outn)"]) / 2,
+        **node_common_modes(v),
         "replica": (v["v(xdut.xcal.intp)"] + v["v(xdut.xcal.intn)"]) / 2,
         "threshold": v["v(xdut.xcal.xreplica.cmth)"],
     }

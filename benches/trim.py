@@ -3,7 +3,6 @@ import os
 import re
 import resource
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -89,11 +88,9 @@ def level(folder, name):
     text = source.read_text()
     if "$ROOT" not in text:
         return source
-    # written aside and renamed, since runs in parallel threads include the same copy
+    # runs in parallel threads include the same copy
     copy = folder / f"{name}.spice"
-    aside = folder / f"{name}.spice.{threading.get_ident()}"
-    aside.write_text(text.replace("$ROOT", str(ROOT)))
-    os.replace(aside, copy)
+    kit.replace_file(copy, text.replace("$ROOT", str(ROOT)))
     return copy
 
 
@@ -115,7 +112,7 @@ def calibration_deck(header, netlist, folder, name="calibration", reference=1e3,
     saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
     return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources
 {includes(cells)}
-{modes(False)}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
+{loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
 * ib1 to ib6 feed the filter, which this run leaves out
 
 xcal vdd 0 refp refn thp thn vcm vcmr ib7 ib8 clk rst_n sleep sleep_n
@@ -519,10 +516,9 @@ def main():
 
             # 2 MHz mode at the calibrated code. The calibration deck leaves the filter out, and bw reaches
             # the filter only, so a calibration with bw high would run the same circuit to the same code.
-            wide_code = code
             runs = {"narrow": pool.submit(respond, folder, header, netlist, code, vcm),
-                    "wide": pool.submit(respond, folder, header, netlist, wide_code, vcm, "filter_2mhz", wide=True),
-                    "tone": pool.submit(tone, folder, header, netlist, wide_code, vcm)}
+                    "wide": pool.submit(respond, folder, header, netlist, code, vcm, "filter_2mhz", wide=True),
+                    "tone": pool.submit(tone, folder, header, netlist, code, vcm)}
             if limit != code:
                 runs["limit"] = pool.submit(respond, folder, header, netlist, limit, vcm, "filter_limit", noise=False)
             results = {name: run.result() for name, run in runs.items()}
@@ -546,7 +542,7 @@ def main():
         found = results.get("limit", narrow)
         figures.append(f"fc_source_limit_mhz = {found['fc'] / 1e6:.4f}")
 
-        figures.append(f"code_2mhz = {wide_code}")
+        figures.append(f"code_2mhz = {code}")
         wide = results["wide"]
         figures.append(f"fc_2mhz_mhz = {wide['fc'] / 1e6:.4f}")
         figures.append(f"atten_8mhz_db = {wide['attenuation']:.2f}")

@@ -62,10 +62,16 @@ def spiceinit(folder):
     """
     lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7", "set numdgt=12"]
     lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi")) + sorted(MODELS_BUILT.glob("*.osdi"))]
-    # written aside and renamed, so that a run starting in another thread never reads it half written
-    aside = Path(folder) / f".spiceinit.{threading.get_ident()}"
-    aside.write_text("\n".join(lines) + "\n")
-    os.replace(aside, Path(folder) / ".spiceinit")
+    replace_file(Path(folder) / ".spiceinit", "\n".join(lines) + "\n")
+
+
+def replace_file(path, text):
+    """Write `path` aside and rename it into place, so that a run starting in another thread never reads
+    it half written."""
+    path = Path(path)
+    aside = path.with_name(f"{path.name}.{threading.get_ident()}")
+    aside.write_text(text)
+    os.replace(aside, path)
 
 
 # a failed operating point that turns into a transient one leaves latches undecided, so it fails too
