@@ -16,13 +16,15 @@ cpiref iref 0 2p
 .ends supply
 
 * floating reference and threshold, 20 pF a pin
+* threshold_scale moves the decision point, as a comparator offset would, for hand runs of the source limit
 .subckt calibration_pins refp refn thp thn params: reference_resistance=1k threshold_resistance=1k
++ threshold_scale=1
 vref refp_s refn_s 125m
 rrefp refp_s refp {reference_resistance}
 rrefn refn_s refn {reference_resistance}
 cprefp refp 0 20p
 cprefn refn 0 20p
-vth thp_s thn_s 396.6m
+vth thp_s thn_s {0.3966*threshold_scale}
 rthp thp_s thp {threshold_resistance}
 rthn thn_s thn {threshold_resistance}
 cpthp thp 0 20p

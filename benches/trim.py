@@ -106,10 +106,11 @@ def modes(wide):
     return f"{first} bw_level={{vdd}}\n{rest}"
 
 
-def calibration_deck(header, netlist, folder, name="calibration", reference=1e3, threshold=1e3):
+def calibration_deck(header, netlist, folder, name="calibration", reference=1e3, threshold=1e3, scale=1.0):
     cells = [header, netlist, ROOT / "cells" / "bias.spice", ROOT / "cells" / "strongarm.spice", STANDARD_CELLS,
              level(folder, "drivers"), level(folder, "replica"), level(folder, "calibration"), STIMULUS]
     saved = " ".join(f"v({node})" for node in CALIBRATION_NODES)
+    shifted = f" threshold_scale={scale:.6g}" if scale != 1 else ""
     return f"""MODILP trim bench: power-up calibration on transistors, {reference:g} and {threshold:g} Ohm sources
 {includes(cells)}
 {loops.MODES}xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm vcmr sleep sleep_n bias
@@ -119,7 +120,7 @@ xcal vdd 0 refp refn thp thn vcm vcmr ib7 ib8 clk rst_n sleep sleep_n
 + code4 code4_n code3 code3_n code2 code2_n code1 code1_n code0 code0_n done calibration
 
 xsupply vdd iref supply_ramp ramp={RAMP:.6g}
-xpins refp refn thp thn calibration_pins reference_resistance={reference:.6g} threshold_resistance={threshold:.6g}
+xpins refp refn thp thn calibration_pins reference_resistance={reference:.6g} threshold_resistance={threshold:.6g}{shifted}
 xlogic clk rst_n done logic_pins reset={RESET:.6g}
 
 * loads of the filter that this run leaves out
@@ -323,8 +324,9 @@ def rppd_instances():
     return names
 
 
-def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3):
-    deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance)
+def calibrate(folder, header, netlist, vdd, name="calibration", reference_resistance=1e3, threshold_resistance=1e3,
+              scale=1.0):
+    deck = calibration_deck(header, netlist, folder, name, reference_resistance, threshold_resistance, scale)
     kit.ngspice(deck, folder, name, minutes=20)
     t, waves = read_wrdata(folder / f"{name}.txt", [f"v({node})" for node in CALIBRATION_NODES])
 
@@ -486,8 +488,31 @@ def tone(folder, header, netlist, code, vcm, name="tone_2mhz"):
     return hd3_dbc(t[window], vout, TONE, TONE_CYCLES), gain_db(t[window], vin, vout, TONE, TONE_CYCLES)
 
 
+def sources(folder, header, netlist, vdd, reference, threshold, scale):
+    """(code, cut-off, first window's integral over the threshold) of one calibration with the given source
+    resistances and the threshold scaled. The first window runs at code 16 in every calibration, so the
+    ratio of two runs' last figures is the shift of the decision point between their sources."""
+    name = f"sources_{reference:g}_{threshold:g}_{scale:g}"
+    code, starts, ends, levels, vcm = calibrate(folder, header, netlist, vdd, f"calibration_{name}", reference,
+                                                threshold, scale)
+    fc = respond(folder, header, netlist, code, vcm, f"filter_{name}", noise=False)["fc"]
+    return code, fc, (ends[0] - starts[0]) / levels[0]
+
+
 def main():
     folder, header, netlist, vdd = loops.command_run("trim")
+    if sys.argv[1:2] == ["sources"]:
+        try:
+            reference, threshold, scale = (float(value) for value in sys.argv[2:])
+            code, fc, ratio = sources(folder, header, netlist, vdd, reference, threshold, scale)
+        except ValueError as error:
+            print(f"trim: sources needs two resistances and a threshold scale ({error})", file=sys.stderr)
+            return 1
+        except (RuntimeError, MeasureError, OSError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        print(f"code = {code}\nfc_mhz = {fc / 1e6:.4f}\nfirst_window_over_threshold = {ratio:.6f}")
+        return 0
     if sys.argv[1:2] == ["toggle"]:
         try:
             code, vcm = int(sys.argv[2]), float(sys.argv[3])

@@ -366,8 +366,9 @@ Fifth review
 ------------
 
 The pins and modes that a receiver team expects of a channel filter were reviewed against the
-second cut: findings 1 to 3 come from reading the datasheet and the logic, and F1, F2 and F5 from
-the review of the plan for power-down and the second bandwidth. Figures come from the runs in the
+second cut: findings 1 to 3 come from reading the datasheet and the logic, 4 from calibrations at
+the crossings with mismatch, and F1, F2 and F5 from the review of the plan for power-down and the
+second bandwidth. Figures come from the runs in the
 last column, on the extracted gm_cell.
 
 .. list-table::
@@ -407,6 +408,12 @@ last column, on the extracted gm_cell.
        corners and crossings.
      - cutoff_2mhz, attenuation_8mhz, hd3_2mhz, mode_change (trim bench at every corner); the
        2 MHz goal
+   * - 4
+     - slow silicon, 105 C: three sigma of mismatch in the decision point settles code 30,
+       1.0515 MHz, with any calibration sources.
+     - cut-off row missed at a crossing
+     - open; the replica's ramp droops most there
+     - trim bench's sources option; doc/notes/crossings.md
    * - F1
      - bw high with Cr halved: the search sets gm/Cr, so with half of Cr it looks for half the gm,
        every bit clears and the filter sits at 1.24 to 1.79 MHz, and back in 1 MHz mode that code

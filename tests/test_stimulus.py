@@ -57,9 +57,13 @@ meas tran bias_half find v(iref) at=1u"""
     assert found["bias_half"] == pytest.approx(0.049, rel=1e-3)
 
 
-def test_calibration_pins(tmp_path):
+@pytest.mark.parametrize("parameters, reference, threshold", [
+    ("reference_resistance=2k", 0.125 * 100 / 104, 0.3966 * 100 / 102),
+    ("threshold_scale=1.02", 0.125 * 50 / 51, 0.3966 * 1.02 * 50 / 51),
+])
+def test_calibration_pins(tmp_path, parameters, reference, threshold):
     # each pin tied through 50 kOhm to its common mode, as in the replica
-    circuit = """xpins refp refn thp thn calibration_pins reference_resistance=2k
+    circuit = f"""xpins refp refn thp thn calibration_pins {parameters}
 vcm cm 0 0.5
 rtrefp refp cm 50k
 rtrefn refn cm 50k
@@ -73,8 +77,8 @@ let reference_sum = v(refp) + v(refn)
 let threshold_sum = v(thp) + v(thn)
 print reference threshold reference_sum threshold_sum"""
     found = run(tmp_path, circuit, control)
-    assert found["reference"] == pytest.approx(0.125 * 100 / 104, rel=1e-6)
-    assert found["threshold"] == pytest.approx(0.3966 * 100 / 102, rel=1e-6)
+    assert found["reference"] == pytest.approx(reference, rel=1e-6)
+    assert found["threshold"] == pytest.approx(threshold, rel=1e-6)
     assert found["reference_sum"] == pytest.approx(1.0, abs=1e-9)
     assert found["threshold_sum"] == pytest.approx(1.0, abs=1e-9)
 

@@ -294,6 +294,40 @@ def test_failures(bench, capsys, fault, message):
     assert "fc_mhz" not in output.out
 
 
+def test_sources(bench, capsys, monkeypatch):
+    bench["calibration_sources_2000_1800_1.0201"] = calibration_waves(code=14)
+    bench["cutoffs"]["filter_sources_2000_1800_1.0201"] = 1.045e6
+    monkeypatch.setattr(sys, "argv", ["trim.py", "sources", "2000", "1800", "1.0201"])
+    assert trim.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["code"], found["fc_mhz"]) == (14, pytest.approx(1.045, abs=0.001))
+    # 390 mV a window over a 390 mV threshold, less the 1 ns by which the ramp starts after int_rst's crossing
+    assert found["first_window_over_threshold"] == pytest.approx((WINDOW - 1e-9) / WINDOW, abs=2e-5)
+    assert re.search(r"(?m)^xpins refp refn thp thn calibration_pins reference_resistance=2000 "
+                     r"threshold_resistance=1800 threshold_scale=1.0201$",
+                     bench["decks"]["calibration_sources_2000_1800_1.0201"])
+    levels = dict(re.findall(r"(?m)^vd(\d) d\d 0 (\S+)$", bench["decks"]["filter_sources_2000_1800_1.0201"]))
+    assert levels == {"4": "0", "3": "{vdd}", "2": "{vdd}", "1": "{vdd}", "0": "0"}
+    assert set(bench["decks"]) == {"calibration_sources_2000_1800_1.0201", "filter_sources_2000_1800_1.0201"}
+
+
+@pytest.mark.parametrize("arguments", [["2000", "1800"], ["2k", "1800", "1.02"], [], ["2000", "1800", "1.02", "1"]])
+def test_sources_arguments(bench, capsys, monkeypatch, arguments):
+    monkeypatch.setattr(sys, "argv", ["trim.py", "sources", *arguments])
+    assert trim.main() == 1
+    assert "sources needs two resistances and a threshold scale" in capsys.readouterr().err
+    assert not bench["decks"]
+
+
+def test_sources_crash(bench, capsys, monkeypatch):
+    bench["calibration_sources_1000_1000_0.98"] = None
+    monkeypatch.setattr(sys, "argv", ["trim.py", "sources", "1000", "1000", "0.98"])
+    assert trim.main() == 1
+    output = capsys.readouterr()
+    assert "Timestep too small" in output.err
+    assert "fc_mhz" not in output.out
+
+
 def test_missing_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
@@ -317,7 +351,7 @@ def test_calibration_deck(tmp_path):
     assert not any(re.match(r"c\w* clk ", line) for line in logic)
     pins = stimulus("calibration_pins")
     assert "vref refp_s refn_s 125m" in pins
-    assert "vth thp_s thn_s 396.6m" in pins
+    assert "vth thp_s thn_s {0.3966*threshold_scale}" in pins
 
 
 def stimulus(name):

@@ -100,8 +100,9 @@ there until pd falls, so a search cut by pd, or asked for by rst_n while pd is h
 powered replica. Before done pd must therefore stay high for at least two clock periods with the
 clock running. The supply current in power-down is 0.41 uA at tt and 13 uA at fast and 105 C, where
 it is the leakage of the wide cell devices. After pd falls the filter is back within 0.5 dB and every
-common mode within 20 mV in 2.4 us at tt (Specification, every corner); the wake-up grows with the
-time asleep up to about 8 us and stays there (doc/notes/modes.md).
+common mode within 20 mV in 2.4 us at tt (Specification, every corner). The wake-up grows with the
+time asleep over the first 8 us of power-down and is the same after longer power-downs (2.39 us at tt
+after 100 us, doc/notes/modes.md).
 
 ### Second bandwidth
 
@@ -274,7 +275,7 @@ Rt is 48.9 kOhm at the typical corner and 43.6 kOhm at least (best-case sheet re
 gate) also draw charge through the reference's source when a window starts and when the chopper
 swaps, which lowers the integrated reference by about 3 Cin R_ref / Tw (Tw = 500 ns). The
 calibration was centred with 1 kOhm sources, so a reference at 2 kOhm adds 0.014% to the shift
-above, and the sum stays under 0.5%. The means cancel whatever their size, so the 2 kOhm limit
+above, and the sum stays under 0.5% (0.445% at slow silicon and 105 C, doc/notes/crossings.md). The means cancel whatever their size, so the 2 kOhm limit
 is set by that charge and by sources that track within 10%, which meet the matching at 2 kOhm.
 
 The trim bench runs one more calibration at this limit, with 2 kOhm a pin on the reference and
@@ -341,6 +342,11 @@ doc/notes/crossings.md). The filter's HD3 meets its row with more than 13 dB to 
 corners and crossings all the same. The dynamic range on the model is 60.1 dB at tt and 59.96 and
 59.85 dB at slow and fast, against the stretch row's 60 dB (doc/notes/noise.md). The largest
 cut-off step of the trim sweep lies 0.03 points under the 2.5% row at fast (doc/notes/trim_step.md).
+At slow silicon and 105 C a calibration with its decision point moved up by three sigma of the gm
+and comparator mismatch settles code 30 and 1.0515 MHz, over the 1.05 MHz limit, with sources at
+this datasheet's limit and with matched 1 kOhm sources alike, so no source limit holds that case
+(doc/notes/crossings.md). Every other corner and crossing holds with the sources at the limit and
+three sigma of mismatch either way.
 The cut-off drifts by about 0.025% a degree after calibration (Cut-off drift after calibration).
 The supply current in power-down rises to 13 uA at fast and 105 C, all of it leakage of the wide
 cell devices; only the tt figure has a limit. The wake-up is measured after 20 us of power-down in the
