@@ -13,5 +13,9 @@ With those fixes the run of 4247a70 took 22.4 minutes, and that of 30f85cd, whic
 bench's tone window as a function that the datasheet plots share, and documents, 19.2 minutes (tests 82 s, modilp's benches 688 s and its
 planted faults 342 s, with gm_cell's run beside them).
 
+The run of f282e7c took 26.3 minutes (tests 110 s, modilp's benches 928 s and its planted faults
+493 s). It runs the same benches as that of 30f85cd, with the mends of 3702b33 and a hand-run option
+of the trim bench that the sign-off run does not call; why each part took longer was not traced.
+
 The threads do not lower the CPU time of the sign-off run; they fill the cores that a bench with one
 run at a time leaves idle, which is the case while the planted faults run.
