@@ -504,11 +504,12 @@ def main():
     if sys.argv[1:2] == ["sources"]:
         try:
             reference, threshold, scale = (float(value) for value in sys.argv[2:])
-            code, fc, ratio = sources(folder, header, netlist, vdd, reference, threshold, scale)
         except ValueError as error:
             print(f"trim: sources needs two resistances and a threshold scale ({error})", file=sys.stderr)
             return 1
-        except (RuntimeError, MeasureError, OSError) as error:
+        try:
+            code, fc, ratio = sources(folder, header, netlist, vdd, reference, threshold, scale)
+        except (RuntimeError, MeasureError, OSError, ValueError) as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
         print(f"code = {code}\nfc_mhz = {fc / 1e6:.4f}\nfirst_window_over_threshold = {ratio:.6f}")
@@ -516,11 +517,12 @@ def main():
     if sys.argv[1:2] == ["toggle"]:
         try:
             code, vcm = int(sys.argv[2]), float(sys.argv[3])
-            found = toggle(folder, header, netlist, vdd, code, vcm)
         except (IndexError, ValueError) as error:
             print(f"trim: toggle needs a code and vcm ({error})", file=sys.stderr)
             return 1
-        except (RuntimeError, MeasureError, OSError) as error:
+        try:
+            found = toggle(folder, header, netlist, vdd, code, vcm)
+        except (RuntimeError, MeasureError, OSError, ValueError) as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
         print("\n".join(f"{name} = {value:.4g}" if not isinstance(value, str) else f"{name}: {value}"
