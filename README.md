@@ -90,7 +90,7 @@ dynamic range, reached at tt and missed by 0.04 and 0.15 dB at slow and fast (do
 The schematic filter now finds its operating point at slow, where the first cut's found none at code 25 (doc/notes/schematic_op.md). The runs at the crossings (slow silicon at 105 C, fast silicon at -40 C and 1.14 V)
 are in doc/notes/crossings.md. At slow silicon and 105 C, three sigma of mismatch moved into the
 calibration's decision point lands the cut-off at 1.0515 MHz, over its limit, whatever the
-calibration sources (open, doc/notes/crossings.md). Every open item stands in `signoff/pending`.
+calibration sources (trim bench's sources runs on the extracted gm_cell, open, doc/notes/crossings.md). Every open item stands in `signoff/pending`.
 
 The second cut of gm_cell (doc/design_review.rst, fourth review) lowered the input noise at slow and
 105 C from 136.3 to 111.1 uVrms with longer sinks and a larger PMOS unit on the gate buses, placed

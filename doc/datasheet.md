@@ -275,7 +275,7 @@ Rt is 48.9 kOhm at the typical corner and 43.6 kOhm at least (best-case sheet re
 gate) also draw charge through the reference's source when a window starts and when the chopper
 swaps, which lowers the integrated reference by about 3 Cin R_ref / Tw (Tw = 500 ns). The
 calibration was centred with 1 kOhm sources, so a reference at 2 kOhm adds 0.014% to the shift
-above, and the sum stays under 0.5% (0.445% at slow silicon and 105 C, doc/notes/crossings.md). The means cancel whatever their size, so the 2 kOhm limit
+above, and the sum stays under 0.5% (0.445% at slow silicon and 105 C in the trim bench's sources runs, extracted gm_cell, doc/notes/crossings.md). The means cancel whatever their size, so the 2 kOhm limit
 is set by that charge and by sources that track within 10%, which meet the matching at 2 kOhm.
 
 The trim bench runs one more calibration at this limit, with 2 kOhm a pin on the reference and
@@ -345,7 +345,7 @@ cut-off step of the trim sweep lies 0.03 points under the 2.5% row at fast (doc/
 At slow silicon and 105 C a calibration with its decision point moved up by three sigma of the gm
 and comparator mismatch settles code 30 and 1.0515 MHz, over the 1.05 MHz limit, with sources at
 this datasheet's limit and with matched 1 kOhm sources alike, so no source limit holds that case
-(doc/notes/crossings.md). Every other corner and crossing holds with the sources at the limit and
+(trim bench's sources runs on the extracted gm_cell, doc/notes/crossings.md). Every other corner and crossing holds with the sources at the limit and
 three sigma of mismatch either way.
 The cut-off drifts by about 0.025% a degree after calibration (Cut-off drift after calibration).
 The supply current in power-down rises to 13 uA at fast and 105 C, all of it leakage of the wide
